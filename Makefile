@@ -1,0 +1,83 @@
+# --------------------------------------------------------------------------
+# Makefile
+# Builds layouts, netlists, benches and reports; runs the tests
+# --------------------------------------------------------------------------
+
+PYTHON   ?= python3
+KLAYOUT  ?= klayout
+XSCHEM   ?= xschem
+SIGNOFF  ?= signoff
+KIT      ?= ihp-sg13g2
+
+export PYTHONPATH         := $(CURDIR)
+export KLAYOUT_PYTHONPATH := $(CURDIR)
+export KLAYOUT_PATH       := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
+
+CELLS    := diff_pair
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+BENCHES  := build/benches/pair.spice
+REPORTS  := build/reports/pair_offset.txt
+
+SOURCES  := $(wildcard sunweave/*.py sunweave/primitives/*.py)
+
+.PHONY: all layouts netlists benches reports test unit signoff update-netlists clean build/reports/pair_offset.txt
+.DELETE_ON_ERROR:
+
+all: layouts netlists benches
+
+layouts: $(LAYOUTS)
+netlists: $(NETLISTS)
+benches: $(BENCHES)
+
+# --------------------------------------------------------------------------
+# Layouts and netlists
+# --------------------------------------------------------------------------
+
+build/gds/%.gds: cells/%/layout.py cells/%/demo.toml $(SOURCES)
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -rd kit=$(KIT) -rd demo=cells/$*/demo.toml -rd output=$@ -r cells/$*/layout.py
+
+build/netlists/%.spice: cells/%/netlist.py cells/%/demo.toml $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/$*/netlist.py cells/$*/demo.toml $@
+
+update-netlists: $(NETLISTS)
+	for cell in $(CELLS); do cp build/netlists/$$cell.spice cells/$$cell/$$cell.spice; done
+
+# --------------------------------------------------------------------------
+# Benches
+# --------------------------------------------------------------------------
+
+# xschem exits 0 with only an 'IS MISSING' comment for a missing symbol, so
+# the deck is checked before it replaces the target.
+build/benches/%.spice: benches/%.sch xschemrc $(wildcard cells/*/*.sym)
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	rm -f $@ $@.partial
+	$(XSCHEM) --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x -o $(@D) -N $(@F).partial $< \
+	  && grep -q '^\.end$$' $@.partial && ! grep -q 'IS MISSING' $@.partial \
+	  && mv $@.partial $@ || { rm -f $@.partial; exit 1; }
+
+# --------------------------------------------------------------------------
+# Tests and sign-off
+# --------------------------------------------------------------------------
+
+test: unit signoff reports
+
+reports: build/reports/pair_offset.txt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run signoff/primitives.toml
+
+# The hand check reads the figures of the last sign-off run.
+build/reports/pair_offset.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) -m sunweave.pelgrom build/signoff/primitives/report.json cells/diff_pair/demo.toml \
+	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib > $@.partial \
+	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+# --------------------------------------------------------------------------
+# layout.py
+# diff_pair demo layout for klayout -zz -r
+# --------------------------------------------------------------------------
+
+from sunweave.primitives import diff_pair
+from sunweave.script import write_layout
+
+
+def build(kit, layout, demo):
+    pair = diff_pair.parameters(kit, demo["w"], demo["l"], demo["fingers"], demo["dummies"])
+    return diff_pair.draw(kit, layout, pair, "diff_pair", demo["ring_width"], demo["ring_gap"])
+
+
+write_layout(build, globals())

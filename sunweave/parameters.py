@@ -1,0 +1,55 @@
+# --------------------------------------------------------------------------
+# parameters.py
+# Checked generator parameters
+# --------------------------------------------------------------------------
+
+import math
+import re
+
+SUFFIXES = {"": 1.0, "u": 1.0, "um": 1.0, "n": 1e-3, "nm": 1e-3}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def number(name, value, minimum=None, maximum=None):
+    """A length in um from a number or a string such as '80', '80u' or '130n'."""
+    if isinstance(value, bool):
+        raise ParameterError(f"{name} must be a number, not {value!r}")
+    if isinstance(value, str):
+        match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([a-z]*)\s*", value)
+        if not match or match.group(2) not in SUFFIXES:
+            raise ParameterError(f"{name} must be a length such as 0.13 or '130n', not {value!r}")
+        value = float(match.group(1)) * SUFFIXES[match.group(2)]
+    elif isinstance(value, (int, float)):
+        value = float(value)
+    else:
+        raise ParameterError(f"{name} must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise ParameterError(f"{name} must be finite, not {value!r}")
+    if minimum is not None and value < minimum - 1e-9:
+        raise ParameterError(f"{name} must be at least {minimum:g} um, not {value:g} um")
+    if maximum is not None and value > maximum + 1e-9:
+        raise ParameterError(f"{name} must be at most {maximum:g} um, not {value:g} um")
+    return value
+
+
+def whole(name, value, minimum=None):
+    if isinstance(value, bool) or not isinstance(value, int):
+        if isinstance(value, str) and re.fullmatch(r"\s*\d+\s*", value):
+            value = int(value)
+        elif isinstance(value, float) and value.is_integer():
+            value = int(value)
+        else:
+            raise ParameterError(f"{name} must be a whole number, not {value!r}")
+    if minimum is not None and value < minimum:
+        raise ParameterError(f"{name} must be at least {minimum}, not {value}")
+    return value
+
+
+def on_grid(name, value, grid):
+    steps = value / grid
+    if abs(steps - round(steps)) > 1e-6:
+        raise ParameterError(f"{name} {value:g} um is off the {grid * 1000:g} nm grid")
+    return round(steps) * grid

@@ -1,0 +1,3 @@
+w = 80
+l = 0.13
+fingers = [20, 

@@ -1,0 +1,113 @@
+# --------------------------------------------------------------------------
+# test_diff_pair.py
+# diff_pair parameters, netlist and drawn centroids
+# --------------------------------------------------------------------------
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from sunweave.parameters import ParameterError
+from sunweave.pattern import PatternError
+from sunweave.primitives import diff_pair
+
+from conftest import CASES, ROOT, klayout
+
+SCRIPT = ROOT / "cells" / "diff_pair" / "layout.py"
+DEMO   = ROOT / "cells" / "diff_pair" / "demo.toml"
+
+
+# --------------------------------------------------------------------------
+# Parameters
+# --------------------------------------------------------------------------
+
+def test_demo_is_the_balun_pair(kit):
+    pair = diff_pair.parameters(kit, 80, 0.13, 20)
+    assert pair.widths == (80, 80) and pair.fingers == (20, 20) and pair.finger_width == 4
+
+
+@pytest.mark.parametrize("fingers", [21, (20, 19), (19, 20)])
+def test_odd_finger_count_is_refused(kit, fingers):
+    with pytest.raises(ParameterError, match="is odd"):
+        diff_pair.parameters(kit, 80, 0.13, fingers)
+
+
+@pytest.mark.parametrize("fingers", [(10, 6), (6, 10)])
+def test_two_odd_unit_counts_are_refused(kit, fingers):
+    with pytest.raises(PatternError, match="cannot share one centroid"):
+        diff_pair.parameters(kit, 4 * fingers[0], 0.13, fingers)
+
+
+@pytest.mark.parametrize("w, fingers, message", [
+    (80, 100, "that the drain and source buses need"),
+    (80, 0, "at least 1"),
+    (200, 20, "wider than the PCell"),
+    (80.001, 20, "off the 5 nm grid"),
+])
+def test_impossible_finger_count_is_refused(kit, w, fingers, message):
+    with pytest.raises(ParameterError, match=message):
+        diff_pair.parameters(kit, w, 0.13, fingers)
+
+
+@pytest.mark.parametrize("name, value", [("w", "eighty"), ("l", "0.13 parsecs"), ("l", 0.1), ("dummies", 0)])
+def test_garbled_parameter_is_refused(kit, name, value):
+    values = dict(w=80, l=0.13, fingers=20, dummies=1)
+    values[name] = value
+    with pytest.raises(ParameterError):
+        diff_pair.parameters(kit, **values)
+
+
+def test_netlist_has_every_unit(kit):
+    text = diff_pair.netlist(diff_pair.parameters(kit, 80, 0.13, 20))
+    lines = text.splitlines()
+    assert lines[0] == ".subckt diff_pair D1 D2 G1 G2 S VSS" and lines[-1] == ".ends"
+    assert sum(line.startswith("XA") for line in lines) == 10
+    assert sum(line.startswith("XB") for line in lines) == 10
+    assert sum(line.startswith("XD") for line in lines) == 2
+    assert all(" m=" not in line for line in lines)
+
+
+# --------------------------------------------------------------------------
+# Drawn layout
+# --------------------------------------------------------------------------
+
+def cut_centroid(layout, top, port):
+    """Mean x of the Via1 cuts under the Metal2 pin of one port."""
+    metal2_text = layout.layer(10, 25)
+    metal2_pin = layout.layer(10, 2)
+    via1 = layout.layer(19, 0)
+    texts = [shape.text for shape in top.shapes(metal2_text).each() if shape.text.string == port]
+    assert len(texts) == 1, f"port {port} has {len(texts)} labels"
+    point = texts[0].trans.disp
+    pins = [shape.box for shape in top.shapes(metal2_pin).each() if shape.box.contains(point)]
+    assert len(pins) == 1
+    cuts = db.Region(top.begin_shapes_rec(via1)) & db.Region(pins[0])
+    centres = [polygon.bbox().center().x for polygon in cuts.each()]
+    assert centres
+    return sum(centres) / len(centres) * layout.dbu
+
+
+@pytest.mark.parametrize("case", ["pair_fingers_8_16.toml", "pair_fingers_16_8.toml"])
+def test_drawn_centroids_coincide(tmp_path, case):
+    output = tmp_path / "pair.gds"
+    run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
+    assert run.returncode == 0, run.stderr
+    layout = db.Layout()
+    layout.read(str(output))
+    top = layout.top_cell()
+    for first, second in (("D1", "D2"), ("G1", "G2")):
+        assert abs(cut_centroid(layout, top, first) - cut_centroid(layout, top, second)) <= 0.005
+
+
+@pytest.mark.parametrize("case, message", [
+    ("pair_garbled.toml", "w must be a length"),
+    ("pair_truncated.toml", "cannot be read"),
+    ("missing.toml", "are missing"),
+])
+def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
+    output = tmp_path / "pair.gds"
+    run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
+    assert run.returncode != 0
+    assert message in run.stderr and len(run.stderr.strip().splitlines()) == 1
+    assert list(tmp_path.iterdir()) == []
