@@ -146,19 +146,20 @@ def draw(kit, layout, pair, name="diff_pair", ring_width=0.5, ring_gap=1.0):
     s_y = (d1_y[1] + gap, d1_y[1] + gap + source_bus)
     d2_y = (s_y[1] + gap, s_y[1] + gap + drain_bus)
 
-    # gate contact rows above the diffusion
+    # gate contacts above the diffusion, mirrored below it for side 1
     gate_metal_bottom = wf + rule("M1_b")
     contact_bottom = gate_metal_bottom + rule("M1_c1")
     contact_top = contact_bottom + rule("Cnt_a")
     gate_metal_top = contact_top + rule("M1_c1")
     poly_bottom, poly_top = contact_bottom - rule("Cnt_d"), contact_top + rule("Cnt_d")
-    g1_y = (gate_metal_bottom, gate_metal_bottom + GATE_BUS)
-    g2_y = (g1_y[1] + 2 * rule("Mn_b"), g1_y[1] + 2 * rule("Mn_b") + GATE_BUS)
+    g2_y = (gate_metal_bottom, gate_metal_bottom + GATE_BUS)
+    g1_y = (wf - g2_y[1], wf - g2_y[0])
     stub_top = g2_y[1] + canvas.via_enclosure()
+    via = max(rule("V1_a"), rule("Vn_a"))
+    enclosure = canvas.via_enclosure()
 
-    # dummy tie bar below the diffusion
-    tie_top = active.bottom - rule("Gat_c")
-    tie_bottom = tie_top - max(rule("M1_a"), rule("Cnt_a") + 2 * rule("M1_c1"))
+    def flipped(box):
+        return Box(box.left, wf - box.top, box.right, wf - box.bottom)
 
     pattern = pair.pattern()
     for index, kind in enumerate(pattern):
@@ -167,30 +168,25 @@ def draw(kit, layout, pair, name="diff_pair", ring_width=0.5, ring_gap=1.0):
         here = [strip.moved(x0, 0) for strip in strips]
         gates = [finger.moved(x0, 0) for finger in fingers]
         centre = canvas.snap((gates[0].left + gates[-1].right) / 2)
+        place = flipped if kind == "A" else (lambda box: box)
 
         # poly bar, contacts, gate Metal1 and stub
         bar = Box(gates[0].left, poly_bottom, gates[-1].right, poly_top)
-        canvas.rect("GatPoly", bar)
+        canvas.rect("GatPoly", place(bar))
         for gate in gates:
-            canvas.rect("GatPoly", Box(gate.left, gate.top - rule("Gat_c"), gate.right, poly_bottom))
-        canvas.contacts(Box(bar.left + rule("Cnt_d"), contact_bottom, bar.right - rule("Cnt_d"), contact_top))
-        canvas.rect("Metal1", Box(bar.left, gate_metal_bottom, bar.right, gate_metal_top))
-        canvas.rect("Metal1", Box(centre - pad / 2, gate_metal_bottom, centre + pad / 2, stub_top))
+            canvas.rect("GatPoly", place(Box(gate.left, gate.top - rule("Gat_c"), gate.right, poly_bottom)))
+        canvas.contacts(place(Box(bar.left + rule("Cnt_d"), contact_bottom, bar.right - rule("Cnt_d"), contact_top)))
+        canvas.rect("Metal1", place(Box(bar.left, gate_metal_bottom, bar.right, gate_metal_top)))
+        canvas.rect("Metal1", place(Box(centre - pad / 2, gate_metal_bottom, centre + pad / 2, stub_top)))
 
         if kind == "X":
-            # dummy: gate, drain and sources on its own tie
-            canvas.rect("Metal1", Box(here[0].left, here[0].top, here[0].right, gate_metal_top))
-            canvas.rect("Metal1", Box(here[0].left, gate_metal_bottom, bar.right, gate_metal_top))
-            for strip in here:
-                canvas.rect("Metal1", Box(strip.left, tie_bottom, strip.right, strip.bottom))
-            canvas.rect("Metal1", Box(here[0].left, tie_bottom, here[-1].right, tie_top))
+            # dummy: gate, drain and sources joined in one plate
+            canvas.rect("Metal1", Box(here[0].left, wf, here[-1].right, gate_metal_top))
             continue
 
         # drain, sources and gate onto their buses
         drain_y = d1_y if kind == "A" else d2_y
         gate_y = g1_y if kind == "A" else g2_y
-        via = max(rule("V1_a"), rule("Vn_a"))
-        enclosure = canvas.via_enclosure()
         for strip, bus in zip(here, (s_y, drain_y, s_y)):
             x = canvas.snap(strip.centre[0])
             canvas.via_stack(Box(x - via / 2, bus[0] + enclosure, x + via / 2, bus[1] - enclosure), "Metal1", "Metal2")
@@ -200,19 +196,19 @@ def draw(kit, layout, pair, name="diff_pair", ring_width=0.5, ring_gap=1.0):
     # buses and their ports
     first = -active.left + strips[0].left
     last = (len(pattern) - 1) * pitch - active.left + strips[-1].right
-    for port, (bottom, top_y) in (("D1", d1_y), ("S", s_y), ("D2", d2_y), ("G1", g1_y), ("G2", g2_y)):
+    for port, (bottom, top_y) in (("G1", g1_y), ("D1", d1_y), ("S", s_y), ("D2", d2_y), ("G2", g2_y)):
         canvas.pin("Metal2", Box(first, bottom, last, top_y), port)
 
     # substrate ring and the dummy ties into it
     core = from_db(top.bbox(), layout.dbu)
     inner, _ = guard_ring.draw(kit, layout, top, "ptap", ring_width, ring_gap, net="VSS", around=core)
-    ends = [index for index, kind in enumerate(pattern) if kind == "X"]
-    left_dummies = [index for index in ends if index < len(pattern) / 2]
-    right_dummies = [index for index in ends if index > len(pattern) / 2]
-    if left_dummies:
-        x = max(left_dummies) * pitch - active.left + strips[-1].right
-        canvas.rect("Metal1", Box(inner.left, tie_bottom, x, tie_top))
-    if right_dummies:
-        x = min(right_dummies) * pitch - active.left + strips[0].left
-        canvas.rect("Metal1", Box(x, tie_bottom, inner.right, tie_top))
+    dummies = [index for index, kind in enumerate(pattern) if kind == "X"]
+    left = [index for index in dummies if index < len(pattern) / 2]
+    right = [index for index in dummies if index > len(pattern) / 2]
+    if left:
+        x = max(left) * pitch - active.left + strips[-1].right
+        canvas.rect("Metal1", Box(inner.left, gate_metal_bottom, x, gate_metal_top))
+    if right:
+        x = min(right) * pitch - active.left + strips[0].left
+        canvas.rect("Metal1", Box(x, gate_metal_bottom, inner.right, gate_metal_top))
     return top

@@ -1,0 +1,344 @@
+..
+   --------------------------------------------------------------------------
+   design_review.rst
+   Design review findings, fixes and covering tests
+   --------------------------------------------------------------------------
+
+==============================
+Sunweave design review table
+==============================
+
+This table follows each finding of the Design review of the architecture and
+each case of the second review of the plan to its fix and to the test or run
+that covers it. The project is at step 1 of the order of work (Sunweave
+architecture, section 11). Only the library skeleton, diff_pair and
+guard_ring exist, and the one bench that runs is the pair offset bench with
+30 mismatch samples, judged by ``signoff run signoff/primitives.toml``. That
+bench covers none of the rows below. Each row therefore names the later step
+of the order of work whose test covers it, and is marked as not yet covered.
+
+Every figure below is given with the run that made it. The first-cut deck is
+the pre-layout feasibility deck with ideal biases and ideal passives that the
+Sunweave architecture quotes in section 2.3.
+
+
+1  Findings of the design review
+================================
+
+The twelve findings of the Design review of the architecture are listed below
+in its order, with the severity it gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 16 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 1
+     - At the fast corner a lean real bias chain on the first-cut deck drew
+       6.2 to 6.4 mA against the 6 mA limit. M6 and M8 ran at 0.57 mA instead
+       of 0.45 mA because their replica sat at a lower Vds.
+     - high
+     - An emitter ratio of 8, replicas of 10 uA or less, the M6 and M8
+       replica drain held at the output DC level, and the current budget of
+       Sunweave architecture, section 2.1.
+     - Step 4, op bench with the real bias chain at every corner and
+       crossing. Step 6, the same after extraction.
+     - not yet covered
+   * - 2
+     - At the slow corner with rppd and cap_cmim 10 % low, the first-cut deck
+       gave S21 of -3.40 dB before layout and -4.8 dB with 25 to 100 fF added
+       per node.
+     - high
+     - The locked corners set R and C against the transistors, low at slow
+       and high at fast. The couplers are 3 pF and RL1 is 330 ohm, which gave
+       -2.0 dB in the scaled first-cut run at the target current.
+     - Step 4, sparam bench at slow on the schematic. Step 6, the same after
+       extraction.
+     - not yet covered
+   * - 3
+     - At ff, 85 C and 1.14 V with rppd high, the first-cut deck held M3 at a
+       Vds of 0.10 V against a Vdsat of 0.19 V, and S31 fell to -3.0 dB with
+       fixed gate biases.
+     - high
+     - VB2 tracks to hold the tail node near 0.36 V, and VB1 and VB3 come
+       from tracking replicas. The op bench prints Vds less Vdsat for every
+       stacked device and Vce for Q5.
+     - Step 4, crossings run on the schematic. Step 6, crossings again after
+       layout.
+     - not yet covered
+   * - 4
+     - A diode replica of about 1 kohm at the M1 gate with no bypass gave an
+       S11 of -7.8 dB and an S21 of -6.6 dB in the first-cut deck at tt,
+       because the gate follows the source.
+     - high
+     - CB1 of 10 pF from VB1 to VSS, which brought S11 back to -15.1 dB in
+       the same run.
+     - Step 4, sparam bench with the real bias chain at all corners.
+     - not yet covered
+   * - 5
+     - In the first-cut deck the M7 and M9 sources sit at 0.28 V, and at
+       0.21 V at ss and -40 C. One 32/0.5 um sink needs 0.21 to 0.25 V alone,
+       so a cascoded sink left its cascode device 0.05 to 0.09 V and lost 13
+       to 17 % of its current.
+     - medium
+     - Plain long-channel sinks for M7S and M9S. The cascoded mirror is used
+       only in the bias distribution, where drains sit near 0.6 V.
+     - Step 2, mirror demo bench. Step 4, op bench.
+     - not yet covered
+   * - 6
+     - A degenerated 1:4 npn13G2 array gave a ratio error of 2.6 % at slow
+       and 1.9 % at tt against the 2 % row, mostly from the base currents.
+       A ratio of 8 is worse.
+     - medium
+     - Base-current compensation in the emitter array, drawn as the pmos
+       follower of case 2 in section 2.
+     - Step 2, emitters demo bench at every corner.
+     - not yet covered
+   * - 7
+     - Equation 5 gave a G_B of 0.26 where the first-cut block gave 0.12 to
+       0.21, alpha had the same sign as beta, and balun 1 and one balun 2
+       unit extracted apart predicted the phase error 31 to 45 % off.
+     - medium
+     - Signed alpha and beta, G_B also with the coupling network, extraction
+       from the four drain currents probed in the block, and a comparison at
+       the imbalanced point (M8 widened by half) that must agree within
+       10 %.
+     - Step 5, phase study and its unit test.
+     - not yet covered
+   * - 8
+     - The first-cut figure script read 4 of the 11 band points and printed
+       -0.24 dB where the full band gives -0.54 dB, with exit status 0. A
+       negative supply figure from a scratch bench was taken as met.
+     - medium
+     - Post scripts print magnitudes and require the 11 band points, and
+       the op bench fails unless the supply current is positive.
+     - Step 4, unit tests of the post scripts with a sign-swapped and a
+       truncated input.
+     - not yet covered
+   * - 9
+     - The plan's CI budget of 42 min on 8 cores comes to about 120 min on 2
+       cores. The extracted two-tone bench took 80 s a corner with every
+       finger split out, against 16 s before layout.
+     - high
+     - The 2-core budget of Sunweave architecture, section 6, a short
+       two-tone window started from the operating point, the PSRR bench on
+       the sample deck, fault copies that rebuild only what their patch
+       touches, and "c" parasitics unless a row needs "rc".
+     - Step 9, CI run timed under ``taskset -c 0,1``.
+     - not yet covered
+   * - 10
+     - The first-cut noise run gave 8.2 to 8.9 dB before layout against the
+       6 dB stretch row, because the source is only 15 % of the output noise
+       at 1.45 GHz.
+     - medium
+     - None. The row is not eased. It is measured and printed as unmet with
+       its best figure until a design reaches it.
+     - Step 8, noise bench at three corners.
+     - not yet covered
+   * - 11
+     - The MIM capacitors come to 37,300 um2 with CB1 and the larger
+       couplers, so a 60,000 um2 box needs about 73 % fill.
+     - medium
+     - The floorplan places the capacitor banks around the core.
+     - Step 6, area row from the balun layout.
+     - not yet covered
+   * - 12
+     - With the tail emitters halved the first-cut deck gave 5.66 mA,
+       0.33 deg and -4.3 dB, so supply current and phase error stay inside
+       their limits and only the gain rows fail.
+     - medium
+     - No design change, because the design is never weakened to catch a
+       fault. Each named row is its own fault entry, and an entry that is
+       not caught stays in as a listed miss with its figures.
+     - Step 7, faults check.
+     - not yet covered
+
+
+2  Cases of the second review of the plan
+=========================================
+
+2.1  Cases and fixes
+--------------------
+
+The second review of the plan raised three cases, and the shortest simulation
+of each showed that all three hold. They are listed below in the form of
+section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 16 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - OUTP as wired in Sunweave architecture, section 1.1, is the inverted
+       output, the opposite of its pin table. A rising RFIN raises the M1
+       drain and the M3 gate, so the M3 drain falls and the M4 drain rises.
+       The common-gate M7 then follows the M3 drain down, and the
+       common-source M8 inverts the rising M4 drain, so both pull OUTP down.
+       The magnitude-only figures of the sparam bench do not see the sign.
+     - high
+     - OUTP collects M9 and M6, and OUTN collects M7 and M8. The sparam post
+       script fails unless Re S21 is positive and Re S31 negative at
+       1.2 GHz.
+     - Step 4, sparam bench polarity check, and a unit test of the post
+       script with the outputs swapped.
+     - not yet covered
+   * - 2
+     - The usual base-current compensation, a follower from the QREF
+       collector to the base line, puts the collector one Vgs above the
+       base. At -40 C and 1.14 V that collector would have to sit above VDD,
+       and the plain pmos mirror that feeds the diode-connected QREF is
+       already at the edge of saturation.
+     - medium
+     - A pmos follower with its source on the base line, fed by a pmos
+       current source from VDD, its gate on the QREF collector and its drain
+       on VSS. The QREF collector then sits below its base, near the Q5
+       collector, and the pmos mirror feeding it gains about 0.6 V of Vds.
+     - Step 2, emitters demo bench, also run at the ss, -40 C, 1.14 V
+       crossing with Vds less Vdsat printed for the pmos current source.
+     - not yet covered
+   * - 3
+     - One replica of 10 uA at about 1.6/0.13 um sets the current of both M6
+       and M8. Its mismatch moves both currents together, so a 2.5 sigma
+       part loses over 20 % of that current and about 0.8 dB on both
+       outputs, while the sampled rows gain_error and phase_error stay good.
+       The gain rows are not sampled.
+     - medium
+     - A replica of 4 times the current and area (40 uA at 6.4/0.13 um in
+       the scratch run), drawn in whole fingers of the M6 and M8 finger
+       width. The extra current must fit in the replica row of Sunweave
+       architecture, section 2.1. The kit's channel-length mismatch of M6
+       and M8 themselves stays, and the 30-sample sparam run prints the gain
+       figures of each sample.
+     - Step 4, 30-sample sparam run at tt with the real bias chain.
+     - not yet covered
+
+The pmos follower scheme also puts the QREF collector close to the Q5
+collector voltage, so both devices see nearly the same Vce, and the scratch
+QREF bench of section 2.2 gave the drawn ratio of 8 within 0.1 %.
+
+The replica for M6 and M8 must use their finger width. In a scratch
+operating-point run at tt with equal gate and drain voltages, a 56/0.13 um
+device in 8 fingers carried 52.4 times the current of one 1.6 um finger
+instead of 35 times, and 8.00 times the current of one 7 um finger.
+
+2.2  Results
+------------
+
+The figures below come from scratch runs made for this table in a folder
+outside the repository. The runs are not kept in the repository. Each used
+one ngspice thread and, where it sampled mismatch, fixed seeds.
+
+A scratch run of the first-cut deck at tt gave the signs below at 1.2 GHz,
+first with OUTP on node op, which collects M7 and M8, and then with the
+outputs swapped.
+
+============================  ======  ================  =========
+OUTP collects                 figure  value             phase
+============================  ======  ================  =========
+M7 and M8, as in the deck     S21     -0.879 + j0.394   155.9 deg
+M7 and M8, as in the deck     S31     +0.876 - j0.395   -24.3 deg
+M9 and M6, swapped            S21     +0.876 - j0.395   -24.3 deg
+M9 and M6, swapped            S31     -0.879 + j0.394   155.9 deg
+============================  ======  ================  =========
+
+A scratch transient run of the first-cut deck at tt stepped the 50 ohm RFIN
+source by +10 mV in 50 ps and loaded both outputs with 50 ohm. The node
+changes 0.4 ns after the step are listed below.
+
+================================  ==========
+node                              change
+================================  ==========
+M1 drain                          +16.3 mV
+M3 drain                          -11.0 mV
+M4 drain                          +11.1 mV
+op, collecting M7 and M8          -6.9 mV
+on, collecting M9 and M6          +6.5 mV
+================================  ==========
+
+A scratch QREF bench holds one npn13G2 (Nx=1, 200 ohm emitter degeneration)
+with eight degenerated Q5 units on its base line and their collectors at
+0.36 V. An ideal 0.175 mA reference into a pmos diode sets the QREF feed, and
+ideal 10 uA and 20 uA references set the follower currents through mirrors.
+The followers and the pmos current source are sg13_lv devices, and the pmos
+follower has its bulk on its source. The bench ran at -40 C and 1.14 V at two
+corners, with the figures listed below.
+
+=====================================================  ==============  ============
+figure                                                 ss, hbt wcs     tt, hbt typ
+=====================================================  ==============  ============
+QREF Vbe, diode-connected                              0.872 V         0.865 V
+base line, diode-connected                             0.904 V         0.897 V
+pmos feed at the base, Vds less Vdsat                  0.047 V         0.053 V
+nmos follower Vgs, 4/0.13 um at 14 uA                  0.653 V         0.601 V
+collector the nmos follower needs                      1.562 V         1.502 V
+collector with the pmos follower, 4/0.13 um at 16 uA   0.326 V         0.383 V
+base line with the pmos follower                       0.912 V         0.904 V
+VDD less base line, across the pmos current source     0.228 V         0.236 V
+pmos current source 8/0.5 um, Vds less Vdsat           0.072 V         0.080 V
+tail to QREF current ratio, pmos follower              8.008           7.994
+=====================================================  ==============  ============
+
+With its bulk on VDD instead of its source, the pmos follower put the
+collector at 0.298 V in the same bench at ss. At the base line the plain pmos
+feed delivered 0.160 mA, against 0.178 mA at the 0.81 V of Vds that the pmos
+follower scheme leaves it.
+
+The Pelgrom estimate follows from sg13g2_lv_nmos_delvto_mm of the kit's
+mismatch library, 3.9 mV um for one device. The Vth sigma is 8.55 mV at
+1.6/0.13 um, 4.28 mV at 6.4/0.13 um and 1.45 mV at 56/0.13 um, so the replica
+and the 56/0.13 um output differ by 8.67 mV sigma, or 4.51 mV with the larger
+replica.
+
+A scratch replica bench at tt with the kit's mos_tt_mismatch library
+mirrors each replica to a 56/0.13 um device in 8 fingers with its drain at
+0.8 V. The replica is either diode-connected or has its drain held at 0.8 V
+by a current balance on its gate, as the plan holds it. The bench ran with
+seeds 1 to 30 and again with seeds 1 to 300, and the output current sigma is
+listed below.
+
+=========================================  ===========  ===========
+replica                                    30 samples   300 samples
+=========================================  ===========  ===========
+10 uA, 1.6/0.13 um, drain held at 0.8 V    14.4 %       12.2 %
+40 uA, 6.4/0.13 um, drain held at 0.8 V    10.0 %       8.0 %
+10 uA, 1.6/0.13 um, diode-connected        8.5 %        10.6 %
+40 uA, 6.4/0.13 um, diode-connected        5.9 %        7.0 %
+=========================================  ===========  ===========
+
+With the 10 uA replica the 56/0.13 um device ran at a gm/Id of 13.2 1/V with
+the replica drain held and 12.4 1/V with it diode-connected. At the gm/Id of
+16 that the second review of the plan assumes, the 8.67 mV of the Pelgrom
+estimate gives 13.9 % a sigma.
+
+With the kit's channel-length mismatch set to zero, a 300-sample run gave
+11.5 % and 6.6 % for the held replicas. The 4 times larger replica therefore
+cuts the sigma by a third and not by half, because the kit draws the length of
+every device with 2 nm sigma whatever its area.
+
+A scratch run of the first-cut deck at tt with the M6 and M8 reference scaled
+to 0.70 lowered the M6 and M8 current from 0.567 to 0.432 mA. S21 fell from
+-0.54 to -1.31 dB and S31 from -0.56 to -1.34 dB, while gain error stayed at
+0.028 dB and phase error at 0.05 deg.
+
+2.3  Mismatch sampling in ngspice
+---------------------------------
+
+The kit's mismatch libraries draw delvto, factuo, w and l of every device
+instance with agauss when ngspice parses the netlist, so repeated analyses in
+one run see the same draw. Each sample in the .control loop therefore runs
+``setseed`` with the sample number, then ``reset``, which parses the netlist
+again and draws every instance anew, and then the analysis. The seed must be
+set before every ``reset``, the first included, because the draw of the first
+parse differs from one ngspice run to the next. The same seed always gives
+the same draw.
