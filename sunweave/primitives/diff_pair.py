@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from sunweave.draw import Box, Canvas, from_db
+from sunweave.kit import KitError
 from sunweave.parameters import ParameterError, number, on_grid, whole
 from sunweave.pattern import row_pattern
 from sunweave.primitives import guard_ring
@@ -128,7 +129,7 @@ def draw(kit, layout, pair, name="diff_pair", ring_width=0.5, ring_gap=1.0):
     fingers = _boxes(layout, unit_cell, kit.layer("GatPoly"))
     strips = _boxes(layout, unit_cell, kit.layer("Metal1"))
     if len(active) != 1 or len(fingers) != GATES_A_UNIT or len(strips) != GATES_A_UNIT + 1:
-        raise RuntimeError(f"nmos PCell unit has {len(active)} Activ, {len(fingers)} gates and "
+        raise KitError(f"nmos PCell unit has {len(active)} Activ, {len(fingers)} gates and "
                            f"{len(strips)} Metal1 strips, not 1, {GATES_A_UNIT} and {GATES_A_UNIT + 1}")
     active = active[0]
     wf = active.height
