@@ -59,14 +59,14 @@ C {lab_pin.sym} 160 -250 0 0 {name=p8 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 160 -210 0 0 {name=p9 sig_type=std_logic lab=D2}
 C {code_shown.sym} -560 -500 0 0 {name=MODELS only_toplevel=true
 value="* standalone models and cell
-* Run by hand with ROOT set to the project root, which
-* ngspice reads from the environment. signoff drops
+* A standalone run needs ROOT set to the project root,
+* which ngspice reads from the environment. signoff drops
 * these two lines and loads its own models and cells.
 .lib cornerMOSlv.lib mos_tt
 .include $ROOT/cells/diff_pair/diff_pair.spice
 "}
 C {code_shown.sym} -560 -320 0 0 {name=CONTROL only_toplevel=true
-value="* defaults for a run by hand
+value="* defaults for a standalone run
 * signoff sets both again after these lines for each
 * corner, and the last .param wins.
 .param vdd=1.2
