@@ -13,15 +13,15 @@ export PYTHONPATH         := $(CURDIR)
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH       := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
-CELLS    := diff_pair
+CELLS    := diff_pair cascode_mirror
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-BENCHES  := build/benches/pair.spice
-REPORTS  := build/reports/pair_offset.txt
+BENCHES  := build/benches/pair.spice build/benches/mirror.spice
+REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt
 
 SOURCES  := $(wildcard sunweave/*.py sunweave/primitives/*.py)
 
-.PHONY: all layouts netlists benches reports test unit signoff update-netlists clean build/reports/pair_offset.txt
+.PHONY: all layouts netlists benches reports test unit signoff update-netlists clean $(REPORTS)
 .DELETE_ON_ERROR:
 
 all: layouts netlists benches
@@ -64,7 +64,7 @@ build/benches/%.spice: benches/%.sch xschemrc $(wildcard cells/*/*.sym)
 
 test: unit signoff reports
 
-reports: build/reports/pair_offset.txt
+reports: $(REPORTS)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -77,6 +77,13 @@ build/reports/pair_offset.txt:
 	@mkdir -p $(@D)
 	$(PYTHON) -m sunweave.pelgrom build/signoff/primitives/report.json cells/diff_pair/demo.toml \
 	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib > $@.partial \
+	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
+
+# The mirror hand check reads the bench logs of the last sign-off run.
+MIRROR_LOGS := $(foreach corner,tt slow fast,build/signoff/primitives/spec/mirror/$(corner)/run.log)
+build/reports/mirror_check.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) -m sunweave.mirror_check $(MIRROR_LOGS) > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
 clean:

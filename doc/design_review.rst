@@ -88,8 +88,10 @@ in its order, with the severity it gives them.
      - medium
      - Plain long-channel sinks for M7S and M9S. The cascoded mirror is used
        only in the bias distribution, where drains sit near 0.6 V.
-     - Step 2, mirror demo bench. Step 4, op bench.
-     - not yet covered
+     - Step 2, mirror demo bench, signed off after extraction at tt, slow
+       and fast with the output cascode 0.085 V above Vdsat at slow. Step 4,
+       op bench.
+     - mirror part covered, op bench not yet covered
    * - 6
      - A degenerated 1:4 npn13G2 array gave a ratio error of 2.6 % at slow
        and 1.9 % at tt against the 2 % row, mostly from the base currents.

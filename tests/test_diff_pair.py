@@ -3,7 +3,6 @@
 # diff_pair parameters, netlist and drawn centroids
 # --------------------------------------------------------------------------
 
-from pathlib import Path
 
 import klayout.db as db
 import pytest

@@ -1,0 +1,103 @@
+# --------------------------------------------------------------------------
+# mirror_check.py
+# Mirror ratio error against the output conductance estimate
+# --------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+FIGURES = ("ratio_error_pct", "vds_difference_v", "out_conductance_us", "out_current_ua")
+
+# The estimate is the first-order term of a smooth output curve, so it
+# should agree within a few percent; a factor of 1.5 still refuses a factor
+# of 2 either way.
+BAND = 1.5
+
+# ngspice prints every figure in exponent form, so a number cut short by a
+# truncated log loses its exponent and is refused.
+NUMBER = r"[-+]?\d\.\d+[eE][-+]\d+"
+ERRORS = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", re.IGNORECASE | re.MULTILINE)
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def read_figures(path):
+    """The four figures of one mirror bench log, as floats."""
+    path = Path(path)
+    if path.is_dir():
+        path = path / "run.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CheckError(f"bench log {path} cannot be read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise CheckError(f"bench log {path} is not text") from None
+    failed = ERRORS.search(text)
+    if failed:
+        line = text[failed.start():].splitlines()[0].strip()
+        raise CheckError(f"bench log {path} reports an ngspice error: {line[:80]}")
+
+    figures = {}
+    for name in FIGURES:
+        lines = re.findall(rf"^{name}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
+        if not lines:
+            raise CheckError(f"bench log {path} has no figure {name}")
+        if len(lines) > 1:
+            raise CheckError(f"bench log {path} gives {name} {len(lines)} times")
+        if not re.fullmatch(NUMBER, lines[0]):
+            raise CheckError(f"bench log {path} gives {name} as {lines[0]!r}, which is no complete number")
+        figures[name] = float(lines[0])
+    for name in ("ratio_error_pct", "out_conductance_us", "out_current_ua"):
+        if figures[name] < 0:
+            raise CheckError(f"bench log {path} gives {name} as {figures[name]!r}, which is negative")
+    if figures["out_current_ua"] == 0:
+        raise CheckError(f"bench log {path} gives no output current")
+    return figures
+
+
+def estimate_pct(figures):
+    """Ratio error that the output conductance and the drain voltage difference predict."""
+    return figures["out_conductance_us"] * abs(figures["vds_difference_v"]) / figures["out_current_ua"] * 100
+
+
+def judge(measured, estimate, band=BAND):
+    """True when the measured error lies within a factor of band of a positive estimate."""
+    return estimate > 0 and estimate / band <= measured <= estimate * band
+
+
+def check(path):
+    """Prints the comparison for one log; returns True when it lies within the band."""
+    figures = read_figures(path)
+    estimate = estimate_pct(figures)
+    if not estimate > 0:
+        raise CheckError(f"bench log {path} gives no drain voltage difference or conductance to estimate from")
+    measured = figures["ratio_error_pct"]
+    within = judge(measured, estimate)
+    print(f"{path}")
+    print(f"  ratio_error_pct    = {measured:.6g}")
+    print(f"  estimate_pct       = {estimate:.6g}")
+    print(f"  ratio              = {measured / estimate:.4f}")
+    print(f"  {'PASS' if within else 'FAIL'} the ratio error lies {'within' if within else 'outside'} "
+          f"a factor of {BAND:g} of g_out x dV / Iout")
+    return within
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="mirror_check",
+                                     description="mirror ratio error against g_out x dV / Iout")
+    parser.add_argument("logs", nargs="+", help="run.log of the mirror bench, or the folder that holds it")
+    arguments = parser.parse_args(argv)
+    try:
+        results = [check(path) for path in arguments.logs]
+    except CheckError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0 if all(results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
