@@ -13,11 +13,12 @@ export PYTHONPATH         := $(CURDIR)
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH       := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
-CELLS    := diff_pair cascode_mirror
+CELLS    := diff_pair cascode_mirror emitter_array
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-BENCHES  := build/benches/pair.spice build/benches/mirror.spice
-REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt
+BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/emitters.spice \
+            build/benches/emitters_plain.spice
+REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt
 
 SOURCES  := $(wildcard sunweave/*.py sunweave/primitives/*.py)
 
@@ -84,6 +85,13 @@ MIRROR_LOGS := $(foreach corner,tt slow fast,build/signoff/primitives/spec/mirro
 build/reports/mirror_check.txt:
 	@mkdir -p $(@D)
 	$(PYTHON) -m sunweave.mirror_check $(MIRROR_LOGS) > $@.partial \
+	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
+
+# The emitter check reads the run logs of the last sign-off run.
+build/reports/emitter_check.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) -m sunweave.emitter_check build/signoff/primitives/spec cells/emitter_array/demo.toml \
+	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models/sg13g2_hbt_mod.lib > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
 clean:

@@ -10,12 +10,12 @@ Sunweave design review table
 
 This table follows each finding of the Design review of the architecture and
 each case of the second review of the plan to its fix and to the test or run
-that covers it. The project is at step 1 of the order of work (Sunweave
-architecture, section 11). Only the library skeleton, diff_pair and
-guard_ring exist, and the one bench that runs is the pair offset bench with
-30 mismatch samples, judged by ``signoff run signoff/primitives.toml``. That
-bench covers none of the rows below. Each row therefore names the later step
-of the order of work whose test covers it, and is marked as not yet covered.
+that covers it. The project is at step 2 of the order of work (Sunweave
+architecture, section 11). The library skeleton, diff_pair, guard_ring,
+cascode_mirror and emitter_array exist, with the pair, mirror and emitters
+demo benches judged by ``signoff run signoff/primitives.toml``. A row whose
+test belongs to a later step names that step and is marked as not yet
+covered.
 
 Every figure below is given with the run that made it. The first-cut deck is
 the pre-layout feasibility deck with ideal biases and ideal passives that the
@@ -99,8 +99,11 @@ in its order, with the severity it gives them.
      - medium
      - Base-current compensation in the emitter array, drawn as the pmos
        follower of case 2 in section 2.
-     - Step 2, emitters demo bench at every corner.
-     - not yet covered
+     - Step 2, emitters demo bench at every corner. After extraction the
+       compensated ratio error was 0.41, 0.58 and 0.21 % at tt, slow and
+       fast, against 1.12, 2.77 and 0.32 % uncompensated, in
+       ``signoff run signoff/primitives.toml``.
+     - covered
    * - 7
      - Equation 5 gave a G_B of 0.26 where the first-cut block gave 0.12 to
        0.21, alpha had the same sign as beta, and balun 1 and one balun 2
@@ -207,8 +210,10 @@ section 1.
        on VSS. The QREF collector then sits below its base, near the Q5
        collector, and the pmos mirror feeding it gains about 0.6 V of Vds.
      - Step 2, emitters demo bench, also run at the ss, -40 C, 1.14 V
-       crossing with Vds less Vdsat printed for the pmos current source.
-     - not yet covered
+       crossing by the project row emitter_ratio_cold_low, with Vds less
+       Vdsat printed for the pmos current source. After extraction that
+       row gave 0.60 % with the source 0.115 V above its Vdsat.
+     - covered
    * - 3
      - One replica of 10 uA at about 1.6/0.13 um sets the current of both M6
        and M8. Its mismatch moves both currents together, so a 2.5 sigma

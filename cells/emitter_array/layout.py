@@ -1,0 +1,16 @@
+# --------------------------------------------------------------------------
+# layout.py
+# emitter_array demo layout for klayout -zz -r
+# --------------------------------------------------------------------------
+
+from sunweave.primitives import emitter_array
+from sunweave.script import write_layout
+
+
+def build(kit, layout, demo):
+    array = emitter_array.from_demo(kit, demo)
+    return emitter_array.draw(kit, layout, array, "emitter_array", demo["ring_width"], demo["ring_gap"],
+                              demo["well_ring_width"])
+
+
+write_layout(build, globals())

@@ -20,7 +20,9 @@ The primitives built so far are listed below.
 | primitive  | parameters                             | demo instance |
 |------------|----------------------------------------|---------------|
 | diff_pair  | w, l, fingers (one count or two), dummies | balun 1 pair, 80/0.13 um a side in 20 fingers, one dummy unit at each row end |
-| guard_ring | kind (ptap or ntap), width, gap, net   | the 0.5 um substrate ring around the diff_pair demo |
+| cascode_mirror | w, l, fingers, cascode w, l and fingers, ratio, references, dummies, bias resistor w and l | 1:4 mirror of the bias distribution, output held at VDD/2 |
+| emitter_array | outputs, dummies, emitter resistor w and l, follower and source w, l and fingers | balun 1 tail, one reference and 8 tail emitters at 0.175 mA a unit |
+| guard_ring | kind (ptap or ntap), width, gap, net   | the ring around every demo instance |
 
 ### 1.1 diff_pair
 
@@ -49,7 +51,47 @@ A finger count that is odd, two unit counts that are both odd, and a finger
 width off the 5 nm grid, under 0.3 um and no multiple of 10 nm, or too narrow
 for the three buses are refused with a one-line error.
 
-### 1.2 guard_ring
+### 1.2 cascode_mirror
+
+The mirror is a self-biased wide-swing cascode. The reference current enters
+at IREF, which carries the cascode gates, and an rppd resistor drops from
+IREF to the gate line of the mirror devices, which is also the drain of the
+reference cascode. The drop holds every mirror device just above its Vdsat,
+so the output stays in saturation at VDD/2 at the slow corner, where a
+stacked-diode cascode of the same sizes does not. Reference and output units
+share one common-centroid row of mirror devices under one row of cascodes,
+with dummy units at both ends, inside a substrate ring.
+
+The ports of the demo cell are listed below.
+
+| port | function |
+|------|----------|
+| IREF | reference current in, cascode gate line |
+| OUT  | output, four times the reference current |
+| VSS  | sources, substrate ring and dummies |
+
+### 1.3 emitter_array
+
+The array is one row of the kit's own npn13G2 cells, a reference QREF in the
+middle of N outputs with dummies at both ends, each with its own rppd emitter
+resistor. A pmos follower with its source on the base line and its gate on
+the QREF collector supplies all base currents, so they do not load the
+reference, and it holds the QREF collector below the base line. A pmos
+current source from VDD, biased at VBP, feeds the follower. Each pmos sits in
+its own n-well ring and the npn row in a substrate ring.
+
+The ports of the demo cell are listed below.
+
+| port | function |
+|------|----------|
+| IREF | reference current in, QREF collector |
+| C    | tail collectors |
+| BASE | base line, for benches that run the array without compensation |
+| VBP  | gate of the pmos current source |
+| VDD  | supply of the pmos current source and its well |
+| VSS  | emitter resistors, substrate ring and dummies |
+
+### 1.4 guard_ring
 
 The ring is one closed Activ and Metal1 shape with contacts along all four
 sides. A ptap ring carries pSD, and an ntap ring sits in an NWell that covers
@@ -63,21 +105,34 @@ that everything that failed stands in signoff/pending, the one list of open
 items, which CI prints. The locked specification tables in signoff/ are
 copies of the project's locked files and are never edited here.
 
-The results of `signoff run signoff/primitives.toml` on the diff_pair demo
-are listed below.
+The results of `signoff run signoff/primitives.toml` on the demo cells are
+listed below. DRC with the kit's deck found no violation and LVS matched
+every device and port of all three cells. Each row figure is taken after
+extraction, at its worst corner.
 
-| figure                           | result        | limit |
-|----------------------------------|---------------|-------|
-| DRC with the kit's deck          | no violation  |       |
-| LVS, devices and ports           | 22 and 6 match |      |
-| wiring capacitance after extraction | 55.6 fF    |       |
-| area                             | 303.8 um2     |       |
-| pair offset, sigma of 30 samples at tt, after extraction | 1.49 mV | at most 3 mV |
+| cell           | row or figure                         | result            | limit        |
+|----------------|---------------------------------------|-------------------|--------------|
+| diff_pair      | pair offset, sigma of 30 samples at tt | 1.49 mV          | at most 3 mV |
+| cascode_mirror | mirror ratio error                    | 0.221 % at fast   | at most 1 %  |
+| emitter_array  | emitter ratio error                   | 0.578 % at slow   | at most 2 %  |
+| emitter_array  | emitter ratio error at ss, -40 C, 1.14 V | 0.601 %        | at most 2 %  |
+| diff_pair      | area and wiring capacitance           | 303.8 um2, 55.6 fF |             |
+| cascode_mirror | area and wiring capacitance           | 830.0 um2, 112.0 fF |            |
+| emitter_array  | area and wiring capacitance           | 1583.8 um2, 62.1 fF |            |
 
-The pair offset sigma is also compared with the Pelgrom estimate from the
-kit's sg13g2_lv_nmos_delvto_mm, 1.71 mV for 80/0.13 um a side, by
-`python3 -m sunweave.pelgrom`, which fails outside a factor of 1.5 of the
-estimate. `make test` writes that comparison to build/reports/pair_offset.txt.
+The last emitter row is the project's own, for the crossing where the
+base-current compensation has the least headroom. A stretch row also runs
+the array with QREF diode-connected and no compensation, as the reference of
+the hand check, and misses 2 % at slow with 2.77 %.
+
+Three hand checks compare figures with estimates, and each fails outside a
+factor of 1.5 of its estimate. `make test` writes them to build/reports/.
+
+| check                     | compares                                   | estimate from |
+|---------------------------|--------------------------------------------|---------------|
+| `python3 -m sunweave.pelgrom` | pair offset sigma, 1.49 mV             | the kit's sg13g2_lv_nmos_delvto_mm, 1.71 mV for 80/0.13 um a side |
+| `python3 -m sunweave.mirror_check` | mirror ratio error at each corner | output conductance times the Vds difference, over the output current |
+| `python3 -m sunweave.emitter_check` | emitter ratio error at each corner, with and without compensation | (N + 1)/beta without compensation, and self-heating and Early effect with it |
 
 ## 3 Use
 
