@@ -54,6 +54,12 @@ def from_db(box, dbu):
     return Box(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
 
 
+def boxes(layout, cell, layer):
+    """Merged shapes of one layer of a cell, as boxes in um from left to right."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+    return sorted((from_db(polygon.bbox(), layout.dbu) for polygon in region.each()), key=lambda box: box.left)
+
+
 class Canvas:
     """Drawing on one cell with the kit's layers, every edge on the kit's grid."""
 

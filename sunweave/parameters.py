@@ -53,3 +53,21 @@ def on_grid(name, value, grid):
     if abs(steps - round(steps)) > 1e-6:
         raise ParameterError(f"{name} {value:g} um is off the {grid * 1000:g} nm grid")
     return round(steps) * grid
+
+
+def finger_width(name, width, fingers, grid, least, most, needs):
+    """One finger of a device on grid between least and most, in whole 10 nm under 0.3 um."""
+    finger = width / fingers
+    steps = finger / grid
+    if abs(steps - round(steps)) > 1e-6:
+        raise ParameterError(f"{name} finger width {width:g}/{fingers} = {finger:.6g} um is off the "
+                             f"{grid * 1000:g} nm grid")
+    finger = round(steps) * grid
+    if finger < 0.3 and round(finger / 0.01, 6) % 1:
+        raise ParameterError(f"{name} finger width {finger:g} um is under 0.3 um and no multiple of 10 nm")
+    if finger > most + 1e-9:
+        raise ParameterError(f"{name} finger width {finger:g} um makes a device wider than the PCell's {most:g} um")
+    if finger < least - 1e-9:
+        raise ParameterError(f"{name} finger width {width:g}/{fingers} = {finger:g} um is below the {least:g} um "
+                             f"that {needs}")
+    return finger

@@ -3,6 +3,9 @@
 # diff_pair parameters, netlist and drawn centroids
 # --------------------------------------------------------------------------
 
+import os
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -107,6 +110,21 @@ def test_drawn_centroids_coincide(tmp_path, case):
 def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
     output = tmp_path / "pair.gds"
     run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
+    assert run.returncode != 0
+    assert message in run.stderr and len(run.stderr.strip().splitlines()) == 1
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("case, message", [
+    ("pair_garbled.toml", "w must be a length"),
+    ("pair_truncated.toml", "cannot be read"),
+    ("missing.toml", "are missing"),
+])
+def test_bad_demo_types_no_netlist(tmp_path, case, message):
+    output = tmp_path / "pair.spice"
+    run = subprocess.run([sys.executable, str(ROOT / "cells" / "diff_pair" / "netlist.py"), str(CASES / case),
+                          str(output)], cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                         capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert message in run.stderr and len(run.stderr.strip().splitlines()) == 1
     assert list(tmp_path.iterdir()) == []

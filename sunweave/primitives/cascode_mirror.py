@@ -8,9 +8,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from sunweave.draw import Box, Canvas, from_db
+from sunweave.draw import Box, Canvas, boxes, from_db
 from sunweave.kit import KitError
-from sunweave.parameters import ParameterError, number, on_grid, whole
+from sunweave.parameters import ParameterError, finger_width, number, on_grid, whole
 from sunweave.pattern import PatternError, row_pattern
 from sunweave.primitives import guard_ring
 
@@ -78,21 +78,9 @@ def _finger(kit, name, width, fingers, tracks):
     if fingers % GATES_A_UNIT:
         raise ParameterError(f"{name} finger count {fingers} is odd: each piece holds {GATES_A_UNIT} fingers "
                              "about a shared drain")
-    finger = width / fingers
-    steps = finger / grid
-    if abs(steps - round(steps)) > 1e-6:
-        raise ParameterError(f"{name} finger width {width:g}/{fingers} = {finger:.6g} um is off the "
-                             f"{grid * 1000:g} nm grid")
-    finger = round(steps) * grid
-    if finger < 0.3 and round(finger / 0.01, 6) % 1:
-        raise ParameterError(f"{name} finger width {finger:g} um is under 0.3 um and no multiple of 10 nm")
-    if finger * GATES_A_UNIT > kit.length("nmos_maxW") + 1e-9:
-        raise ParameterError(f"{name} finger width {finger:g} um makes a piece wider than the PCell's "
-                             f"{kit.length('nmos_maxW'):g} um")
     least = max(minimum_finger(kit, tracks), kit.length("nmos_minW"))
-    if finger < least - 1e-9:
-        raise ParameterError(f"{name} finger width {width:g}/{fingers} = {finger:g} um is below the {least:g} um "
-                             f"that its {len(tracks)} Metal2 tracks need")
+    finger = finger_width(name, width, fingers, grid, least, kit.length("nmos_maxW") / GATES_A_UNIT,
+                          f"its {len(tracks)} Metal2 tracks need")
     return finger
 
 
@@ -186,11 +174,6 @@ def netlist(mirror, name="cascode_mirror"):
 # Layout
 # --------------------------------------------------------------------------
 
-def _boxes(layout, cell, layer):
-    """Merged shapes of one layer of a cell, as boxes in um from left to right."""
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
-    return sorted((from_db(polygon.bbox(), layout.dbu) for polygon in region.each()), key=lambda box: box.left)
-
 
 class _Piece:
     """One two-finger PCell variant and the shapes that the routing needs."""
@@ -199,9 +182,9 @@ class _Piece:
         rule = kit.rule
         self.cell = kit.pcell(layout, "nmos", w=f"{finger_width * GATES_A_UNIT:.6g}u", l=f"{length:.6g}u",
                               ng=str(GATES_A_UNIT))
-        active = _boxes(layout, self.cell, kit.layer("Activ"))
-        self.gates = _boxes(layout, self.cell, kit.layer("GatPoly"))
-        self.strips = _boxes(layout, self.cell, kit.layer("Metal1"))
+        active = boxes(layout, self.cell, kit.layer("Activ"))
+        self.gates = boxes(layout, self.cell, kit.layer("GatPoly"))
+        self.strips = boxes(layout, self.cell, kit.layer("Metal1"))
         if len(active) != 1 or len(self.gates) != GATES_A_UNIT or len(self.strips) != GATES_A_UNIT + 1:
             raise KitError(f"nmos PCell piece has {len(active)} Activ, {len(self.gates)} gates and "
                            f"{len(self.strips)} Metal1 strips, not 1, {GATES_A_UNIT} and {GATES_A_UNIT + 1}")
@@ -327,7 +310,7 @@ def draw(kit, layout, mirror, name="cascode_mirror", ring_width=0.5, ring_gap=1.
     # resistor right of the row, its ends on the two gate lines
     right = len(pattern) * column
     resistor = kit.pcell(layout, RESISTOR, w=f"{mirror.resistor_w:.6g}u", l=f"{mirror.resistor_l:.6g}u")
-    ends = _boxes(layout, resistor, kit.layer("Metal1"))
+    ends = boxes(layout, resistor, kit.layer("Metal1"))
     if len(ends) != 2:
         raise KitError(f"rppd PCell has {len(ends)} Metal1 terminals, not 2")
     ends.sort(key=lambda box: box.bottom)

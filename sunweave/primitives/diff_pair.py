@@ -7,9 +7,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from sunweave.draw import Box, Canvas, from_db
+from sunweave.draw import Box, Canvas, boxes, from_db
 from sunweave.kit import KitError
-from sunweave.parameters import ParameterError, number, on_grid, whole
+from sunweave.parameters import ParameterError, finger_width, number, on_grid, whole
 from sunweave.pattern import row_pattern
 from sunweave.primitives import guard_ring
 
@@ -63,20 +63,8 @@ def parameters(kit, w, l, fingers, dummies=1):
             raise ParameterError(f"finger count {count} is odd: each unit holds {GATES_A_UNIT} fingers about a shared drain")
     dummies = whole("dummies", dummies, minimum=1)
 
-    finger = w / counts[0]
-    steps = finger / grid
-    if abs(steps - round(steps)) > 1e-6:
-        raise ParameterError(f"finger width {w:g}/{counts[0]} = {finger:.6g} um is off the {grid * 1000:g} nm grid")
-    finger = round(steps) * grid
-    if finger < 0.3 and round(finger / 0.01, 6) % 1:
-        raise ParameterError(f"finger width {finger:g} um is under 0.3 um and no multiple of 10 nm")
-    if finger * GATES_A_UNIT > kit.length("nmos_maxW") + 1e-9:
-        raise ParameterError(f"finger width {finger:g} um makes a unit wider than the PCell's "
-                             f"{kit.length('nmos_maxW'):g} um")
-    least = max(minimum_finger(kit), kit.length("nmos_minW"))
-    if finger < least - 1e-9:
-        raise ParameterError(f"finger width {w:g}/{counts[0]} = {finger:g} um is below the {least:g} um "
-                             "that the drain and source buses need")
+    finger = finger_width("side 1", w, counts[0], grid, max(minimum_finger(kit), kit.length("nmos_minW")),
+                          kit.length("nmos_maxW") / GATES_A_UNIT, "the drain and source buses need")
     pair = DiffPair(w=w, l=l, fingers=counts, dummies=dummies, finger_width=finger)
     pair.pattern()
     return pair
@@ -112,11 +100,6 @@ def netlist(pair, name="diff_pair"):
 # Layout
 # --------------------------------------------------------------------------
 
-def _boxes(layout, cell, layer):
-    """Merged shapes of one layer of a cell, as boxes in um from left to right."""
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
-    return sorted((from_db(polygon.bbox(), layout.dbu) for polygon in region.each()), key=lambda box: box.left)
-
 
 def draw(kit, layout, pair, name="diff_pair", ring_width=0.5, ring_gap=1.0):
     top = layout.create_cell(name)
@@ -125,9 +108,9 @@ def draw(kit, layout, pair, name="diff_pair", ring_width=0.5, ring_gap=1.0):
 
     unit_cell = kit.pcell(layout, "nmos", w=f"{pair.finger_width * GATES_A_UNIT:.6g}u",
                           l=f"{pair.l:.6g}u", ng=str(GATES_A_UNIT))
-    active = _boxes(layout, unit_cell, kit.layer("Activ"))
-    fingers = _boxes(layout, unit_cell, kit.layer("GatPoly"))
-    strips = _boxes(layout, unit_cell, kit.layer("Metal1"))
+    active = boxes(layout, unit_cell, kit.layer("Activ"))
+    fingers = boxes(layout, unit_cell, kit.layer("GatPoly"))
+    strips = boxes(layout, unit_cell, kit.layer("Metal1"))
     if len(active) != 1 or len(fingers) != GATES_A_UNIT or len(strips) != GATES_A_UNIT + 1:
         raise KitError(f"nmos PCell unit has {len(active)} Activ, {len(fingers)} gates and "
                            f"{len(strips)} Metal1 strips, not 1, {GATES_A_UNIT} and {GATES_A_UNIT + 1}")

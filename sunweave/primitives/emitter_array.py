@@ -7,9 +7,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from sunweave.draw import Box, Canvas, from_db
+from sunweave.draw import Box, Canvas, boxes, from_db
 from sunweave.kit import KitError
-from sunweave.parameters import ParameterError, number, on_grid, whole
+from sunweave.parameters import ParameterError, finger_width, number, on_grid, whole
 from sunweave.pattern import row_pattern
 from sunweave.primitives import guard_ring
 
@@ -96,19 +96,8 @@ def pmos_size(kit, name, w, l, fingers):
                                     maximum=kit.length("pmos_maxL")), grid)
     w = number(f"{name}_w", w, minimum=0)
     fingers = whole(f"{name}_fingers", fingers, minimum=1)
-    finger = w / fingers
-    steps = finger / grid
-    if abs(steps - round(steps)) > 1e-6:
-        raise ParameterError(f"{name} finger width {w:g}/{fingers} = {finger:.6g} um is off the "
-                             f"{grid * 1000:g} nm grid")
-    finger = round(steps) * grid
-    least = minimum_pmos_finger(kit)
-    if finger < least - 1e-9:
-        raise ParameterError(f"{name} finger width {w:g}/{fingers} = {finger:g} um is below the {least:g} um "
-                             "that its source and drain buses need")
-    if finger > kit.length("pmos_maxW") + 1e-9:
-        raise ParameterError(f"{name} finger width {finger:g} um is wider than the PCell's "
-                             f"{kit.length('pmos_maxW'):g} um")
+    finger = finger_width(name, w, fingers, grid, minimum_pmos_finger(kit), kit.length("pmos_maxW"),
+                          "its source and drain buses need")
     return Pmos(w=w, l=l, fingers=fingers, finger_width=finger)
 
 
@@ -157,11 +146,9 @@ def netlist(array, name="emitter_array"):
 # Layout
 # --------------------------------------------------------------------------
 
-def _boxes(layout, cell, layer):
+def _rising(layout, cell, layer):
     """Merged shapes of one layer of a cell, as boxes in um from bottom to top."""
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
-    return sorted((from_db(polygon.bbox(), layout.dbu) for polygon in region.each()),
-                  key=lambda box: (box.bottom, box.left))
+    return sorted(boxes(layout, cell, layer), key=lambda box: (box.bottom, box.left))
 
 
 @dataclass
@@ -177,9 +164,9 @@ class NpnCell:
 
 def _npn_cell(kit, layout):
     cell = kit.device_cell(layout, NPN)
-    metal1 = _boxes(layout, cell, kit.layer("Metal1"))
-    metal2 = _boxes(layout, cell, kit.layer("Metal2"))
-    active = _boxes(layout, cell, kit.layer("Activ"))
+    metal1 = _rising(layout, cell, kit.layer("Metal1"))
+    metal2 = _rising(layout, cell, kit.layer("Metal2"))
+    active = _rising(layout, cell, kit.layer("Activ"))
     if len(metal1) != 3 or len(metal2) != 1 or not active:
         raise KitError(f"{NPN} device cell has {len(metal1)} Metal1 and {len(metal2)} Metal2 shapes, not 3 and 1")
     base, _, collector = metal1
@@ -192,7 +179,7 @@ def _npn_cell(kit, layout):
 
 def _resistor_cell(kit, layout, array):
     cell = kit.pcell(layout, "rppd", w=f"{array.resistor_w:.6g}u", l=f"{array.resistor_l:.6g}u", b="0")
-    heads = _boxes(layout, cell, kit.layer("Metal1"))
+    heads = _rising(layout, cell, kit.layer("Metal1"))
     if len(heads) != 2:
         raise KitError(f"rppd PCell has {len(heads)} Metal1 heads, not 2")
     return cell, from_db(cell.bbox(), layout.dbu), heads[0], heads[1]
@@ -367,9 +354,9 @@ def _pmos(kit, layout, top, size, left, lower_y, lower_is_even):
     canvas = Canvas(kit, layout, top)
     rule = kit.rule
     cell = kit.pcell(layout, "pmos", w=f"{size.w:.6g}u", l=f"{size.l:.6g}u", ng=str(size.fingers))
-    active = _boxes(layout, cell, kit.layer("Activ"))
-    fingers = sorted(_boxes(layout, cell, kit.layer("GatPoly")), key=lambda box: box.left)
-    strips = sorted(_boxes(layout, cell, kit.layer("Metal1")), key=lambda box: box.left)
+    active = _rising(layout, cell, kit.layer("Activ"))
+    fingers = sorted(_rising(layout, cell, kit.layer("GatPoly")), key=lambda box: box.left)
+    strips = sorted(_rising(layout, cell, kit.layer("Metal1")), key=lambda box: box.left)
     if len(active) != 1 or len(fingers) != size.fingers or len(strips) != size.fingers + 1:
         raise KitError(f"pmos PCell has {len(active)} Activ, {len(fingers)} gates and {len(strips)} Metal1 strips, "
                        f"not 1, {size.fingers} and {size.fingers + 1}")
