@@ -11,6 +11,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from sunweave.band import BAND, judge
+
 HBT_LIBRARY = "libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
 HBT_CELL    = "npn13G2"
 HBT_MODEL   = "npn13G2_NX_vbic"
@@ -27,10 +29,6 @@ CROSSINGS   = ("slow_temp_-40_vdd_1.14",)
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 KELVIN    = 273.15
-
-# The estimates leave out second-order terms of a few percent, so the band
-# is wide for those and still refuses a factor of 2 either way.
-BAND = 1.5
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 OPERATING_POINT = re.compile(rf"^operating point in A and V, reference current ({NUMBER}), "
@@ -166,11 +164,6 @@ def compensated_error_pct(model, temperature_c, reference, base, emitter, vce_ta
     per_volt = reference * model["rth"] * heating + 1 / model["vef"]
     degeneration = 1 + emitter / slope + reference * model["re"] / slope
     return abs((vce_tail - vce_reference) * per_volt / degeneration) * 100
-
-
-def judge(measured, estimate, band=BAND):
-    """True when the measured error lies within a factor of band of the estimate."""
-    return estimate / band <= measured <= estimate * band
 
 
 # --------------------------------------------------------------------------

@@ -8,12 +8,9 @@ import re
 import sys
 from pathlib import Path
 
-FIGURES = ("ratio_error_pct", "vds_difference_v", "out_conductance_us", "out_current_ua")
+from sunweave.band import BAND, judge
 
-# The estimate is the first-order term of a smooth output curve, so it
-# should agree within a few percent; a factor of 1.5 still refuses a factor
-# of 2 either way.
-BAND = 1.5
+FIGURES = ("ratio_error_pct", "vds_difference_v", "out_conductance_us", "out_current_ua")
 
 # ngspice prints every figure in exponent form, so a number cut short by a
 # truncated log loses its exponent and is refused.
@@ -62,11 +59,6 @@ def read_figures(path):
 def estimate_pct(figures):
     """Ratio error that the output conductance and the drain voltage difference predict."""
     return figures["out_conductance_us"] * abs(figures["vds_difference_v"]) / figures["out_current_ua"] * 100
-
-
-def judge(measured, estimate, band=BAND):
-    """True when the measured error lies within a factor of band of a positive estimate."""
-    return estimate > 0 and estimate / band <= measured <= estimate * band
 
 
 def check(path):

@@ -11,13 +11,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+from sunweave.band import BAND, judge
+
 MISMATCH_LIBRARY = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 THRESHOLD_PARAMETER = "sg13g2_lv_nmos_delvto_mm"
 REPORT_FIGURE = "spec.pair_offset"
-
-# A sigma from 30 samples has a standard error near 13 %, so the band is
-# wide enough for that and still refuses a factor of 2 either way.
-BAND = 1.5
 
 
 class CheckError(RuntimeError):
@@ -63,11 +61,6 @@ def read_report_figure(path, figure=REPORT_FIGURE):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise CheckError(f"signoff report {path} gives {figure} as {value!r}, which is no positive number")
     return float(value)
-
-
-def judge(measured, estimate, band=BAND):
-    """True when the measured sigma lies within a factor of band of the estimate."""
-    return estimate / band <= measured <= estimate * band
 
 
 def read_size(path):
