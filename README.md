@@ -30,9 +30,9 @@ The pair is one row of sg13_lv_nmos units of two fingers about a shared
 drain, in a common-centroid pattern whose halves mirror about the row centre.
 Both sides keep the same finger width, so unequal finger counts give a
 ratioed pair. The sources of both sides share one Metal2 bus, and each drain
-and gate has its own Metal2 bus along the whole row. The gate buses of side 1
-lie below the row and those of side 2 above it, mirrored, so that each side
-sees the same metal. Dummy units at both ends of the row have gate, drain
+and gate has its own Metal2 bus along the whole row. The gate bus of side 1 lies
+below the row and that of side 2 above it, mirrored, so that each side sees
+the same metal. Dummy units at both ends of the row have gate, drain
 and sources tied to the substrate ring.
 
 The ports of the demo cell are listed below. Each is a labelled Metal2 bus,
