@@ -79,5 +79,9 @@ def write_netlist(cell, build, arguments=None):
 
 def write_text(path, text):
     partial = Path(f"{path}.partial")
-    partial.write_text(text)
-    os.replace(partial, path)
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    except OSError:
+        partial.unlink(missing_ok=True)
+        raise

@@ -113,7 +113,7 @@ def draw(kit, layout, pair, name="diff_pair", ring_width=0.5, ring_gap=1.0):
     strips = boxes(layout, unit_cell, kit.layer("Metal1"))
     if len(active) != 1 or len(fingers) != GATES_A_UNIT or len(strips) != GATES_A_UNIT + 1:
         raise KitError(f"nmos PCell unit has {len(active)} Activ, {len(fingers)} gates and "
-                           f"{len(strips)} Metal1 strips, not 1, {GATES_A_UNIT} and {GATES_A_UNIT + 1}")
+                       f"{len(strips)} Metal1 strips, not 1, {GATES_A_UNIT} and {GATES_A_UNIT + 1}")
     active = active[0]
     wf = active.height
 
