@@ -7,6 +7,7 @@ import os
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from sunweave.kit import KLAYOUT_FOLDER, Kit
@@ -32,3 +33,23 @@ def klayout(script, variables, klayout_path=True, cwd=ROOT):
         command += ["-rd", f"{key}={value}"]
     command += ["-r", str(script)]
     return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True, timeout=300)
+
+
+def port_cuts(layout, top, port, metal, via):
+    """Mean x in um and count of the via cuts under the pin of one port."""
+    texts = [shape.text for shape in top.shapes(layout.layer(metal, 25)).each() if shape.text.string == port]
+    assert len(texts) == 1, f"port {port} has {len(texts)} labels"
+    point = texts[0].trans.disp
+    pins = [shape.box for shape in top.shapes(layout.layer(metal, 2)).each() if shape.box.contains(point)]
+    assert len(pins) == 1
+    cuts = db.Region(top.begin_shapes_rec(layout.layer(via, 0))) & db.Region(pins[0])
+    centres = [polygon.bbox().center().x for polygon in cuts.each()]
+    assert centres
+    return sum(centres) / len(centres) * layout.dbu, len(centres)
+
+
+def failed_cleanly(run, message, folder):
+    """The run failed with one line holding message and left nothing in folder."""
+    assert run.returncode != 0
+    assert message in run.stderr and len(run.stderr.strip().splitlines()) == 1, run.stderr
+    assert list(folder.iterdir()) == []

@@ -13,7 +13,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import centroid
 from sunweave.primitives import cascode_mirror
 
-from conftest import CASES, ROOT, klayout
+from conftest import CASES, ROOT, failed_cleanly, klayout
 
 SCRIPT    = ROOT / "cells" / "cascode_mirror" / "layout.py"
 DEMO      = ROOT / "cells" / "cascode_mirror" / "demo.toml"
@@ -158,9 +158,7 @@ def test_drawn_centroids_coincide(tmp_path, case, references, outputs):
 def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
     output = tmp_path / "mirror.gds"
     run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
-    assert run.returncode != 0
-    assert message in run.stderr and len(run.stderr.strip().splitlines()) == 1
-    assert list(tmp_path.iterdir()) == []
+    failed_cleanly(run, message, tmp_path)
 
 
 # --------------------------------------------------------------------------

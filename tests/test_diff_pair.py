@@ -14,7 +14,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import PatternError
 from sunweave.primitives import diff_pair
 
-from conftest import CASES, ROOT, klayout
+from conftest import CASES, ROOT, failed_cleanly, klayout, port_cuts
 
 SCRIPT = ROOT / "cells" / "diff_pair" / "layout.py"
 DEMO   = ROOT / "cells" / "diff_pair" / "demo.toml"
@@ -74,22 +74,6 @@ def test_netlist_has_every_unit(kit):
 # Drawn layout
 # --------------------------------------------------------------------------
 
-def cut_centroid(layout, top, port):
-    """Mean x of the Via1 cuts under the Metal2 pin of one port."""
-    metal2_text = layout.layer(10, 25)
-    metal2_pin = layout.layer(10, 2)
-    via1 = layout.layer(19, 0)
-    texts = [shape.text for shape in top.shapes(metal2_text).each() if shape.text.string == port]
-    assert len(texts) == 1, f"port {port} has {len(texts)} labels"
-    point = texts[0].trans.disp
-    pins = [shape.box for shape in top.shapes(metal2_pin).each() if shape.box.contains(point)]
-    assert len(pins) == 1
-    cuts = db.Region(top.begin_shapes_rec(via1)) & db.Region(pins[0])
-    centres = [polygon.bbox().center().x for polygon in cuts.each()]
-    assert centres
-    return sum(centres) / len(centres) * layout.dbu
-
-
 @pytest.mark.parametrize("case", ["pair_fingers_8_16.toml", "pair_fingers_16_8.toml"])
 def test_drawn_centroids_coincide(tmp_path, case):
     output = tmp_path / "pair.gds"
@@ -99,7 +83,7 @@ def test_drawn_centroids_coincide(tmp_path, case):
     layout.read(str(output))
     top = layout.top_cell()
     for first, second in (("D1", "D2"), ("G1", "G2")):
-        assert abs(cut_centroid(layout, top, first) - cut_centroid(layout, top, second)) <= 0.005
+        assert abs(port_cuts(layout, top, first, 10, 19)[0] - port_cuts(layout, top, second, 10, 19)[0]) <= 0.005
 
 
 @pytest.mark.parametrize("case, message", [
@@ -110,9 +94,7 @@ def test_drawn_centroids_coincide(tmp_path, case):
 def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
     output = tmp_path / "pair.gds"
     run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
-    assert run.returncode != 0
-    assert message in run.stderr and len(run.stderr.strip().splitlines()) == 1
-    assert list(tmp_path.iterdir()) == []
+    failed_cleanly(run, message, tmp_path)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -125,6 +107,4 @@ def test_bad_demo_types_no_netlist(tmp_path, case, message):
     run = subprocess.run([sys.executable, str(ROOT / "cells" / "diff_pair" / "netlist.py"), str(CASES / case),
                           str(output)], cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                          capture_output=True, text=True, timeout=60)
-    assert run.returncode != 0
-    assert message in run.stderr and len(run.stderr.strip().splitlines()) == 1
-    assert list(tmp_path.iterdir()) == []
+    failed_cleanly(run, message, tmp_path)

@@ -14,7 +14,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import centroid, row_pattern
 from sunweave.primitives import emitter_array
 
-from conftest import CASES, ROOT, klayout
+from conftest import CASES, ROOT, failed_cleanly, klayout, port_cuts
 
 SCRIPT = ROOT / "cells" / "emitter_array" / "layout.py"
 DEMO   = ROOT / "cells" / "emitter_array" / "demo.toml"
@@ -94,22 +94,6 @@ def test_netlist_has_every_unit(kit):
 # Drawn layout
 # --------------------------------------------------------------------------
 
-def cut_centroid(layout, top, port):
-    """Mean x of the Via2 cuts under the Metal3 pin of one port."""
-    metal3_text = layout.layer(30, 25)
-    metal3_pin = layout.layer(30, 2)
-    via2 = layout.layer(29, 0)
-    texts = [shape.text for shape in top.shapes(metal3_text).each() if shape.text.string == port]
-    assert len(texts) == 1, f"port {port} has {len(texts)} labels"
-    point = texts[0].trans.disp
-    pins = [shape.box for shape in top.shapes(metal3_pin).each() if shape.box.contains(point)]
-    assert len(pins) == 1
-    cuts = db.Region(top.begin_shapes_rec(via2)) & db.Region(pins[0])
-    centres = [polygon.bbox().center().x for polygon in cuts.each()]
-    assert centres
-    return sum(centres) / len(centres) * layout.dbu, len(centres)
-
-
 @pytest.mark.parametrize("case, outputs", [("emitters_outputs_2.toml", 2), ("emitters_outputs_6.toml", 6)])
 def test_drawn_centroids_coincide(tmp_path, case, outputs):
     output = tmp_path / "emitters.gds"
@@ -118,8 +102,8 @@ def test_drawn_centroids_coincide(tmp_path, case, outputs):
     layout = db.Layout()
     layout.read(str(output))
     top = layout.top_cell()
-    reference, reference_cuts = cut_centroid(layout, top, "IREF")
-    tail, tail_cuts = cut_centroid(layout, top, "C")
+    reference, reference_cuts = port_cuts(layout, top, "IREF", 30, 29)
+    tail, tail_cuts = port_cuts(layout, top, "C", 30, 29)
     assert abs(reference - tail) <= GRID
     assert tail_cuts == outputs * reference_cuts
 
@@ -133,9 +117,7 @@ def test_drawn_centroids_coincide(tmp_path, case, outputs):
 def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
     output = tmp_path / "emitters.gds"
     run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
-    assert run.returncode != 0
-    assert message in run.stderr and len(run.stderr.strip().splitlines()) == 1
-    assert list(tmp_path.iterdir()) == []
+    failed_cleanly(run, message, tmp_path)
 
 
 # --------------------------------------------------------------------------
