@@ -35,9 +35,14 @@ benches: $(BENCHES)
 # Layouts and netlists
 # --------------------------------------------------------------------------
 
+# The kit's PCell library writes a preprocessed module to one fixed name in
+# the temporary folder and deletes it after import, so two klayout runs that
+# load SG13_dev at once can fail with FileNotFoundError. Each run therefore
+# gets its own TMPDIR under build/tmp.
 build/gds/%.gds: cells/%/layout.py cells/%/demo.toml $(SOURCES)
-	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -rd kit=$(KIT) -rd demo=cells/$*/demo.toml -rd output=$@ -r cells/$*/layout.py
+	@mkdir -p $(@D) build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -rd kit=$(KIT) -rd demo=cells/$*/demo.toml -rd output=$@ \
+	  -r cells/$*/layout.py
 
 build/netlists/%.spice: cells/%/netlist.py cells/%/demo.toml $(SOURCES)
 	@mkdir -p $(@D)

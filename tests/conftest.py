@@ -4,7 +4,9 @@
 # --------------------------------------------------------------------------
 
 import os
+import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -23,7 +25,10 @@ def kit():
 
 def klayout(script, variables, klayout_path=True, cwd=ROOT):
     """Runs a layout script under klayout -zz -r; returns the finished process."""
-    environment = dict(os.environ, KLAYOUT_PYTHONPATH=str(ROOT))
+    # The kit's PCell library writes and deletes one fixed file in the
+    # temporary folder, so every run gets a folder of its own.
+    scratch = tempfile.mkdtemp(prefix="klayout-")
+    environment = dict(os.environ, KLAYOUT_PYTHONPATH=str(ROOT), TMPDIR=scratch)
     if klayout_path:
         environment["KLAYOUT_PATH"] = str(Kit().root / KLAYOUT_FOLDER)
     else:
@@ -32,7 +37,10 @@ def klayout(script, variables, klayout_path=True, cwd=ROOT):
     for key, value in variables.items():
         command += ["-rd", f"{key}={value}"]
     command += ["-r", str(script)]
-    return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True, timeout=300)
+    try:
+        return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True, timeout=300)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
 
 
 def port_cuts(layout, top, port, metal, via):

@@ -7,9 +7,9 @@ from sunweave.primitives import cascode_mirror
 from sunweave.script import write_layout
 
 
-def build(kit, layout, demo):
+def build(kit, layout, demo, name):
     mirror = cascode_mirror.parameters(kit, **cascode_mirror.demo_parameters(demo, ring=True))
-    return cascode_mirror.draw(kit, layout, mirror, "cascode_mirror", demo["ring_width"], demo["ring_gap"])
+    return cascode_mirror.draw(kit, layout, mirror, name, demo["ring_width"], demo["ring_gap"])
 
 
 write_layout(build, globals())

@@ -7,9 +7,9 @@ from sunweave.primitives import cascode_mirror
 from sunweave.script import write_netlist
 
 
-def build(kit, demo):
+def build(kit, demo, name):
     mirror = cascode_mirror.parameters(kit, **cascode_mirror.demo_parameters(demo))
-    return cascode_mirror.netlist(mirror)
+    return cascode_mirror.netlist(mirror, name)
 
 
-write_netlist("cascode_mirror", build)
+write_netlist(build)

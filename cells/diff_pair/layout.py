@@ -7,9 +7,9 @@ from sunweave.primitives import diff_pair
 from sunweave.script import write_layout
 
 
-def build(kit, layout, demo):
+def build(kit, layout, demo, name):
     pair = diff_pair.parameters(kit, demo["w"], demo["l"], demo["fingers"], demo["dummies"])
-    return diff_pair.draw(kit, layout, pair, "diff_pair", demo["ring_width"], demo["ring_gap"])
+    return diff_pair.draw(kit, layout, pair, name, demo["ring_width"], demo["ring_gap"])
 
 
 write_layout(build, globals())

@@ -7,9 +7,9 @@ from sunweave.primitives import diff_pair
 from sunweave.script import write_netlist
 
 
-def build(kit, demo):
+def build(kit, demo, name):
     pair = diff_pair.parameters(kit, demo["w"], demo["l"], demo["fingers"], demo["dummies"])
-    return diff_pair.netlist(pair)
+    return diff_pair.netlist(pair, name)
 
 
-write_netlist("diff_pair", build)
+write_netlist(build)

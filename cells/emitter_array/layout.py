@@ -7,9 +7,9 @@ from sunweave.primitives import emitter_array
 from sunweave.script import write_layout
 
 
-def build(kit, layout, demo):
+def build(kit, layout, demo, name):
     array = emitter_array.from_demo(kit, demo)
-    return emitter_array.draw(kit, layout, array, "emitter_array", demo["ring_width"], demo["ring_gap"],
+    return emitter_array.draw(kit, layout, array, name, demo["ring_width"], demo["ring_gap"],
                               demo["well_ring_width"])
 
 

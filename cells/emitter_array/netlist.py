@@ -7,8 +7,8 @@ from sunweave.primitives import emitter_array
 from sunweave.script import write_netlist
 
 
-def build(kit, demo):
-    return emitter_array.netlist(emitter_array.from_demo(kit, demo))
+def build(kit, demo, name):
+    return emitter_array.netlist(emitter_array.from_demo(kit, demo), name)
 
 
-write_netlist("emitter_array", build)
+write_netlist(build)
