@@ -13,12 +13,13 @@ export PYTHONPATH         := $(CURDIR)
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH       := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
-CELLS    := diff_pair cascode_mirror emitter_array
+CELLS    := diff_pair cascode_mirror emitter_array resistor_string
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/emitters.spice \
-            build/benches/emitters_plain.spice
-REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt
+            build/benches/emitters_plain.spice build/benches/string.spice
+REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt \
+            build/reports/string_check.txt
 
 SOURCES  := $(wildcard sunweave/*.py sunweave/primitives/*.py)
 
