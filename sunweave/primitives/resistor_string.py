@@ -54,7 +54,7 @@ class ResistorString:
         return [f"T{tap}" for tap in range(self.taps + 1)] + ["VSS"]
 
     def node(self, position):
-        """Net below series position position + 1, for position 0 to segments."""
+        """Net between series positions position and position + 1, counted from 1; T0 for 0."""
         if position % self.section == 0:
             return f"T{position // self.section}"
         return f"N{position}"
