@@ -100,5 +100,12 @@ build/reports/emitter_check.txt:
 	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models/sg13g2_hbt_mod.lib > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
+# The string check reads the run logs and the report of the last sign-off run.
+build/reports/string_check.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) -m sunweave.string_check build/signoff/primitives/spec build/signoff/primitives/report.json \
+	  cells/resistor_string/demo.toml --limits signoff/primitives.limits.toml --kit $(PDK_ROOT)/$(KIT) > $@.partial \
+	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
+
 clean:
 	rm -rf build
