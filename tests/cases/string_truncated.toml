@@ -1,0 +1,3 @@
+segment_w = 2
+segment_l = 8
+segments = [8, 
