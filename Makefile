@@ -13,9 +13,9 @@ export PYTHONPATH         := $(CURDIR)
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH       := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
-CELLS    := diff_pair cascode_mirror emitter_array
-LAYOUTS  := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
+CELLS    := diff_pair cascode_mirror emitter_array cap_bank
+LAYOUTS  := $(CELLS:%=build/gds/%.gds) build/gds/cap_bank_3p.gds
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice
 BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/emitters.spice \
             build/benches/emitters_plain.spice
 REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt
@@ -48,8 +48,20 @@ build/netlists/%.spice: cells/%/netlist.py cells/%/demo.toml $(SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) cells/$*/netlist.py cells/$*/demo.toml $@
 
+# The single-group bank is a second demo of cap_bank, so its rules name
+# its parameters in cells/cap_bank instead of following the pattern.
+build/gds/cap_bank_3p.gds: cells/cap_bank/layout.py cells/cap_bank/bank_3p.toml $(SOURCES)
+	@mkdir -p $(@D) build/tmp/cap_bank_3p
+	TMPDIR=$(CURDIR)/build/tmp/cap_bank_3p $(KLAYOUT) -zz -rd kit=$(KIT) -rd demo=cells/cap_bank/bank_3p.toml \
+	  -rd output=$@ -r cells/cap_bank/layout.py
+
+build/netlists/cap_bank_3p.spice: cells/cap_bank/netlist.py cells/cap_bank/bank_3p.toml $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/cap_bank/netlist.py cells/cap_bank/bank_3p.toml $@
+
 update-netlists: $(NETLISTS)
 	for cell in $(CELLS); do cp build/netlists/$$cell.spice cells/$$cell/$$cell.spice; done
+	cp build/netlists/cap_bank_3p.spice cells/cap_bank/cap_bank_3p.spice
 
 # --------------------------------------------------------------------------
 # Benches
