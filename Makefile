@@ -17,7 +17,7 @@ CELLS    := diff_pair cascode_mirror emitter_array cap_bank
 LAYOUTS  := $(CELLS:%=build/gds/%.gds) build/gds/cap_bank_3p.gds
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice
 BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/emitters.spice \
-            build/benches/emitters_plain.spice
+            build/benches/emitters_plain.spice build/benches/bank.spice
 REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt
 
 SOURCES  := $(wildcard sunweave/*.py sunweave/primitives/*.py)
