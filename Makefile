@@ -18,7 +18,8 @@ LAYOUTS  := $(CELLS:%=build/gds/%.gds) build/gds/cap_bank_3p.gds
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice
 BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/emitters.spice \
             build/benches/emitters_plain.spice build/benches/bank.spice
-REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt
+REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt \
+            build/reports/bank_check.txt
 
 SOURCES  := $(wildcard sunweave/*.py sunweave/primitives/*.py)
 
@@ -109,6 +110,14 @@ build/reports/emitter_check.txt:
 	@mkdir -p $(@D)
 	$(PYTHON) -m sunweave.emitter_check build/signoff/primitives/spec cells/emitter_array/demo.toml \
 	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models/sg13g2_hbt_mod.lib > $@.partial \
+	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
+
+# The bank check reads the run logs and the matching sigma of the last
+# sign-off run, and the kit's capacitor models.
+build/reports/bank_check.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) -m sunweave.bank_check build/signoff/primitives/spec cells/cap_bank/demo.toml \
+	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models --report build/signoff/primitives/report.json > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
 clean:
