@@ -13,13 +13,13 @@ export PYTHONPATH         := $(CURDIR)
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH       := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
-CELLS    := diff_pair cascode_mirror emitter_array resistor_string
-LAYOUTS  := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
+CELLS    := diff_pair cascode_mirror emitter_array resistor_string cap_bank
+LAYOUTS  := $(CELLS:%=build/gds/%.gds) build/gds/cap_bank_3p.gds
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice
 BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/emitters.spice \
-            build/benches/emitters_plain.spice build/benches/string.spice
+            build/benches/emitters_plain.spice build/benches/string.spice build/benches/bank.spice
 REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt \
-            build/reports/string_check.txt
+            build/reports/string_check.txt build/reports/bank_check.txt
 
 SOURCES  := $(wildcard sunweave/*.py sunweave/primitives/*.py)
 
@@ -49,8 +49,20 @@ build/netlists/%.spice: cells/%/netlist.py cells/%/demo.toml $(SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) cells/$*/netlist.py cells/$*/demo.toml $@
 
+# The single-group bank is a second demo of cap_bank, so its rules name
+# its parameters in cells/cap_bank instead of following the pattern.
+build/gds/cap_bank_3p.gds: cells/cap_bank/layout.py cells/cap_bank/bank_3p.toml $(SOURCES)
+	@mkdir -p $(@D) build/tmp/cap_bank_3p
+	TMPDIR=$(CURDIR)/build/tmp/cap_bank_3p $(KLAYOUT) -zz -rd kit=$(KIT) -rd demo=cells/cap_bank/bank_3p.toml \
+	  -rd output=$@ -r cells/cap_bank/layout.py
+
+build/netlists/cap_bank_3p.spice: cells/cap_bank/netlist.py cells/cap_bank/bank_3p.toml $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/cap_bank/netlist.py cells/cap_bank/bank_3p.toml $@
+
 update-netlists: $(NETLISTS)
 	for cell in $(CELLS); do cp build/netlists/$$cell.spice cells/$$cell/$$cell.spice; done
+	cp build/netlists/cap_bank_3p.spice cells/cap_bank/cap_bank_3p.spice
 
 # --------------------------------------------------------------------------
 # Benches
@@ -105,6 +117,14 @@ build/reports/string_check.txt:
 	@mkdir -p $(@D)
 	$(PYTHON) -m sunweave.string_check build/signoff/primitives/spec build/signoff/primitives/report.json \
 	  cells/resistor_string/demo.toml --limits signoff/primitives.limits.toml --kit $(PDK_ROOT)/$(KIT) > $@.partial \
+	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
+
+# The bank check reads the run logs and the matching sigma of the last
+# sign-off run, and the kit's capacitor models.
+build/reports/bank_check.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) -m sunweave.bank_check build/signoff/primitives/spec cells/cap_bank/demo.toml \
+	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models --report build/signoff/primitives/report.json > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
 clean:
