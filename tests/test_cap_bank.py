@@ -43,6 +43,7 @@ METAL5    = (67, 0)
 TOPMETAL1 = (126, 0)
 VIA4      = (66, 0)
 TOPVIA2   = (133, 0)
+TOPMETAL2 = (134, 0)
 
 
 def demo(**changes):
@@ -216,8 +217,8 @@ def test_3p_bank_is_3_pf(kit):
     bank = cap_bank.parameters(kit, **cap_bank.demo_parameters(values))
     edge, scale = bank_check.read_core_model(models())
     area = bank_check.read_area_capacitance(models(), "cap_typ")
-    total = bank_check.group_capacitance_ff(9, bank.unit_w, bank.unit_l, area, edge, scale)
-    assert bank.groups == {"PLUS": 9} and bank.dummies == 0
+    total = bank_check.group_capacitance_ff(4, bank.unit_w, bank.unit_l, area, edge, scale)
+    assert bank.groups == {"PLUS": 4} and bank.dummies == 0
     assert abs(total / 3000 - 1) < 0.01
 
 
@@ -302,7 +303,13 @@ def test_every_unit_has_the_same_stubs(tmp_path, case, counts):
 def test_3p_bank_has_its_ports(tmp_path):
     layout, top = draw(tmp_path, DEMO_3P)
     assert labels(layout, top) == {"PLUS": 126, "MINUS": 67, "VSS": 8}
-    assert len(list(region(layout, top, MIM).each())) == 9
+    assert len(list(region(layout, top, MIM).each())) == 4
+
+
+@pytest.mark.parametrize("demo, buses", [(DEMO, 4 * 5), (DEMO_3P, 1 * 2)])
+def test_shield_buses_only_where_groups_are_matched(tmp_path, demo, buses):
+    layout, top = draw(tmp_path, demo)
+    assert region(layout, top, TOPMETAL2).count() == buses
 
 
 @pytest.mark.parametrize("case, message", [

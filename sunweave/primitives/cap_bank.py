@@ -171,7 +171,7 @@ class _Channels:
     lie SEPARATION apart and SEPARATION from the plates.
     """
 
-    def __init__(self, kit, canvas, groups):
+    def __init__(self, kit, canvas, groups, dummies):
         rule = kit.rule
         self.stub = canvas.snap_up(max(rule("TM1_a"), rule("TV2_a") + 2 * rule("TV2_c")))
         self.top_bus = canvas.snap_up(max(rule("TM2_a"), rule("TV2_a") + 2 * rule("TV2_d")))
@@ -179,27 +179,32 @@ class _Channels:
         self.bottom_bus = self.stub
         self.bottom_space = metal_space(kit, self.bottom_bus)
 
-        # Top-plate buses. Two VSS buses shield the group buses from the
-        # plates below and from the MINUS stubs above. In the 1:4 demo they
-        # brought the stray of A to MINUS from 0.43 fF to 0.24 fF above that
-        # of one B unit. The lower one takes the dummies' vias, so that the
-        # stubs end below the upper one.
+        # Top-plate buses. Where groups are matched, two VSS buses shield
+        # the group buses from the plates below and from the MINUS stubs
+        # above. In the 1:4 demo they brought the stray of A to MINUS from
+        # 0.43 fF to 0.24 fF above that of one B unit. The lower one takes
+        # the dummies' vias, so that the stubs end below the upper one. A
+        # single group has no ratio to keep and draws no shields.
+        if len(groups) > 1:
+            nets = [GROUND] + list(groups) + [GROUND]
+        else:
+            nets = list(groups) + ([GROUND] if dummies else [])
         self.top = []
         y = SEPARATION
-        for net in [GROUND] + list(groups) + [GROUND]:
+        for net in nets:
             self.top.append((net, (y, y + self.top_bus)))
             y += self.top_bus + self.top_space
         self.top_end = y - self.top_space
         self.landing = {}
         for net, bus in self.top:
             self.landing.setdefault(net, bus)
-        self.stub_end = self.top[-2][1][1]
+        self.stub_end = max(self.landing[net][1] for net in self.landing)
 
         # bottom-plate buses
         self.bottom = []
         self.bottom_start = self.top_end + SEPARATION
         y = self.bottom_start
-        for net in (GROUND, BOTTOM):
+        for net in ([GROUND] if dummies else []) + [BOTTOM]:
             self.bottom.append((net, (y, y + self.bottom_bus)))
             y += self.bottom_bus + self.bottom_space
         self.height = canvas.snap_up(y)
@@ -215,9 +220,9 @@ def draw(kit, layout, bank, name="cap_bank", ring_width=0.5, ring_gap=1.0):
 
     # Dummies reach VSS through the same stubs as the active units, so VSS
     # has buses beside the groups and beside MINUS in every channel.
-    top_nets = list(bank.groups) + [GROUND]
-    bottom_nets = [GROUND, BOTTOM]
-    channel = _Channels(kit, canvas, bank.groups)
+    channel = _Channels(kit, canvas, bank.groups, bank.dummies)
+    top_nets = list(bank.groups) + ([GROUND] if GROUND in channel.landing else [])
+    bottom_nets = [net for net, _ in channel.bottom]
     stub = channel.stub
 
     # unit pitch from the plate, MIM and stub spaces
@@ -305,7 +310,8 @@ def draw(kit, layout, bank, name="cap_bank", ring_width=0.5, ring_gap=1.0):
     core = from_db(top.bbox(), layout.dbu)
     inner, outer = guard_ring.draw(kit, layout, top, "ptap", ring_width, ring_gap, net=GROUND, around=core)
     ring_y = canvas.snap((inner.bottom + outer.bottom) / 2)
-    for spine, metal in ((top_spines[GROUND], "TopMetal1"), (bottom_spines[GROUND], "Metal5")):
+    ties = [(top_spines.get(GROUND), "TopMetal1"), (bottom_spines.get(GROUND), "Metal5")]
+    for spine, metal in [(spine, metal) for spine, metal in ties if spine is not None]:
         # The stack spans the spine's width so that each pad meets the
         # least metal area.
         x = canvas.snap((spine.left + spine.right) / 2)
