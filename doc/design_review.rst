@@ -10,12 +10,13 @@ Sunweave design review table
 
 This table follows each finding of the Design review of the architecture and
 each case of the second review of the plan to its fix and to the test or run
-that covers it. The project is at step 2 of the order of work (Sunweave
+that covers it. The project is at step 3 of the order of work (Sunweave
 architecture, section 11). The library skeleton, diff_pair, guard_ring,
-cascode_mirror and emitter_array exist, with the pair, mirror and emitters
-demo benches judged by ``signoff run signoff/primitives.toml``. A row whose
-test belongs to a later step names that step and is marked as not yet
-covered.
+cascode_mirror, emitter_array, resistor_string and cap_bank exist, with the
+pair, mirror, emitters, string and bank demo benches judged by
+``signoff run signoff/primitives.toml``. The matching rows of the mirror and
+the emitter array are not met yet. A row whose test belongs to a later step
+names that step and is marked as not yet covered.
 
 Every figure below is given with the run that made it. The first-cut deck is
 the pre-layout feasibility deck with ideal biases and ideal passives that the

@@ -22,6 +22,8 @@ The primitives built so far are listed below.
 | diff_pair  | w, l, fingers (one count or two), dummies | balun 1 pair, 80/0.13 um a side in 20 fingers, one dummy unit at each row end |
 | cascode_mirror | w, l, fingers, cascode w, l and fingers, ratio, references, dummies, bias resistor w and l | 1:4 mirror of the bias distribution, output held at VDD/2 |
 | emitter_array | outputs, dummies, emitter resistor w and l, follower and source w, l and fingers | balun 1 tail, one reference and 8 tail emitters at 0.175 mA a unit |
+| resistor_string | segment w and l, segments, taps, parallel, dummies | 4-tap divider across the supply, 8 segments of 2/8 um, one dummy at each row end |
+| cap_bank   | unit w and l, groups, dummies          | 1:4 bank of 10/10 um units with one ring of dummies, and cap_bank_3p, one group of four 22.3/22.3 um units |
 | guard_ring | kind (ptap or ntap), width, gap, net   | the ring around every demo instance |
 
 ### 1.1 diff_pair
@@ -97,6 +99,67 @@ The ring is one closed Activ and Metal1 shape with contacts along all four
 sides. A ptap ring carries pSD, and an ntap ring sits in an NWell that covers
 the ring and everything inside it. An ntap ring is at least 1 um wide.
 
+### 1.5 resistor_string
+
+The string is one row of identical rppd segments from the kit's PCell, drawn
+without bends. Every head carries the same Metal1, Via1 and Metal2 pad, and
+Metal2 bars join the series positions alternately at the top and the bottom
+of the row. Where one segment is too high in value, segments side by side at
+each position are joined at both ends. The string is cut into equal sections,
+one for each tap. Its bottom end is T0 and the top of section k is Tk, so the
+last tap is the top end. A dummy segment at each row end has both heads on
+the substrate ring.
+
+The ports of the demo cell are listed below. Each is a labelled Metal2 pin
+beside its joint, except VSS, which is the Metal1 strap of the ring.
+
+| port | function |
+|------|----------|
+| T0   | bottom end, held at VSS by the bench |
+| T1   | tap at one quarter of the string |
+| T2   | tap at the middle of the string |
+| T3   | tap at three quarters of the string |
+| T4   | top end, held at VDD by the bench |
+| VSS  | substrate ring, rppd bodies and dummies |
+
+A segment count that is no multiple of the taps, fewer than two taps, a count
+under one, and a segment w or l under the kit's rppd minimum or off the 5 nm
+grid are refused with a one-line error.
+
+### 1.6 cap_bank
+
+The bank is a grid of identical cap_cmim units from the kit's PCell. Units
+are assigned to groups in a pattern that is point-symmetric about the grid
+centre, so every group has its centroid there, and rings of dummy units
+surround the grid. Each group's top plates form one port named after the
+group, and the bottom plates of all active units form the common port MINUS.
+Every unit has the same two stubs. A TopMetal1 stub runs north from the top
+plate under the TopMetal2 buses of the channel above its row, and a Metal5
+stub runs south from the bottom plate over the Metal4 buses of the channel
+below. Only the via that picks the unit's own bus differs. Where groups are
+matched, VSS buses shield the group buses on both sides. Dummy units have
+both plates on VSS, and a substrate ring surrounds the bank.
+
+The ports of the 1:4 demo cell are listed below. A single-group bank such as
+cap_bank_3p has PLUS in place of A and B.
+
+| port  | function |
+|-------|----------|
+| A     | top plates of the one-unit group, TopMetal1 |
+| B     | top plates of the four-unit group, TopMetal1 |
+| MINUS | bottom plates of all active units, Metal5 |
+| VSS   | substrate ring and dummies, the Metal1 strap of the ring |
+
+The same generator draws the balun's single-group banks. A bank that holds
+no ratio is best drawn in few large units, because a row's channel costs the
+same whatever the unit size. cap_bank_3p holds four units of 22.3 um for
+2.998 pF by the kit's model.
+
+A group count under one, two groups of odd count, a unit side under the
+kit's cmim minimum or off the 5 nm grid, a unit above the kit's largest MIM
+area, and a group name that is no port name or clashes with MINUS or VSS are
+refused with a one-line error.
+
 ## 2 Sign-off
 
 The project needs the `signoff` command of this machine. Only a run whose
@@ -107,7 +170,7 @@ copies of the project's locked files and are never edited here.
 
 The results of `signoff run signoff/primitives.toml` on the demo cells are
 listed below. DRC with the kit's deck found no violation and LVS matched
-every device and port of all three cells. Each row figure is taken after
+every device and port of all six cells. Each row figure is taken after
 extraction, at its worst corner.
 
 | cell           | row or figure                         | result            | limit        |
@@ -116,23 +179,44 @@ extraction, at its worst corner.
 | cascode_mirror | mirror ratio error                    | 0.221 % at fast   | at most 1 %  |
 | emitter_array  | emitter ratio error                   | 0.578 % at slow   | at most 2 %  |
 | emitter_array  | emitter ratio error at ss, -40 C, 1.14 V | 0.601 %        | at most 2 %  |
+| resistor_string | string ratio error                   | 4.83e-5 % at fast | at most 0.5 % |
+| resistor_string | middle tap error, sigma of 30 samples at tt | 0.0659 %   | at most 0.25 % |
+| cap_bank       | bank ratio error                      | 0.140 % at slow   | at most 1 %  |
+| cap_bank       | group ratio deviation, sigma of 30 samples at tt | 0.143 % | at most 0.5 % |
 | diff_pair      | area and wiring capacitance           | 303.8 um2, 55.6 fF |             |
 | cascode_mirror | area and wiring capacitance           | 830.0 um2, 112.0 fF |            |
 | emitter_array  | area and wiring capacitance           | 1583.8 um2, 62.1 fF |            |
+| resistor_string | area and wiring capacitance          | 388.4 um2, 29.7 fF |             |
+| cap_bank       | area and wiring capacitance           | 13309 um2, 286.0 fF |            |
+| cap_bank_3p    | area and wiring capacitance           | 3761.3 um2, 60.7 fF |            |
+
+The matching rows of the mirror and the emitter array, mirror_match and
+emitter_match, are not met yet. Their benches print no signed deviation, and
+both rows stand in signoff/pending.
+
+The bank bench measures each group's capacitance from the current into the
+source that holds MINUS, so strays to the substrate and to the other group
+are left out. The strays to MINUS remain, and the extracted netlist of that
+run holds 1.47 fF of them on the one A unit against 1.23 fF on each B unit,
+which accounts for the 0.140 %.
 
 The last emitter row is the project's own, for the crossing where the
 base-current compensation has the least headroom. A stretch row also runs
 the array with QREF diode-connected and no compensation, as the reference of
 the hand check, and misses 2 % at slow with 2.77 %.
 
-Three hand checks compare figures with estimates, and each fails outside a
-factor of 1.5 of its estimate. `make test` writes them to build/reports/.
+Five hand checks compare figures with estimates. A sigma or a ratio error
+fails outside a factor of 1.5 of its estimate, and the tolerances of the
+voltage, current and capacitance comparisons are given in the table.
+`make test` writes them to build/reports/.
 
 | check                     | compares                                   | estimate from |
 |---------------------------|--------------------------------------------|---------------|
 | `python3 -m sunweave.pelgrom` | pair offset sigma, 1.49 mV             | the kit's sg13g2_lv_nmos_delvto_mm, 1.71 mV for 80/0.13 um a side |
 | `python3 -m sunweave.mirror_check` | mirror ratio error at each corner | output conductance times the Vds difference, over the output current |
 | `python3 -m sunweave.emitter_check` | emitter ratio error at each corner, with and without compensation | (N + 1)/beta without compensation, and self-heating and Early effect with it |
+| `python3 -m sunweave.string_check` | tap voltages within 1 % of the supply, string current within 2 %, at each corner, and middle tap sigma, 0.0659 % | k/n of the supply, the kit's rsh, width offsets, head resistance and temperature coefficients, and the kit's smm_rsh, smm_w and smm_l scaled over the segment area, 0.0723 % |
+| `python3 -m sunweave.bank_check` | group capacitance within 5 % at each corner, and ratio sigma, 0.143 % | unit count times the kit's cap_carea and edge term, and the kit's cap_carea_mm over the unit area, 0.112 % |
 
 ## 3 Use
 
@@ -140,11 +224,14 @@ Two commands build and check the project from the repository's root.
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds every layout, netlist and bench deck from source into build/ |
+| `make`      | builds every layout, netlist and bench deck from source into build/, safely with -j |
 | `make test` | runs the unit tests, `signoff run signoff/primitives.toml` and the hand checks |
 
 The build needs $PDK_ROOT with the ihp-sg13g2 kit, and klayout, xschem,
-magic, netgen, ngspice and signoff on PATH. `make update-netlists` copies
+magic, netgen, ngspice and signoff on PATH. Every klayout run of the
+Makefile has its own TMPDIR under build/tmp, because the kit's PCell library
+writes and deletes one fixed file in the temporary folder, and two runs that
+load it at once can fail. `make update-netlists` copies
 freshly typed netlists over the committed ones in cells/, and sign-off fails
 while a committed netlist differs from the one its script types out.
 .ci/run installs the Python packages and runs `make test` from a clean clone.
