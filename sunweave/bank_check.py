@@ -5,7 +5,6 @@
 
 import argparse
 import ast
-import json
 import math
 import re
 import sys
@@ -13,6 +12,7 @@ import tomllib
 from pathlib import Path
 
 from sunweave.band import BAND, judge
+from sunweave.figures import CheckError, read_log_figures, read_report_figure
 
 BENCH         = "bank"
 REPORT_FIGURE = "spec.bank_match"
@@ -34,16 +34,6 @@ CORNERS = {"tt": "cap_typ", "slow": "cap_bcs", "fast": "cap_wcs"}
 TOLERANCE = 0.05
 
 UM = 1e-6
-
-# ngspice prints every figure in exponent form, so a number cut short by a
-# truncated log loses its exponent and is refused.
-NUMBER = r"[-+]?\d\.\d+[eE][-+]\d+"
-ERRORS = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", re.IGNORECASE | re.MULTILINE)
-
-
-class CheckError(RuntimeError):
-    pass
-
 
 # --------------------------------------------------------------------------
 # Kit model files
@@ -182,42 +172,12 @@ def figure_name(group):
 
 
 def read_log(path, names):
-    """Figures printed once each as 'name = number' in one bench log."""
-    path = Path(path)
-    text = _read(path, "bench log")
-    failed = ERRORS.search(text)
-    if failed:
-        line = text[failed.start():].splitlines()[0].strip()
-        raise CheckError(f"bench log {path} reports an ngspice error: {line[:80]}")
-    figures = {}
-    for name in names:
-        lines = re.findall(rf"^{name}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
-        if not lines:
-            raise CheckError(f"bench log {path} has no figure {name}")
-        if len(lines) > 1:
-            raise CheckError(f"bench log {path} gives {name} {len(lines)} times")
-        if not re.fullmatch(NUMBER, lines[0]):
-            raise CheckError(f"bench log {path} gives {name} as {lines[0]!r}, which is no complete number")
-        figures[name] = float(lines[0])
-        if not figures[name] > 0:
-            raise CheckError(f"bench log {path} gives {name} as {lines[0]}, which is no capacitance")
+    """Group capacitances printed once each in one bench log, all positive."""
+    figures = read_log_figures(path, names)
+    for name, value in figures.items():
+        if not value > 0:
+            raise CheckError(f"bench log {path} gives {name} as {value!r}, which is no capacitance")
     return figures
-
-
-def read_report_figure(path, figure=REPORT_FIGURE):
-    try:
-        report = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise CheckError(f"signoff report {path} cannot be read: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise CheckError(f"signoff report {path} is not JSON: {error.msg} at line {error.lineno}") from None
-    figures = report.get("figures") if isinstance(report, dict) else None
-    if not isinstance(figures, dict) or figure not in figures:
-        raise CheckError(f"signoff report {path} has no figure {figure}")
-    value = figures[figure]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise CheckError(f"signoff report {path} gives {figure} as {value!r}, which is no positive number")
-    return float(value)
 
 
 # --------------------------------------------------------------------------
@@ -255,7 +215,7 @@ def check(spec, demo, models, report, corners=CORNERS):
             rows.append((corner, group, figures[figure_name(group)], estimate))
     sigma, factor = read_mismatch(models)
     estimate = ratio_sigma_pct(groups.values(), unit_w, unit_l, sigma, factor)
-    return rows, (read_report_figure(report), estimate)
+    return rows, (read_report_figure(report, REPORT_FIGURE), estimate)
 
 
 def deviation(measured, estimate):

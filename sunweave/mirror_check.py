@@ -4,50 +4,20 @@
 # --------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from sunweave.band import BAND, judge
+from sunweave.figures import CheckError, read_log_figures
 
 FIGURES = ("ratio_error_pct", "vds_difference_v", "out_conductance_us", "out_current_ua")
-
-# ngspice prints every figure in exponent form, so a number cut short by a
-# truncated log loses its exponent and is refused.
-NUMBER = r"[-+]?\d\.\d+[eE][-+]\d+"
-ERRORS = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", re.IGNORECASE | re.MULTILINE)
-
-
-class CheckError(RuntimeError):
-    pass
-
 
 def read_figures(path):
     """The four figures of one mirror bench log, as floats."""
     path = Path(path)
     if path.is_dir():
         path = path / "run.log"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CheckError(f"bench log {path} cannot be read: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise CheckError(f"bench log {path} is not text") from None
-    failed = ERRORS.search(text)
-    if failed:
-        line = text[failed.start():].splitlines()[0].strip()
-        raise CheckError(f"bench log {path} reports an ngspice error: {line[:80]}")
-
-    figures = {}
-    for name in FIGURES:
-        lines = re.findall(rf"^{name}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
-        if not lines:
-            raise CheckError(f"bench log {path} has no figure {name}")
-        if len(lines) > 1:
-            raise CheckError(f"bench log {path} gives {name} {len(lines)} times")
-        if not re.fullmatch(NUMBER, lines[0]):
-            raise CheckError(f"bench log {path} gives {name} as {lines[0]!r}, which is no complete number")
-        figures[name] = float(lines[0])
+    figures = read_log_figures(path, FIGURES)
     for name in ("ratio_error_pct", "out_conductance_us", "out_current_ua"):
         if figures[name] < 0:
             raise CheckError(f"bench log {path} gives {name} as {figures[name]!r}, which is negative")

@@ -3,6 +3,7 @@
 # Checked generator parameters
 # --------------------------------------------------------------------------
 
+import inspect
 import math
 import re
 
@@ -71,3 +72,21 @@ def finger_width(name, width, fingers, grid, least, most, needs):
         raise ParameterError(f"{name} finger width {width:g}/{fingers} = {finger:g} um is below the {least:g} um "
                              f"that {needs}")
     return finger
+
+
+def demo_keywords(function, demo, required=(), allowed=()):
+    """The keyword parameters of function held in a demo table.
+
+    The table must give every parameter that has no default and every key
+    of required, and may hold besides them only the keys of allowed.
+    """
+    signature = inspect.signature(function).parameters
+    names = list(signature)[1:]
+    needed = [name for name in names if signature[name].default is inspect.Parameter.empty]
+    missing = [name for name in needed + list(required) if name not in demo]
+    if missing:
+        raise ParameterError(f"demo parameters give no {', '.join(missing)}")
+    unknown = [key for key in demo if key not in names and key not in allowed]
+    if unknown:
+        raise ParameterError(f"demo parameters hold unknown keys: {', '.join(unknown)}")
+    return {name: demo[name] for name in names if name in demo}

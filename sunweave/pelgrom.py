@@ -4,7 +4,6 @@
 # --------------------------------------------------------------------------
 
 import argparse
-import json
 import math
 import re
 import sys
@@ -12,14 +11,11 @@ import tomllib
 from pathlib import Path
 
 from sunweave.band import BAND, judge
+from sunweave.figures import CheckError, read_report_figure
 
 MISMATCH_LIBRARY = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 THRESHOLD_PARAMETER = "sg13g2_lv_nmos_delvto_mm"
 REPORT_FIGURE = "spec.pair_offset"
-
-
-class CheckError(RuntimeError):
-    pass
 
 
 def read_parameter(path, name):
@@ -47,22 +43,6 @@ def pair_offset_sigma_mv(threshold_v_um, w_um, l_um):
     return math.sqrt(2) * threshold_v_um / math.sqrt(w_um * l_um) * 1000
 
 
-def read_report_figure(path, figure=REPORT_FIGURE):
-    try:
-        report = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise CheckError(f"signoff report {path} cannot be read: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise CheckError(f"signoff report {path} is not JSON: {error.msg} at line {error.lineno}") from None
-    figures = report.get("figures") if isinstance(report, dict) else None
-    if not isinstance(figures, dict) or figure not in figures:
-        raise CheckError(f"signoff report {path} has no figure {figure}")
-    value = figures[figure]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise CheckError(f"signoff report {path} gives {figure} as {value!r}, which is no positive number")
-    return float(value)
-
-
 def read_size(path):
     try:
         with open(path, "rb") as handle:
@@ -82,7 +62,7 @@ def main(argv=None):
         threshold = read_parameter(arguments.models, THRESHOLD_PARAMETER)
         w_um, l_um = read_size(arguments.demo)
         estimate = pair_offset_sigma_mv(threshold, w_um, l_um)
-        measured = read_report_figure(arguments.report)
+        measured = read_report_figure(arguments.report, REPORT_FIGURE)
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

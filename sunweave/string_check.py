@@ -4,7 +4,6 @@
 # --------------------------------------------------------------------------
 
 import argparse
-import json
 import math
 import re
 import sys
@@ -12,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 from sunweave.band import BAND, judge
+from sunweave.figures import CheckError, read_log_figures, read_log_text, read_report_figure
 
 BENCH       = "string"
 CORNERS     = ("tt", "slow", "fast")
@@ -38,16 +38,8 @@ CURRENT_TOLERANCE = 0.02
 DEMO_COUNTS = ("segments", "taps", "parallel")
 DEMO_SIZES  = ("segment_w", "segment_l")
 
-# ngspice prints every figure in exponent form, so a number cut short by a
-# truncated log loses its exponent and is refused.
-NUMBER = r"[-+]?\d\.\d+[eE][-+]\d+"
-ERRORS = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", re.IGNORECASE | re.MULTILINE)
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = ([-+]?\d+\.?\d*)", re.MULTILINE)
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
-
-
-class CheckError(RuntimeError):
-    pass
 
 
 # --------------------------------------------------------------------------
@@ -101,49 +93,17 @@ def read_corners(path):
 
 def read_log(path, taps):
     """Tap voltages, string current and analysis temperature of one run log."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CheckError(f"run log {path} cannot be read: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise CheckError(f"run log {path} is not text") from None
-    failed = ERRORS.search(text)
-    if failed:
-        line = text[failed.start():].splitlines()[0].strip()
-        raise CheckError(f"run log {path} reports an ngspice error: {line[:80]}")
-
-    values = {}
-    for name in [f"tap{tap}_v" for tap in range(1, taps + 1)] + ["string_current_ua"]:
-        found = re.findall(rf"^{name}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise CheckError(f"run log {path} prints {name} {len(found)} times, not once")
-        if not re.fullmatch(NUMBER, found[0]):
-            raise CheckError(f"run log {path} gives {name} as {found[0]!r}, which is no complete number")
-        values[name] = float(found[0])
+    text = read_log_text(path)
+    names = [f"tap{tap}_v" for tap in range(1, taps + 1)] + ["string_current_ua"]
+    values = read_log_figures(path, names, text)
     if not values["string_current_ua"] > 0:
-        raise CheckError(f"run log {path} gives string_current_ua as {values['string_current_ua']}, "
+        raise CheckError(f"bench log {path} gives string_current_ua as {values['string_current_ua']}, "
                          "which is not positive")
     temperatures = set(TEMPERATURE.findall(text))
     if len(temperatures) != 1:
-        raise CheckError(f"run log {path} names {len(temperatures)} analysis temperatures, not 1")
+        raise CheckError(f"bench log {path} names {len(temperatures)} analysis temperatures, not 1")
     values["temperature"] = float(temperatures.pop())
     return values
-
-
-def read_report_figure(path, figure=MATCH_ROW):
-    try:
-        report = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise CheckError(f"signoff report {path} cannot be read: {error.strerror}") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise CheckError(f"signoff report {path} is not JSON: {error}") from None
-    figures = report.get("figures") if isinstance(report, dict) else None
-    if not isinstance(figures, dict) or figure not in figures:
-        raise CheckError(f"signoff report {path} has no figure {figure}")
-    value = figures[figure]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise CheckError(f"signoff report {path} gives {figure} as {value!r}, which is no positive number")
-    return float(value)
 
 
 # --------------------------------------------------------------------------
@@ -337,7 +297,7 @@ def check(spec, report, demo_path, limits, kit):
     rsh = read_sheet_resistance(Path(kit) / RES_CORNERS, corners[TYPICAL]["section"])
     segment = segment_sigma_pct(model, rsh, demo, runs[TYPICAL]["temperature"])
     estimate = middle_tap_sigma_pct(segment, demo["segments"], taps)
-    measured = read_report_figure(report)
+    measured = read_report_figure(report, MATCH_ROW)
     rows.append(("match", TYPICAL, MATCH_ROW, measured, estimate, judge(measured, estimate)))
     return rows
 

@@ -344,8 +344,8 @@ def test_match_against_band(tmp_path, capsys, report, status):
 @pytest.mark.parametrize("case, message", [
     ("string_tt_truncated.txt", "tap3_v as '8.9999', which is no complete number"),
     ("string_tt_garbled.txt", "tap2_v as '5.999O944801e-01', which is no complete number"),
-    ("string_tt_no_current.txt", "prints string_current_ua 0 times"),
-    ("string_tt_twice.txt", "prints tap2_v 2 times"),
+    ("string_tt_no_current.txt", "has no figure string_current_ua"),
+    ("string_tt_twice.txt", "gives tap2_v 2 times"),
     ("string_tt_error.txt", "reports an ngspice error: Error: no such vector t5"),
 ])
 def test_bad_log_fails(tmp_path, capsys, case, message):

@@ -3,7 +3,6 @@
 # Common-centroid bank of cap_cmim units
 # --------------------------------------------------------------------------
 
-import inspect
 import re
 from dataclasses import dataclass
 
@@ -11,7 +10,7 @@ import klayout.db as db
 
 from sunweave.draw import Box, Canvas, boxes, from_db
 from sunweave.kit import KitError
-from sunweave.parameters import ParameterError, number, on_grid, whole
+from sunweave.parameters import ParameterError, demo_keywords, number, on_grid, whole
 from sunweave.pattern import PatternError, grid_pattern
 from sunweave.primitives import guard_ring
 
@@ -97,16 +96,7 @@ def parameters(kit, unit_w, unit_l, groups, dummies=1):
 
 def demo_parameters(demo, ring=False):
     """The keyword parameters held in a demo table, which must name each one it needs."""
-    signature = inspect.signature(parameters).parameters
-    names = list(signature)[1:]
-    needed = [name for name in names if signature[name].default is inspect.Parameter.empty]
-    missing = [name for name in needed + list(RING_KEYS if ring else ()) if name not in demo]
-    if missing:
-        raise ParameterError(f"demo parameters give no {', '.join(missing)}")
-    unknown = [key for key in demo if key not in names and key not in RING_KEYS]
-    if unknown:
-        raise ParameterError(f"demo parameters hold unknown keys: {', '.join(unknown)}")
-    return {name: demo[name] for name in names if name in demo}
+    return demo_keywords(parameters, demo, RING_KEYS if ring else (), RING_KEYS)
 
 
 # --------------------------------------------------------------------------

@@ -3,14 +3,13 @@
 # Tapped serpentine string of matched rppd segments
 # --------------------------------------------------------------------------
 
-import inspect
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from sunweave.draw import Box, Canvas, boxes, from_db
 from sunweave.kit import KitError
-from sunweave.parameters import ParameterError, number, on_grid, whole
+from sunweave.parameters import ParameterError, demo_keywords, number, on_grid, whole
 from sunweave.primitives import guard_ring
 
 RESISTOR = "rppd"
@@ -81,16 +80,7 @@ def parameters(kit, segment_w, segment_l, segments, taps, parallel=1, dummies=1)
 
 def demo_parameters(demo, ring=False):
     """The keyword parameters held in a demo table, which must name each one it needs."""
-    signature = inspect.signature(parameters).parameters
-    names = list(signature)[1:]
-    needed = [name for name in names if signature[name].default is inspect.Parameter.empty]
-    missing = [name for name in needed + list(RING_KEYS if ring else ()) if name not in demo]
-    if missing:
-        raise ParameterError(f"demo parameters give no {', '.join(missing)}")
-    unknown = [key for key in demo if key not in names and key not in RING_KEYS]
-    if unknown:
-        raise ParameterError(f"demo parameters hold unknown keys: {', '.join(unknown)}")
-    return {name: demo[name] for name in names if name in demo}
+    return demo_keywords(parameters, demo, RING_KEYS if ring else (), RING_KEYS)
 
 
 # --------------------------------------------------------------------------

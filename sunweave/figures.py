@@ -1,0 +1,68 @@
+# --------------------------------------------------------------------------
+# figures.py
+# Figures read from bench logs and sign-off reports
+# --------------------------------------------------------------------------
+
+import json
+import math
+import re
+from pathlib import Path
+
+# ngspice prints every figure in exponent form, so a number cut short by a
+# truncated log loses its exponent and is refused.
+NUMBER = r"[-+]?\d\.\d+[eE][-+]\d+"
+ERRORS = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", re.IGNORECASE | re.MULTILINE)
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def read_log_text(path):
+    """The text of one bench log that reports no ngspice error."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CheckError(f"bench log {path} cannot be read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise CheckError(f"bench log {path} is not text") from None
+    failed = ERRORS.search(text)
+    if failed:
+        line = text[failed.start():].splitlines()[0].strip()
+        raise CheckError(f"bench log {path} reports an ngspice error: {line[:80]}")
+    return text
+
+
+def read_log_figures(path, names, text=None):
+    """Figures printed once each as 'name = number' in one bench log."""
+    text = read_log_text(path) if text is None else text
+    figures = {}
+    for name in names:
+        lines = re.findall(rf"^{name}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
+        if not lines:
+            raise CheckError(f"bench log {path} has no figure {name}")
+        if len(lines) > 1:
+            raise CheckError(f"bench log {path} gives {name} {len(lines)} times")
+        if not re.fullmatch(NUMBER, lines[0]):
+            raise CheckError(f"bench log {path} gives {name} as {lines[0]!r}, which is no complete number")
+        figures[name] = float(lines[0])
+    return figures
+
+
+def read_report_figure(path, figure):
+    """One positive figure of a signoff report.json."""
+    try:
+        report = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise CheckError(f"signoff report {path} cannot be read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise CheckError(f"signoff report {path} is not JSON: it is not text") from None
+    except json.JSONDecodeError as error:
+        raise CheckError(f"signoff report {path} is not JSON: {error.msg} at line {error.lineno}") from None
+    figures = report.get("figures") if isinstance(report, dict) else None
+    if not isinstance(figures, dict) or figure not in figures:
+        raise CheckError(f"signoff report {path} has no figure {figure}")
+    value = figures[figure]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise CheckError(f"signoff report {path} gives {figure} as {value!r}, which is no positive number")
+    return float(value)
