@@ -10,8 +10,8 @@ class PatternError(ValueError):
     pass
 
 
-def row_pattern(counts, dummies=1, dummy="X"):
-    """One row of unit letters whose groups all share the row's centre."""
+def _checked(counts, dummies, where, odd_note=""):
+    """Unit counts and the one group of odd count, if any, or a PatternError."""
     counts = dict(counts)
     for name, count in counts.items():
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
@@ -21,23 +21,33 @@ def row_pattern(counts, dummies=1, dummy="X"):
 
     odd = [name for name, count in counts.items() if count % 2]
     if len(odd) > 1:
-        raise PatternError(f"units {', '.join(f'{n}={counts[n]}' for n in odd)} cannot share one centroid in a row: "
-                           "at most one group may have an odd count")
+        raise PatternError(f"units {', '.join(f'{n}={counts[n]}' for n in odd)} cannot share one centroid in a "
+                           f"{where}: at most one group may have an odd count{odd_note}")
+    return counts, odd
+
+
+def _interleaved(shares):
+    """Group names by largest deficit, each as often as its share."""
+    total = sum(shares.values())
+    placed = {name: 0 for name in shares}
+    order = []
+    for index in range(total):
+        def deficit(name):
+            return Fraction(shares[name] * (index + 1), total) - placed[name]
+        wanted = [name for name in shares if placed[name] < shares[name]]
+        chosen = max(wanted, key=lambda name: (deficit(name), -list(shares).index(name)))
+        placed[chosen] += 1
+        order.append(chosen)
+    return order
+
+
+def row_pattern(counts, dummies=1, dummy="X"):
+    """One row of unit letters whose groups all share the row's centre."""
+    counts, odd = _checked(counts, dummies, "row")
 
     # half row by largest deficit, then mirrored about the centre
-    half_total = sum(count // 2 for count in counts.values())
-    placed = {name: 0 for name in counts}
-    half = []
-    for index in range(half_total):
-        def deficit(name):
-            return Fraction(counts[name] // 2 * (index + 1), half_total) - placed[name]
-        wanted = [name for name in counts if placed[name] < counts[name] // 2]
-        chosen = max(wanted, key=lambda name: (deficit(name), -list(counts).index(name)))
-        placed[chosen] += 1
-        half.append(chosen)
-
-    middle = odd[:1]
-    units = half + middle + half[::-1]
+    half = _interleaved({name: count // 2 for name, count in counts.items()})
+    units = half + odd[:1] + half[::-1]
     return [dummy] * dummies + units + [dummy] * dummies
 
 
@@ -75,19 +85,9 @@ def grid_size(units, centre):
 
 def grid_pattern(counts, dummies=1, dummy="X"):
     """Rows of unit names, bottom row first, point-symmetric about the grid centre."""
-    counts = dict(counts)
-    if not counts:
+    if not dict(counts):
         raise PatternError("there must be at least one group")
-    for name, count in counts.items():
-        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
-            raise PatternError(f"unit count of {name} must be a whole number of at least 1, not {count!r}")
-    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
-        raise PatternError(f"dummies must be a whole number of at least 0, not {dummies!r}")
-
-    odd = [name for name, count in counts.items() if count % 2]
-    if len(odd) > 1:
-        raise PatternError(f"units {', '.join(f'{n}={counts[n]}' for n in odd)} cannot share one centroid in a "
-                           "grid: at most one group may have an odd count, which takes the centre unit")
+    counts, odd = _checked(counts, dummies, "grid", ", which takes the centre unit")
 
     rows, columns = grid_size(sum(counts.values()), bool(odd))
     grid = [[dummy] * columns for _ in range(rows)]
@@ -105,16 +105,8 @@ def grid_pattern(counts, dummies=1, dummy="X"):
                    if (row, column) < (rows - 1 - row, columns - 1 - column)), key=distance)
 
     # pairs by largest deficit, as in row_pattern
-    pairs = {name: count // 2 for name, count in counts.items()}
-    half_total = sum(pairs.values())
-    placed = {name: 0 for name in counts}
-    for index in range(half_total):
-        def deficit(name):
-            return Fraction(pairs[name] * (index + 1), half_total) - placed[name]
-        wanted = [name for name in counts if placed[name] < pairs[name]]
-        chosen = max(wanted, key=lambda name: (deficit(name), -list(counts).index(name)))
-        placed[chosen] += 1
-        row, column = half[index]
+    pairs = _interleaved({name: count // 2 for name, count in counts.items()})
+    for (row, column), chosen in zip(half, pairs):
         grid[row][column] = chosen
         grid[rows - 1 - row][columns - 1 - column] = chosen
 
