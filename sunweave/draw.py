@@ -8,6 +8,7 @@ import math
 import klayout.db as db
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+TOP_METALS = ["TopMetal1", "TopMetal2"]
 VIAS   = ["Via1", "Via2", "Via3", "Via4"]
 
 
@@ -173,7 +174,7 @@ class Canvas:
 
     def pin(self, metal, box, name):
         """A port: metal, its pin shape, and its text on datatype 25 of that metal."""
-        if metal not in METALS:
+        if metal not in METALS + TOP_METALS:
             raise DrawError(f"pin {name} must be on metal, not {metal}")
         self.rect(metal, box)
         self.rect(metal, box, "pin")

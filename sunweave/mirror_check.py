@@ -12,6 +12,7 @@ from sunweave.figures import CheckError, read_log_figures
 
 FIGURES = ("ratio_error_pct", "vds_difference_v", "out_conductance_us", "out_current_ua")
 
+
 def read_figures(path):
     """The four figures of one mirror bench log, as floats."""
     path = Path(path)

@@ -293,7 +293,7 @@ def draw(kit, layout, bank, name="cap_bank", ring_width=0.5, ring_gap=1.0):
 
     # ports of the groups and of MINUS
     for net in bank.groups:
-        _top_pin(canvas, top_spines[net], net)
+        canvas.pin("TopMetal1", top_spines[net], net)
     canvas.pin("Metal5", bottom_spines[BOTTOM], BOTTOM)
 
     # substrate ring, and both VSS spines down onto its lower side
@@ -338,10 +338,3 @@ def _top_via1(canvas, x, y):
     canvas.rect("Metal5", cut.grown(rule("TV1_c")))
     canvas.rect("TopVia1", cut)
     return cut
-
-
-def _top_pin(canvas, box, name):
-    """A port on TopMetal1, which Canvas.pin does not take."""
-    canvas.rect("TopMetal1", box, "pin")
-    x, y = box.centre
-    canvas.label("TopMetal1", canvas.snap(x), canvas.snap(y), name)
