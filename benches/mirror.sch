@@ -11,6 +11,7 @@ S {}
 E {}
 T {VOUT holds OUT at VDD/2, and VSTEP raises it by 10 mV for the second operating point.} 100 -110 0 0 0.2 0.2 {}
 T {XPROBE copies the bias of one output cascode finger, so that its Vdsat can be read after extraction.} 100 -80 0 0 0.2 0.2 {}
+T {XPROBEUNIT copies the bias of one mirror unit, so that its gm/Id can be read after extraction.} 100 -50 0 0 0.2 0.2 {}
 N 260 -370 260 -320 {lab=IREF}
 N 260 -320 320 -320 {lab=IREF}
 N 480 -320 600 -320 {lab=OUT}
@@ -46,8 +47,16 @@ EPROBED PD 0 OUT 0 1
 EPROBEG PG 0 IREF 0 1
 EPROBES PS 0 x1.so1 0 1
 XPROBE PD PG PS 0 sg13_lv_nmos w=5u l=0.5u ng=1
+
+* mirror unit probe, one unit of the demo mirror
+* The sources copy the gate line and the drain SR1 of the
+* reference unit and draw no current from them. The
+* probe's w, l and ng must follow the demo's mirror unit.
+EPROBEUD UD 0 x1.sr1 0 1
+EPROBEUG UG 0 x1.gate 0 1
+XPROBEUNIT UD UG 0 0 sg13_lv_nmos w=8u l=3u ng=2
 "}
-C {code_shown.sym} -560 -300 0 0 {name=CONTROL only_toplevel=true
+C {code_shown.sym} -560 -180 0 0 {name=CONTROL only_toplevel=true
 value="* defaults for a standalone run
 * signoff sets both again after these lines for each
 * corner, and the last .param wins.
@@ -63,11 +72,15 @@ set num_threads=1
 op
 let output = -i(vout)
 let reference = -i(vdd)
-let ratio_error_pct = abs(output / (4 * reference) - 1) * 100
+let ratio_deviation_pct = (output / (4 * reference) - 1) * 100
+let ratio_error_pct = abs(ratio_deviation_pct)
 let margin_v = v(out) - v(x1.so1) - @n.xprobe.nsg13_lv_nmos[vdss]
 let vds_difference_v = v(out) - v(x1.gate)
 let out_current_ua = output * 1e6
-print ratio_error_pct margin_v vds_difference_v out_current_ua
+print ratio_error_pct ratio_deviation_pct margin_v vds_difference_v out_current_ua
+let unit_gm_id = @n.xprobeunit.nsg13_lv_nmos[gm] / @n.xprobeunit.nsg13_lv_nmos[ids]
+let unit_probe_ratio = @n.xprobeunit.nsg13_lv_nmos[ids] / reference
+print unit_gm_id unit_probe_ratio
 echo \\"operating point in V: gate line $&v(x1.gate), IREF $&v(iref), reference link $&v(x1.sr1), output link $&v(x1.so1)\\"
 alter vstep dc = 0.01
 op

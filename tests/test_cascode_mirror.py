@@ -20,7 +20,7 @@ DEMO      = ROOT / "cells" / "cascode_mirror" / "demo.toml"
 COMMITTED = ROOT / "cells" / "cascode_mirror" / "cascode_mirror.spice"
 GRID      = 0.005
 
-DEMO_VALUES = dict(w=4, l=1.0, ratio=4, cascode_w=40, cascode_l=0.5, fingers=2, cascode_fingers=8)
+DEMO_VALUES = dict(w=8, l=3.0, ratio=4, cascode_w=20, cascode_l=0.5, fingers=2, cascode_fingers=4)
 
 
 def demo(**changes):
@@ -34,8 +34,8 @@ def demo(**changes):
 def test_demo_is_the_bias_mirror(kit):
     mirror = cascode_mirror.parameters(kit, **demo())
     assert mirror.counts == {"R": 1, "O": 4}
-    assert mirror.finger_width == 2 and mirror.cascode_finger_width == 5
-    assert mirror.pieces == (1, 4)
+    assert mirror.finger_width == 4 and mirror.cascode_finger_width == 5
+    assert mirror.pieces == (1, 2)
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -96,8 +96,8 @@ def test_netlist_has_every_unit(kit):
     assert lines[0] == ".subckt cascode_mirror IREF OUT VSS" and lines[-1] == ".ends"
     assert sum(line.startswith("XMR") for line in lines) == 1
     assert sum(line.startswith("XMO") for line in lines) == 4
-    assert sum(line.startswith("XCR") for line in lines) == 4
-    assert sum(line.startswith("XCO") for line in lines) == 16
+    assert sum(line.startswith("XCR") for line in lines) == 2
+    assert sum(line.startswith("XCO") for line in lines) == 8
     assert sum(line.startswith("XRB IREF GATE VSS rppd") for line in lines) == 1
     assert all(" m=" not in line for line in lines)
 
