@@ -70,10 +70,8 @@ value="* defaults for a standalone run
 .param vdd=1.2
 .param ibias=50u
 
-* The tail emitters sit at the QREF emitter potential to
-* within the ratio error of their 34 mV drop, so EREF serves
-* as the tail emitter too. The extracted netlist renames the
-* tail emitter nets, but keeps EREF.
+* Every emitter strap of the layout is labelled, so the
+* extracted netlist keeps EREF1 and EOUT1 by name.
 *
 * MBIAS has the current source's size, gate, source and
 * bulk, and carries its current, so its saturation voltage
@@ -82,17 +80,19 @@ value="* defaults for a standalone run
 .control
 set num_threads=1
 op
-let outputs = 8
+let ratio = 8
 let reference = i(viref)
 let tail = -i(vc)
-let ratio_error_pct = abs(tail / (outputs * reference) - 1) * 100
-let vce_tail_v = v(c) - v(x1.eref)
-let vce_ref_v = v(iref) - v(x1.eref)
+let ratio_deviation_pct = (tail / (ratio * reference) - 1) * 100
+let ratio_error_pct = abs(ratio_deviation_pct)
+let vce_tail_v = v(c) - v(x1.eout1)
+let vce_ref_v = v(iref) - v(x1.eref1)
 let source_margin_v = v(vdd) - v(base) - @n.xmbias.nsg13_lv_pmos[vdss]
 print ratio_error_pct
+print ratio_deviation_pct
 print vce_tail_v
 print vce_ref_v
 print source_margin_v
-echo \\"operating point in A and V, reference current $&reference, base $&v(base), reference emitter $&v(x1.eref)\\"
+echo \\"operating point in A and V, reference current $&reference, base $&v(base), reference emitter $&v(x1.eref1)\\"
 .endc
 "}

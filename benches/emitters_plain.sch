@@ -56,19 +56,21 @@ value="* defaults for a standalone run
 .param vdd=1.2
 .param ibias=50u
 
-* VBASE carries the base currents of QREF and of the eight
-* outputs. QREF keeps its name after extraction, so its own
-* base current is taken out by its probe, which leaves the
-* mean beta of the outputs.
+* VBASE carries the base currents of every reference and
+* output unit, so the collector currents of both over it give
+* their mean beta. No device is probed by name, because the
+* extracted netlist renames the units.
 .control
 set num_threads=1
 op
-let outputs = 8
+let ratio = 8
 let reference = i(viref)
 let tail = i(vtail)
-let ratio_error_pct = abs(tail / (outputs * reference) - 1) * 100
-let beta_output = tail / (i(vbase) - @q.x1.xqref.qnpn13g2[ib])
+let ratio_deviation_pct = (tail / (ratio * reference) - 1) * 100
+let ratio_error_pct = abs(ratio_deviation_pct)
+let beta_mean = (tail + reference - i(vbase)) / i(vbase)
 print ratio_error_pct
-print beta_output
+print ratio_deviation_pct
+print beta_mean
 .endc
 "}

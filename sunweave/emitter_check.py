@@ -8,10 +8,10 @@ import ast
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from sunweave.band import BAND, judge
+from sunweave.figures import CheckError, read_demo
 
 HBT_LIBRARY = "libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
 HBT_CELL    = "npn13G2"
@@ -34,10 +34,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 OPERATING_POINT = re.compile(rf"^operating point in A and V, reference current ({NUMBER}), "
                              rf"base ({NUMBER}), reference emitter ({NUMBER})\s*$", re.MULTILINE)
 TEMPERATURE = re.compile(rf"^Doing analysis at TEMP = ({NUMBER})", re.MULTILINE)
-
-
-class CheckError(RuntimeError):
-    pass
 
 
 # --------------------------------------------------------------------------
@@ -95,17 +91,6 @@ def read_model(path, names=("vef", "xis", "ea", "nf", "rth", "re")):
     return values
 
 
-def read_outputs(path):
-    try:
-        with open(path, "rb") as handle:
-            outputs = tomllib.load(handle)["outputs"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise CheckError(f"demo parameters {path} give no outputs: {error}") from None
-    if isinstance(outputs, bool) or not isinstance(outputs, int) or outputs < 1:
-        raise CheckError(f"demo parameters {path} give outputs as {outputs!r}, which is no count")
-    return outputs
-
-
 def read_log(path, figures, operating_point=False):
     """Figures printed once each as 'name = number', the temperature and, if asked, the operating point."""
     try:
@@ -139,11 +124,11 @@ def read_log(path, figures, operating_point=False):
 # Estimates
 # --------------------------------------------------------------------------
 
-def plain_error_pct(outputs, beta):
+def plain_error_pct(ratio, beta):
     """Ratio error of the uncompensated array: every base current comes out of the reference."""
     if not beta > 0:
         raise CheckError(f"beta {beta} is not positive")
-    return (outputs + 1) / beta * 100
+    return (ratio + 1) / beta * 100
 
 
 def compensated_error_pct(model, temperature_c, reference, base, emitter, vce_tail, vce_reference):
@@ -172,18 +157,19 @@ def compensated_error_pct(model, temperature_c, reference, base, emitter, vce_ta
 
 def check(spec, demo, models, corners=CORNERS, crossings=CROSSINGS):
     """Rows of (bench, corner, measured, estimate) for every run; raises CheckError on a bad input."""
-    outputs = read_outputs(demo)
+    counts = read_demo(demo, ("ratio", "references"))
+    ratio, references = counts["ratio"], counts["references"]
     model = read_model(models)
     rows = []
     for corner in corners:
-        run = read_log(Path(spec) / PLAIN / corner / "run.log", ("ratio_error_pct", "beta_output"))
-        rows.append((PLAIN, corner, run["ratio_error_pct"], plain_error_pct(outputs, run["beta_output"])))
+        run = read_log(Path(spec) / PLAIN / corner / "run.log", ("ratio_error_pct", "beta_mean"))
+        rows.append((PLAIN, corner, run["ratio_error_pct"], plain_error_pct(ratio, run["beta_mean"])))
         _positive(rows[-1])
     for corner in (*corners, *crossings):
         run = read_log(Path(spec) / COMPENSATED / corner / "run.log",
                        ("ratio_error_pct", "vce_tail_v", "vce_ref_v"), operating_point=True)
-        estimate = compensated_error_pct(model, run["temperature"], run["reference"], run["base"], run["emitter"],
-                                         run["vce_tail_v"], run["vce_ref_v"])
+        estimate = compensated_error_pct(model, run["temperature"], run["reference"] / references, run["base"],
+                                         run["emitter"], run["vce_tail_v"], run["vce_ref_v"])
         rows.append((COMPENSATED, corner, run["ratio_error_pct"], estimate))
         _positive(rows[-1])
     return rows
@@ -201,7 +187,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="emitter_check",
                                      description="emitter array ratio error against hand estimates")
     parser.add_argument("spec", help="signoff spec folder, with emitters/CORNER/run.log and emitters_plain/CORNER/run.log")
-    parser.add_argument("demo", help="demo parameters of the array, with outputs")
+    parser.add_argument("demo", help="demo parameters of the array, with ratio and references")
     parser.add_argument("--models", required=True, help="the kit's sg13g2_hbt_mod.lib")
     arguments = parser.parse_args(argv)
     try:

@@ -24,7 +24,7 @@ PITCH  = 6.7
 
 
 def demo_array(kit, **changes):
-    values = dict(outputs=8, resistor_w=2, resistor_l=1.2)
+    values = dict(ratio=8, resistor_w=2, resistor_l=1.2)
     values.update(changes)
     return emitter_array.parameters(kit, **values)
 
@@ -49,20 +49,29 @@ def test_pattern_centroids_coincide(outputs, reference_first):
     assert row.count("R") == 1 and row.count("O") == outputs
 
 
-@pytest.mark.parametrize("outputs, message", [
-    (7, "is odd"),
-    (1, "is odd"),
-    (0, "at least 1"),
-    (-2, "at least 1"),
-    (2.5, "whole number"),
+@pytest.mark.parametrize("references, outputs", [(1, 8), (2, 16), (4, 32), (3, 24)])
+def test_references_share_the_outputs_centroid(kit, references, outputs):
+    row = demo_array(kit, references=references).pattern()
+    assert row.count("R") == references and row.count("O") == outputs
+    assert abs(centroid(row, "R", PITCH) - centroid(row, "O", PITCH)) <= GRID
+
+
+@pytest.mark.parametrize("ratio, references, message", [
+    (7, 1, "cannot share one centroid"),
+    (1, 1, "cannot share one centroid"),
+    (3, 3, "cannot share one centroid"),
+    (0, 1, "at least 1"),
+    (8, 0, "at least 1"),
+    (2.5, 1, "whole number"),
 ])
-def test_impossible_output_count_is_refused(kit, outputs, message):
+def test_impossible_unit_count_is_refused(kit, ratio, references, message):
     with pytest.raises(ParameterError, match=message):
-        demo_array(kit, outputs=outputs)
+        demo_array(kit, ratio=ratio, references=references)
 
 
 @pytest.mark.parametrize("name, value, message", [
-    ("outputs", "eight", "whole number"),
+    ("ratio", "eight", "whole number"),
+    ("references", "two", "whole number"),
     ("resistor_l", "1.2 parsecs", "must be a length"),
     ("resistor_w", 0.495, "at least 0.5"),
     ("resistor_l", 1.202, "off the 5 nm grid"),
@@ -84,18 +93,29 @@ def test_netlist_has_every_unit(kit):
     assert sum(line.startswith("XQOUT") for line in lines) == 8
     assert sum(line.startswith("XROUT") for line in lines) == 8
     assert sum(line.startswith("XQDUMMY") for line in lines) == 2
-    assert "XQREF IREF BASE EREF VSS npn13G2 Nx=1" in lines
+    assert "XQREF1 IREF BASE EREF1 VSS npn13G2 Nx=1" in lines
     assert "XFOLLOWER VSS IREF BASE BASE sg13_lv_pmos w=32u l=0.13u ng=8" in lines
     assert "XSOURCE BASE VBP VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4" in lines
     assert all(" m=" not in line for line in lines)
+
+
+def test_netlist_numbers_several_references(kit):
+    lines = emitter_array.netlist(demo_array(kit, references=2)).splitlines()
+    assert sum(line.startswith("XQOUT") for line in lines) == 16
+    assert "XQREF1 IREF BASE EREF1 VSS npn13G2 Nx=1" in lines
+    assert "XQREF2 IREF BASE EREF2 VSS npn13G2 Nx=1" in lines
 
 
 # --------------------------------------------------------------------------
 # Drawn layout
 # --------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case, outputs", [("emitters_outputs_2.toml", 2), ("emitters_outputs_6.toml", 6)])
-def test_drawn_centroids_coincide(tmp_path, case, outputs):
+@pytest.mark.parametrize("case, ratio", [
+    ("emitters_ratio2_ref1.toml", 2),
+    ("emitters_ratio6_ref1.toml", 6),
+    ("emitters_ratio4_ref2.toml", 4),
+])
+def test_drawn_centroids_coincide(tmp_path, case, ratio):
     output = tmp_path / "emitters.gds"
     run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
     assert run.returncode == 0, run.stderr
@@ -105,13 +125,14 @@ def test_drawn_centroids_coincide(tmp_path, case, outputs):
     reference, reference_cuts = port_cuts(layout, top, "IREF", 30, 29)
     tail, tail_cuts = port_cuts(layout, top, "C", 30, 29)
     assert abs(reference - tail) <= GRID
-    assert tail_cuts == outputs * reference_cuts
+    assert tail_cuts == ratio * reference_cuts
 
 
 @pytest.mark.parametrize("case, message", [
     ("emitters_garbled.toml", "resistor_l must be a length"),
     ("emitters_truncated.toml", "cannot be read"),
-    ("emitters_no_outputs.toml", "have no outputs"),
+    ("emitters_no_ratio.toml", "give no ratio"),
+    ("emitters_unknown_key.toml", "unknown keys: dumies"),
     ("missing.toml", "are missing"),
 ])
 def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):

@@ -8,7 +8,7 @@ from sunweave.script import write_layout
 
 
 def build(kit, layout, demo, name):
-    array = emitter_array.from_demo(kit, demo)
+    array = emitter_array.parameters(kit, **emitter_array.demo_parameters(demo, ring=True))
     return emitter_array.draw(kit, layout, array, name, demo["ring_width"], demo["ring_gap"],
                               demo["well_ring_width"])
 

@@ -8,7 +8,8 @@ from sunweave.script import write_netlist
 
 
 def build(kit, demo, name):
-    return emitter_array.netlist(emitter_array.from_demo(kit, demo), name)
+    array = emitter_array.parameters(kit, **emitter_array.demo_parameters(demo))
+    return emitter_array.netlist(array, name)
 
 
 write_netlist(build)

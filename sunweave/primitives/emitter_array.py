@@ -9,8 +9,8 @@ import klayout.db as db
 
 from sunweave.draw import Box, Canvas, boxes, from_db
 from sunweave.kit import KitError
-from sunweave.parameters import ParameterError, finger_width, number, on_grid, whole
-from sunweave.pattern import row_pattern
+from sunweave.parameters import ParameterError, demo_keywords, finger_width, number, on_grid, whole
+from sunweave.pattern import PatternError, row_pattern
 from sunweave.primitives import guard_ring
 
 PORTS     = ["IREF", "C", "BASE", "VBP", "VDD", "VSS"]
@@ -18,6 +18,8 @@ NPN       = "npn13G2"
 RESISTOR  = "rppd"
 PMOS      = "sg13_lv_pmos"
 NPN_SIZE  = "Nx=1"
+
+RING_KEYS = ("ring_width", "ring_gap", "well_ring_width")
 
 # Collector buses above the row and the straps that cross them, um
 BUS_WIDTH   = 0.6
@@ -48,46 +50,45 @@ class Pmos:
 
 @dataclass
 class EmitterArray:
-    outputs: int         # output emitters beside the one reference
+    ratio: int           # output units for each reference unit
+    references: int      # reference units
     dummies: int         # dummy units at each row end
     resistor_w: float    # rppd width, um
     resistor_l: float    # rppd length, um
     follower: Pmos       # pmos follower from the QREF collector to the base line
     source: Pmos         # pmos current source that feeds the base line
 
+    @property
+    def counts(self):
+        return {"R": self.references, "O": self.references * self.ratio}
+
     def pattern(self):
-        return row_pattern({"R": 1, "O": self.outputs}, self.dummies)
+        try:
+            return row_pattern(self.counts, self.dummies)
+        except PatternError as error:
+            raise ParameterError(f"ratio {self.ratio} with {self.references} reference units: {error}") from None
 
 
-def parameters(kit, outputs, resistor_w, resistor_l, dummies=1,
+def parameters(kit, ratio, resistor_w, resistor_l, references=1, dummies=1,
                follower_w=32, follower_l=0.13, follower_fingers=8,
                source_w=16, source_l=0.5, source_fingers=4):
-    """Checked parameters of one reference and N output emitters."""
-    outputs = whole("outputs", outputs, minimum=1)
-    if outputs % 2:
-        raise ParameterError(f"outputs {outputs} is odd: the single reference takes the row centre, "
-                             "so the outputs must split evenly on its two sides")
+    """Checked parameters of the reference units and ratio times as many output units."""
+    ratio = whole("ratio", ratio, minimum=1)
+    references = whole("references", references, minimum=1)
     dummies = whole("dummies", dummies, minimum=0)
     resistor_w = on_grid("resistor_w", number("resistor_w", resistor_w, minimum=kit.length("rppd_minW")), kit.grid)
     resistor_l = on_grid("resistor_l", number("resistor_l", resistor_l, minimum=kit.length("rppd_minL")), kit.grid)
     follower = pmos_size(kit, "follower", follower_w, follower_l, follower_fingers)
     source = pmos_size(kit, "source", source_w, source_l, source_fingers)
-    array = EmitterArray(outputs=outputs, dummies=dummies, resistor_w=resistor_w, resistor_l=resistor_l,
-                         follower=follower, source=source)
+    array = EmitterArray(ratio=ratio, references=references, dummies=dummies, resistor_w=resistor_w,
+                         resistor_l=resistor_l, follower=follower, source=source)
     array.pattern()
     return array
 
 
-DEMO_KEYS = ("outputs", "dummies", "resistor_w", "resistor_l", "follower_w", "follower_l", "follower_fingers",
-             "source_w", "source_l", "source_fingers", "ring_width", "ring_gap", "well_ring_width")
-
-
-def from_demo(kit, demo):
-    """Checked parameters from a demo table, which must hold every key of DEMO_KEYS."""
-    missing = [key for key in DEMO_KEYS if key not in demo]
-    if missing:
-        raise ParameterError(f"demo parameters have no {', '.join(missing)}")
-    return parameters(kit, **{key: demo[key] for key in DEMO_KEYS[:10]})
+def demo_parameters(demo, ring=False):
+    """The keyword parameters held in a demo table, which must name each one it needs."""
+    return demo_keywords(parameters, demo, RING_KEYS if ring else (), RING_KEYS)
 
 
 def pmos_size(kit, name, w, l, fingers):
@@ -115,14 +116,13 @@ def minimum_pmos_finger(kit):
 
 def unit_names(array):
     """(npn, resistor, collector, emitter) names of each unit in row order."""
-    counts = {"O": 0, "X": 0}
+    counts = {"R": 0, "O": 0, "X": 0}
     names = []
     for unit in array.pattern():
-        if unit == "R":
-            names.append(("XQREF", "XRREF", "IREF", "EREF"))
-            continue
         counts[unit] += 1
-        if unit == "O":
+        if unit == "R":
+            names.append((f"XQREF{counts[unit]}", f"XRREF{counts[unit]}", "IREF", f"EREF{counts[unit]}"))
+        elif unit == "O":
             names.append((f"XQOUT{counts[unit]}", f"XROUT{counts[unit]}", "C", f"EOUT{counts[unit]}"))
         else:
             names.append((f"XQDUMMY{counts[unit]}", f"XRDUMMY{counts[unit]}", "VSS", "VSS"))
@@ -230,7 +230,7 @@ def draw(kit, layout, array, name="emitter_array", ring_width=0.5, ring_gap=1.0,
 
     # units
     pattern = array.pattern()
-    for index, (kind, (_, _, collector, _)) in enumerate(zip(pattern, unit_names(array))):
+    for index, (kind, (_, _, collector, emitter_net)) in enumerate(zip(pattern, unit_names(array))):
         x = index * pitch
         top.insert(db.CellInstArray(npn.cell.cell_index(), db.Trans(canvas.units(x), 0)))
         top.insert(db.CellInstArray(resistor.cell_index(), db.Trans(canvas.units(x + resistor_x),
@@ -257,6 +257,12 @@ def draw(kit, layout, array, name="emitter_array", ring_width=0.5, ring_gap=1.0,
         head = upper_head.moved(x, 0)
         head_y = canvas.snap((head.bottom + head.top) / 2)
         canvas.rect("Metal2", Box(x - half, head_y, x + half, emitter.bottom + enclosure))
+
+        # Extraction cannot tell symmetric units apart, so each emitter strap
+        # is labelled with its net, which keeps EREF1 and the others by name
+        # for the benches' probes.
+        if kind != "X":
+            canvas.label("Metal2", x, canvas.snap((head_y + emitter.bottom) / 2), emitter_net)
         canvas.via_stack(Box(head.left + enclosure, head_y - via / 2, head.right - enclosure, head_y + via / 2),
                          "Metal1", "Metal2")
 

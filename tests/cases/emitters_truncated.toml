@@ -3,7 +3,8 @@
 # Cut off inside a key
 # --------------------------------------------------------------------------
 
-outputs          = 2
+ratio            = 2
+references       = 1
 dummies          = 2
 resistor_w       = 2.0
 resistor_l       = 1.2
