@@ -1,11 +1,12 @@
 # --------------------------------------------------------------------------
 # figures.py
-# Figures read from bench logs and sign-off reports
+# Bench logs, sign-off reports and demo values for the checks
 # --------------------------------------------------------------------------
 
 import json
 import math
 import re
+import tomllib
 from pathlib import Path
 
 # ngspice prints every figure in exponent form, so a number cut short by a
@@ -66,3 +67,26 @@ def read_report_figure(path, figure):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise CheckError(f"signoff report {path} gives {figure} as {value!r}, which is no positive number")
     return float(value)
+
+
+def read_demo(path, counts=(), sizes=()):
+    """Counts and sizes in um of one demo file."""
+    try:
+        with open(path, "rb") as handle:
+            demo = tomllib.load(handle)
+    except OSError as error:
+        raise CheckError(f"demo parameters {path} cannot be read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"demo parameters {path} are not TOML: {error}") from None
+    values = {}
+    for name in counts:
+        value = demo.get(name)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise CheckError(f"demo parameters {path} give {name} as {value!r}, which is no count")
+        values[name] = value
+    for name in sizes:
+        value = demo.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+            raise CheckError(f"demo parameters {path} give {name} as {value!r}, which is no size in um")
+        values[name] = float(value)
+    return values

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from sunweave.band import BAND, judge
 from sunweave.figures import CheckError, read_log_figures, read_log_text, read_report_figure
+from sunweave.figures import read_demo as read_demo_values
 
 BENCH       = "string"
 CORNERS     = ("tt", "slow", "fast")
@@ -58,18 +59,7 @@ def _read_toml(path, what):
 
 def read_demo(path):
     """Segment size in um and the counts of the demo string."""
-    demo = _read_toml(path, "demo parameters")
-    values = {}
-    for name in DEMO_COUNTS:
-        value = demo.get(name)
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise CheckError(f"demo parameters {path} give {name} as {value!r}, which is no count")
-        values[name] = value
-    for name in DEMO_SIZES:
-        value = demo.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise CheckError(f"demo parameters {path} give {name} as {value!r}, which is no size in um")
-        values[name] = float(value)
+    values = read_demo_values(path, DEMO_COUNTS, DEMO_SIZES)
     if values["segments"] % values["taps"] or values["taps"] % 2:
         raise CheckError(f"demo parameters {path} give {values['segments']} segments in {values['taps']} taps, "
                          "which is no even number of equal sections")
