@@ -14,12 +14,13 @@ export KLAYOUT_PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH       := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
 CELLS    := diff_pair cascode_mirror emitter_array resistor_string cap_bank
-LAYOUTS  := $(CELLS:%=build/gds/%.gds) build/gds/cap_bank_3p.gds
-NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice
+LAYOUTS  := $(CELLS:%=build/gds/%.gds) build/gds/cap_bank_3p.gds build/gds/emitter_tail.gds
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice build/netlists/emitter_tail.spice
 BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/emitters.spice \
-            build/benches/emitters_plain.spice build/benches/string.spice build/benches/bank.spice
+            build/benches/emitters_plain.spice build/benches/string.spice build/benches/bank.spice \
+            build/benches/tail.spice build/benches/sink.spice
 REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt \
-            build/reports/string_check.txt build/reports/bank_check.txt
+            build/reports/string_check.txt build/reports/bank_check.txt build/reports/mismatch_check.txt
 
 SOURCES  := $(wildcard sunweave/*.py sunweave/primitives/*.py)
 
@@ -60,9 +61,20 @@ build/netlists/cap_bank_3p.spice: cells/cap_bank/netlist.py cells/cap_bank/bank_
 	@mkdir -p $(@D)
 	$(PYTHON) cells/cap_bank/netlist.py cells/cap_bank/bank_3p.toml $@
 
+# The balun tail is a second demo of emitter_array in the same way.
+build/gds/emitter_tail.gds: cells/emitter_array/layout.py cells/emitter_array/tail.toml $(SOURCES)
+	@mkdir -p $(@D) build/tmp/emitter_tail
+	TMPDIR=$(CURDIR)/build/tmp/emitter_tail $(KLAYOUT) -zz -rd kit=$(KIT) -rd demo=cells/emitter_array/tail.toml \
+	  -rd output=$@ -r cells/emitter_array/layout.py
+
+build/netlists/emitter_tail.spice: cells/emitter_array/netlist.py cells/emitter_array/tail.toml $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/emitter_array/netlist.py cells/emitter_array/tail.toml $@
+
 update-netlists: $(NETLISTS)
 	for cell in $(CELLS); do cp build/netlists/$$cell.spice cells/$$cell/$$cell.spice; done
 	cp build/netlists/cap_bank_3p.spice cells/cap_bank/cap_bank_3p.spice
+	cp build/netlists/emitter_tail.spice cells/emitter_array/emitter_tail.spice
 
 # --------------------------------------------------------------------------
 # Benches
@@ -125,6 +137,15 @@ build/reports/bank_check.txt:
 	@mkdir -p $(@D)
 	$(PYTHON) -m sunweave.bank_check build/signoff/primitives/spec cells/cap_bank/demo.toml \
 	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models --report build/signoff/primitives/report.json > $@.partial \
+	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
+
+# The mismatch check reads the matching sigmas and the typical bench logs
+# of the last sign-off run, and the kit's mismatch models.
+build/reports/mismatch_check.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) -m sunweave.mismatch build/signoff/primitives/spec build/signoff/primitives/report.json \
+	  cells/cascode_mirror/demo.toml cells/emitter_array/demo.toml \
+	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
 clean:

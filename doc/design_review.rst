@@ -13,10 +13,10 @@ each case of the second review of the plan to its fix and to the test or run
 that covers it. The project is at step 3 of the order of work (Sunweave
 architecture, section 11). The library skeleton, diff_pair, guard_ring,
 cascode_mirror, emitter_array, resistor_string and cap_bank exist, with the
-pair, mirror, emitters, string and bank demo benches judged by
-``signoff run signoff/primitives.toml``. The matching rows of the mirror and
-the emitter array are not met yet. A row whose test belongs to a later step
-names that step and is marked as not yet covered.
+pair, mirror, emitters, string, bank and tail demo benches judged by
+``signoff run signoff/primitives.toml``, which ends SIGNOFF PASS. A row whose
+test belongs to a later step names that step and is marked as not yet
+covered.
 
 Every figure below is given with the run that made it. The first-cut deck is
 the pre-layout feasibility deck with ideal biases and ideal passives that the
@@ -90,7 +90,7 @@ in its order, with the severity it gives them.
      - Plain long-channel sinks for M7S and M9S. The cascoded mirror is used
        only in the bias distribution, where drains sit near 0.6 V.
      - Step 2, mirror demo bench, signed off after extraction at tt, slow
-       and fast with the output cascode 0.085 V above Vdsat at slow. Step 4,
+       and fast with the output cascode 0.090 V above Vdsat at slow. Step 4,
        op bench.
      - mirror part covered, op bench not yet covered
    * - 6
@@ -101,9 +101,9 @@ in its order, with the severity it gives them.
      - Base-current compensation in the emitter array, drawn as the pmos
        follower of case 2 in section 2.
      - Step 2, emitters demo bench at every corner. After extraction the
-       compensated ratio error was 0.41, 0.58 and 0.21 % at tt, slow and
-       fast, against 1.12, 2.77 and 0.32 % uncompensated, in
-       ``signoff run signoff/primitives.toml``.
+       compensated ratio error of the 4:32 demo was 0.060, 0.119 and
+       0.008 % at tt, slow and fast, against 1.12, 2.76 and 0.33 %
+       uncompensated, in ``signoff run signoff/primitives.toml``.
      - covered
    * - 7
      - Equation 5 gave a G_B of 0.26 where the first-cut block gave 0.12 to
@@ -213,7 +213,8 @@ section 1.
      - Step 2, emitters demo bench, also run at the ss, -40 C, 1.14 V
        crossing by the project row emitter_ratio_cold_low, with Vds less
        Vdsat printed for the pmos current source. After extraction that
-       row gave 0.60 % with the source 0.115 V above its Vdsat.
+       row gave 0.097 % for the 4:32 demo with the source 0.098 V above its
+       Vdsat.
      - covered
    * - 3
      - One replica of 10 uA at about 1.6/0.13 um sets the current of both M6
@@ -350,3 +351,43 @@ again and draws every instance anew, and then the analysis. The seed must be
 set before every ``reset``, the first included, because the draw of the first
 parse differs from one ngspice run to the next. The same seed always gives
 the same draw.
+
+
+3  Findings of the review of the mismatch rows and the tail window
+===================================================================
+
+The Design review of the architecture, section 4, adds findings from
+finding 13 on. Those covered so far are listed below in the form of
+section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 16 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 13
+     - The plan left 10 mV between the tail node and the Vce that Q5
+       needs, and the kit's npn13G2 model is fitted only from 0.4 V of Vce.
+       The kit draws qarea once per instance, and the 1:8 demo array with
+       33 mV of degeneration spread its signed ratio by 5.76 % (sigma of 30
+       samples at tt after extraction) against the 2 % of emitter_match.
+       The 1:8 array at 110 mV and the 2:16 array at 70 mV, where the
+       architecture's estimate gives 2 %, spread by 2.78 % and 2.67 %.
+     - high
+     - The tail window of Sunweave architecture, section 2.2, and the
+       array counted in instances. The demo array is 4:32 at 97 mV of
+       degeneration, with 0.52 V of tail Vce at ss, -40 C, 1.14 V. The
+       balun tail stays 1:8 at 50 mV as emitter_tail, whose sigma of
+       4.55 % the balun's sampled rows judge. Its floor is 0.479 V at the
+       hot low crossing, and its collector node needs a base line bypass
+       of about 2 pF to stay near 40 fF at 1.45 GHz.
+     - Step 3, emitter_match in ``signoff run signoff/primitives.toml``
+       (1.02 %), the tail_ratio row of emitter_tail, and the study
+       Emitter array arrangements and the balun tail (``python3
+       studies/tail_array.py``). Step 4, op bench with the tail's Vce.
+     - demo covered, op bench not yet covered

@@ -21,7 +21,7 @@ The primitives built so far are listed below.
 |------------|----------------------------------------|---------------|
 | diff_pair  | w, l, fingers (one count or two), dummies | balun 1 pair, 80/0.13 um a side in 20 fingers, one dummy unit at each row end |
 | cascode_mirror | w, l, fingers, cascode w, l and fingers, ratio, references, dummies, bias resistor w and l | 1:4 mirror of the bias distribution, output held at VDD/2 |
-| emitter_array | outputs, dummies, emitter resistor w and l, follower and source w, l and fingers | balun 1 tail, one reference and 8 tail emitters at 0.175 mA a unit |
+| emitter_array | ratio, reference units, dummies, emitter resistor w and l, follower and source w, l and fingers | 4:32 array at about 100 mV of degeneration, and emitter_tail, the balun 1 tail of one reference and 8 output units at about 50 mV |
 | resistor_string | segment w and l, segments, taps, parallel, dummies | 4-tap divider across the supply, 8 segments of 2/8 um, one dummy at each row end |
 | cap_bank   | unit w and l, groups, dummies          | 1:4 bank of 10/10 um units with one ring of dummies, and cap_bank_3p, one group of four 22.3/22.3 um units |
 | guard_ring | kind (ptap or ntap), width, gap, net   | the ring around every demo instance |
@@ -74,9 +74,11 @@ The ports of the demo cell are listed below.
 
 ### 1.3 emitter_array
 
-The array is one row of the kit's own npn13G2 cells, a reference QREF in the
-middle of N outputs with dummies at both ends, each with its own rppd emitter
-resistor. A pmos follower with its source on the base line and its gate on
+The array is one row of the kit's own npn13G2 cells, reference units
+interleaved with ratio times as many output units about one centroid, with
+dummies at both ends, each with its own rppd emitter resistor. Each emitter
+strap carries a label with its net, so extraction keeps the names that the
+benches probe. A pmos follower with its source on the base line and its gate on
 the QREF collector supplies all base currents, so they do not load the
 reference, and it holds the QREF collector below the base line. A pmos
 current source from VDD, biased at VBP, feeds the follower. Each pmos sits in
@@ -169,30 +171,38 @@ items, which CI prints. The locked specification tables in signoff/ are
 copies of the project's locked files and are never edited here.
 
 The results of `signoff run signoff/primitives.toml` on the demo cells are
-listed below. DRC with the kit's deck found no violation and LVS matched
-every device and port of all six cells. Each row figure is taken after
-extraction, at its worst corner.
+listed below. The run ends SIGNOFF PASS. DRC with the kit's deck found no
+violation and LVS matched every device and port of all seven cells. Each row
+figure is taken after extraction, at its worst corner.
 
 | cell           | row or figure                         | result            | limit        |
 |----------------|---------------------------------------|-------------------|--------------|
 | diff_pair      | pair offset, sigma of 30 samples at tt | 1.49 mV          | at most 3 mV |
-| cascode_mirror | mirror ratio error                    | 0.221 % at fast   | at most 1 %  |
-| emitter_array  | emitter ratio error                   | 0.578 % at slow   | at most 2 %  |
-| emitter_array  | emitter ratio error at ss, -40 C, 1.14 V | 0.601 %        | at most 2 %  |
+| cascode_mirror | mirror ratio error                    | 0.151 % at fast   | at most 1 %  |
+| cascode_mirror | output current deviation, sigma of 30 samples at tt | 0.552 % | at most 1 % |
+| emitter_array  | emitter ratio error                   | 0.119 % at slow   | at most 2 %  |
+| emitter_array  | emitter ratio error at ss, -40 C, 1.14 V | 0.097 %        | at most 2 %  |
+| emitter_array  | tail current deviation, sigma of 30 samples at tt | 1.02 % | at most 2 % |
+| emitter_tail   | tail ratio error, collectors at the tail window's floor | 0.197 % at fast | at most 2 % |
 | resistor_string | string ratio error                   | 4.83e-5 % at fast | at most 0.5 % |
 | resistor_string | middle tap error, sigma of 30 samples at tt | 0.0659 %   | at most 0.25 % |
 | cap_bank       | bank ratio error                      | 0.140 % at slow   | at most 1 %  |
 | cap_bank       | group ratio deviation, sigma of 30 samples at tt | 0.143 % | at most 0.5 % |
 | diff_pair      | area and wiring capacitance           | 303.8 um2, 55.6 fF |             |
-| cascode_mirror | area and wiring capacitance           | 830.0 um2, 112.0 fF |            |
-| emitter_array  | area and wiring capacitance           | 1583.8 um2, 62.1 fF |            |
+| cascode_mirror | area and wiring capacitance           | 791.7 um2, 90.0 fF |             |
+| emitter_array  | area and wiring capacitance           | 6531.7 um2, 235.9 fF |           |
+| emitter_tail   | area and wiring capacitance           | 1674.7 um2, 64.8 fF |            |
 | resistor_string | area and wiring capacitance          | 388.4 um2, 29.7 fF |             |
 | cap_bank       | area and wiring capacitance           | 13309 um2, 286.0 fF |            |
 | cap_bank_3p    | area and wiring capacitance           | 3761.3 um2, 60.7 fF |            |
 
-The matching rows of the mirror and the emitter array, mirror_match and
-emitter_match, are not met yet. Their benches print no signed deviation, and
-both rows stand in signoff/pending.
+The demo mirror meets its matching row, mirror_match, with the sizing that
+the Mirror matching study chose, and the 4:32 demo array meets emitter_match
+with the arrangement that the study Emitter array arrangements and the balun
+tail chose. The tail_ratio row is the project's own, and applies the
+specification's 2 % of emitter_ratio to emitter_tail with its collectors at
+0.469 V. The tail's sigma of 4.55 % is not held by a primitive row, because
+the balun's sampled rows judge it.
 
 The bank bench measures each group's capacitance from the current into the
 source that holds MINUS, so strays to the substrate and to the other group
@@ -203,9 +213,9 @@ which accounts for the 0.140 %.
 The last emitter row is the project's own, for the crossing where the
 base-current compensation has the least headroom. A stretch row also runs
 the array with QREF diode-connected and no compensation, as the reference of
-the hand check, and misses 2 % at slow with 2.77 %.
+the hand check, and misses 2 % at slow with 2.76 %.
 
-Five hand checks compare figures with estimates. A sigma or a ratio error
+Six hand checks compare figures with estimates. A sigma or a ratio error
 fails outside a factor of 1.5 of its estimate, and the tolerances of the
 voltage, current and capacitance comparisons are given in the table.
 `make test` writes them to build/reports/.
@@ -217,6 +227,20 @@ voltage, current and capacitance comparisons are given in the table.
 | `python3 -m sunweave.emitter_check` | emitter ratio error at each corner, with and without compensation | (N + 1)/beta without compensation, and self-heating and Early effect with it |
 | `python3 -m sunweave.string_check` | tap voltages within 1 % of the supply, string current within 2 %, at each corner, and middle tap sigma, 0.0659 % | k/n of the supply, the kit's rsh, width offsets, head resistance and temperature coefficients, and the kit's smm_rsh, smm_w and smm_l scaled over the segment area, 0.0723 % |
 | `python3 -m sunweave.bank_check` | group capacitance within 5 % at each corner, and ratio sigma, 0.143 % | unit count times the kit's cap_carea and edge term, and the kit's cap_carea_mm over the unit area, 0.112 % |
+| `python3 -m sunweave.mismatch` | mirror ratio sigma, 0.552 %, and emitter ratio sigma, 1.02 % | the kit's lv nmos delvto, factuo, dw and dl at the gm/Id of the bench's unit probe, 0.534 %, and the kit's npn13G2 qarea and rppd mismatch shared by the emitter degeneration, 1.15 % |
+
+The mirror bench reads gm/Id from XPROBEUNIT, a copy of one mirror unit on
+the gate line, and the probe's w, l and ng must follow the mirror unit of the
+demo. The mismatch check refuses that gm/Id when the probe's current differs
+from the reference unit's by more than 1 %.
+
+Two studies stand beside the sign-off, and neither runs in CI. The Mirror
+matching study records the sizings tried for the demo mirror. The study
+Emitter array arrangements and the balun tail records the arrangements tried
+for the demo array, the balun tail with its collector node capacitance, and
+an nmos sink of the same current. `python3 studies/tail_array.py` makes its
+figures after extraction, and `python3 benches/sink_run.py` runs the sink
+bench, which signoff does not run because it holds no cell of the library.
 
 ## 3 Use
 
