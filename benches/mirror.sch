@@ -67,6 +67,11 @@ value="* defaults for a standalone run
 * need tolerances far below the defaults.
 .option reltol=1e-9 abstol=1e-15 vntol=1e-12
 
+* The solver can settle on a false point with the gate line
+* at 0 V and IREF far below ground. The nodeset starts it
+* near the true one.
+.nodeset v(iref)=0.7 v(x1.gate)=0.55
+
 .control
 set num_threads=1
 op
