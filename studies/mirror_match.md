@@ -13,13 +13,13 @@ margin_v, which must stay positive at every corner, are held alongside.
 
 ## 2 Method
 
-Each sizing was written into cells/cascode_mirror/demo.toml over commit
-90fcebf. The layout and the netlist were rebuilt with
+Each sizing was written into cells/cascode_mirror/demo.toml of a copy of
+commit b04f598. The layout and the netlist were rebuilt with
 `make build/gds/cascode_mirror.gds build/netlists/cascode_mirror.spice`, and
 the netlist was copied over cells/cascode_mirror/cascode_mirror.spice.
-Without the copy, the run of sizing 3 failed on its probe of the net
-x1.gate. The figures then come from the command below, which extracts the
-cell from the rebuilt GDS.
+Without the copy, the run of sizing 3 found no operating point, and ngspice
+reported a singular matrix at x1.gate. The figures then come from the
+command below, which extracts the cell from the rebuilt GDS.
 
     signoff sim signoff/primitives.toml mirror --samples 30
 
@@ -34,7 +34,10 @@ The kit draws the mismatch of each device instance once, and the extraction
 splits every two-finger piece into two single-finger devices. All sizings
 keep two mirror fingers a unit, a cascode length of 0.5 um, a cascode finger
 of 5 um and the rppd of 0.5/5.5 um, so the bench's XPROBE, one cascode
-finger of 5/0.5 um, stays as it is.
+finger of 5/0.5 um, stays as it is. The bench's mirror unit probe
+XPROBEUNIT was left at 8/3 um in every copy, because no figure of this study
+reads it. On commit 0666748, runs of all sizings with the probe left as it
+is and with the probe set to each sizing's unit gave the same figures.
 
 ## 3 Sizings tried
 
@@ -54,7 +57,7 @@ first demo, sizing 1.
 | 7  | 9/3     | 40/0.5, 8     | 1 | 0.540       | 0.168 at fast | 0.143, 0.090, 0.204 | 1004.5 | +174.5 (+21.0 %) |
 | 8  | 10/2.5  | 40/0.5, 8     | 1 | 0.758       | 0.241 at fast | 0.178, 0.129, 0.233 | 1039.4 | +209.4 (+25.2 %) |
 | 9  | 8/4     | 40/0.5, 8     | 1 | 0.310       | 0.124 at slow | 0.086, 0.026, 0.157 | 986.1  | +156.1 (+18.8 %) |
-| 10 | 6/2     | 30/0.5, 6     | 1 | no figure, see section 5 | 0.166 at fast | 0.135, 0.081, 0.197 | 695.0 | -135.0 (-16.3 %) |
+| 10 | 6/2     | 30/0.5, 6     | 1 | 0.753       | 0.166 at fast | 0.135, 0.081, 0.197 | 695.0 | -135.0 (-16.3 %) |
 | 11 | 6/2     | 20/0.5, 4     | 1 | 0.750       | 0.172 at fast | 0.147, 0.093, 0.206 | 554.2  | -275.8 (-33.2 %) |
 | 12 | 6/2     | 10/0.5, 2     | 1 | 0.857       | 0.197 at fast | 0.165, 0.113, 0.221 | 554.2  | -275.8 (-33.2 %) |
 | 13 | 8/2     | 20/0.5, 4     | 1 | 0.982       | 0.253 at fast | 0.188, 0.140, 0.241 | 597.2  | -232.8 (-28.0 %) |
@@ -67,13 +70,13 @@ The 300-sample runs at tt are listed below.
 |----|-------|-------|
 | 1  | 1.490 | 0.132 |
 | 4  | 0.756 | 0.121 |
-| 11 | no figure, see section 5 | |
+| 11 | 0.805 | 0.141 |
 | 14 | 0.537 | 0.138 |
 
 ## 4 Findings
 
 The spread comes from the mirror devices. In a check outside signoff, the
-extracted deck of sizing 4 was run again in ngspice for the same 30 seeds
+extracted deck of sizing 4 on commit b04f598 was run again in ngspice for the same 30 seeds
 with the kit's per-instance switch mm_ok set to 0, first on every cascode
 finger and then on every mirror finger. The sigma was 0.699 % with the
 mirror devices alone drawn and 0.026 % with the cascodes alone drawn, against
@@ -105,12 +108,18 @@ margin at slow by 0.021 V and the output conductance at slow from 3.52 uS to
 
 ## 5 False operating point
 
-At sizing 10, sample 30 converged to an operating point with IREF at
--8.96e14 V and the gate line at 0 V, and the bench printed an output current
-of 6.69e18 uA, which voids the sigma. At sizing 11 sample 107 of the 300 did
-the same, with the gate line at 0 V and 3.17e19 uA. The chosen sizing gave
-no such sample in either the 30 or the 300 samples. The bench and its
-tolerances were left as they are.
+Without a starting point, ngspice settles in some samples on a false
+operating point, with the gate line at 0 V and IREF at -1e15 V or below. On
+commit 0666748, whose bench had no starting point, this happened in sample
+18 of sizing 9, in sample 52 of the 300 of sizing 1 and in samples 180 and
+267 of the 300 of sizing 14. Each such sample printed an output current near
+2e19 uA and then failed on the divide of the unit probe's gm/Id, so signoff
+gave no sigma for the run.
+
+The mirror bench of commit b04f598 holds
+`.nodeset v(iref)=0.7 v(x1.gate)=0.55`, which starts the solver near the
+true point. With it every sample of every run in this study converged. Every
+sigma that the runs on both commits gave is the same to four digits.
 
 ## 6 Chosen sizing
 
@@ -127,7 +136,7 @@ The other candidates were set aside for the reasons below.
 | sizing | reason |
 |----|--------|
 | 9  | lowest sigma, but only 0.026 V of margin at slow |
-| 11 | smallest, but its 6/2 um unit gave 0.756 % in 300 samples at sizing 4, too near the row for a 30-sample figure |
+| 11 | smallest, but 0.805 % in 300 samples, too near the row |
 | 15 | the same sigma as sizing 14 for 28.5 um2 more |
 
 The demo values of the chosen sizing are listed below.
@@ -143,8 +152,9 @@ The demo values of the chosen sizing are listed below.
 
 ## 7 Sign-off run
 
-`signoff run signoff/primitives.toml` was run once on commit 2699d5f, which
-holds the chosen sizing. Its cascode_mirror figures are listed below.
+`signoff run signoff/primitives.toml` was run on commit b04f598, which
+holds the chosen sizing, and ended SIGNOFF PASS. Its cascode_mirror figures
+are listed below.
 
 | check or row  | result |
 |---------------|--------|
@@ -156,11 +166,7 @@ holds the chosen sizing. Its cascode_mirror figures are listed below.
 | mirror_match  | 0.552 %, sigma of 30 samples at tt, met |
 | margin_v      | 0.144 V at tt, 0.090 V at slow, 0.204 V at fast |
 
-The run ended SIGNOFF FAIL with two spec items failed. The row
-primitives:spec:mirror_match in signoff/pending has nothing failing under it
-now and must be removed, and emitter_match, which stands in signoff/pending,
-missed with 5.76 %. The mirror hand check, `python3 -m sunweave.mirror_check`
-on the three bench logs of that run, passed at all corners with ratios of
-1.04, 0.99 and 1.08 to its estimate. `python3 -m pytest -q
-tests/test_cascode_mirror.py` passed 51 tests. Mismatch was run at tt only,
-as the row asks, and no other cell was changed.
+The mirror hand check, `make build/reports/mirror_check.txt` on the three
+bench logs of that run, passed at all corners with ratios of 1.04, 0.99 and
+1.08 to its estimate. `python3 -m pytest -q tests/test_cascode_mirror.py`
+passed 51 tests. Mismatch was run at tt only, as the row asks.

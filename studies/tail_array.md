@@ -191,7 +191,7 @@ which is why the estimate lies low where the degeneration is small.
 ## 7 Runs
 
 The runs behind the figures are listed below. Each started from the
-repository's root at commit a99815e, after `make all`.
+repository's root at commit b04f598, after `make all`.
 
 | run | command |
 |-----|---------|
