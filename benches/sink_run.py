@@ -91,8 +91,10 @@ def main(arguments=None):
         folder = Path(options.folder)
 
         # corners
+        results = {}
         for corner in corners:
             figures = run(body, folder / corner["name"], root, corner, f"mos_{corner['process']}")
+            results[corner["name"]] = figures
             values = ", ".join(f"{name}={figures[name]:.5g}" for name in FIGURES)
             print(f"sink {corner['name']}: {values}")
 
@@ -110,7 +112,7 @@ def main(arguments=None):
 
         # hand estimate from the kit's lv nmos mismatch
         w_um, l_um = unit_size(body)
-        gm_id = run(body, folder / "tt", root, typical, "mos_tt")["unit_gm_id"]
+        gm_id = results["tt"]["unit_gm_id"]
         unit = mismatch.unit_sigma_pct(mismatch.read_mos_mismatch(root / MODELS), w_um, l_um, gm_id)
         print(f"sink estimate: sigma {mismatch.mirror_sigma_pct(unit, 1, RATIO):.3g} % for 1:{RATIO} units of "
               f"{w_um:g}/{l_um:g} um at gm/Id {gm_id:.4g} 1/V")
