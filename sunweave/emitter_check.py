@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from sunweave.band import BAND, judge
-from sunweave.figures import CheckError, read_demo
+from sunweave.figures import CheckError, read_demo, read_subcircuit_text
 
 HBT_LIBRARY = "libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
 HBT_CELL    = "npn13G2"
@@ -66,14 +66,8 @@ def _evaluate(text, scope, name):
 
 def read_model(path, names=("vef", "xis", "ea", "nf", "rth", "re")):
     """Parameters of the kit's npn13G2 VBIC model, evaluated for one emitter."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise CheckError(f"kit model file {path} cannot be read: {error.strerror}") from None
-    blocks = re.findall(rf"^\.subckt\s+{HBT_CELL}\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if len(blocks) != 1:
-        raise CheckError(f"kit model file {path} has {len(blocks)} subcircuits {HBT_CELL}, not 1")
-    found = re.findall(rf"^\.model\s+{HBT_MODEL}\s+npn\s*\n((?:\+.*\n)+)", blocks[0], re.MULTILINE | re.IGNORECASE)
+    block = read_subcircuit_text(path, HBT_CELL)
+    found = re.findall(rf"^\.model\s+{HBT_MODEL}\s+npn\s*\n((?:\+.*\n)+)", block, re.MULTILINE | re.IGNORECASE)
     if len(found) != 1:
         raise CheckError(f"subcircuit {HBT_CELL} in {path} has {len(found)} models {HBT_MODEL}, not 1")
     lines = {}

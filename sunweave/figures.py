@@ -1,6 +1,6 @@
 # --------------------------------------------------------------------------
 # figures.py
-# Bench logs, sign-off reports and demo values for the checks
+# Bench logs, reports, demo values and kit files for checks
 # --------------------------------------------------------------------------
 
 import json
@@ -67,6 +67,22 @@ def read_report_figure(path, figure):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise CheckError(f"signoff report {path} gives {figure} as {value!r}, which is no positive number")
     return float(value)
+
+
+def read_kit_file(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise CheckError(f"kit model file {path} cannot be read: {error.strerror}") from None
+
+
+def read_subcircuit_text(path, name):
+    """The one .subckt block of a kit model file with this name."""
+    text = read_kit_file(path)
+    blocks = re.findall(rf"^\.subckt\s+{name}\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if len(blocks) != 1:
+        raise CheckError(f"kit model file {path} has {len(blocks)} subcircuits {name}, not 1")
+    return blocks[0]
 
 
 def read_demo(path, counts=(), sizes=()):

@@ -12,7 +12,8 @@ from pathlib import Path
 
 from sunweave import emitter_check, string_check
 from sunweave.band import BAND, judge
-from sunweave.figures import CheckError, read_demo, read_log_figures, read_log_text, read_report_figure
+from sunweave.figures import (CheckError, read_demo, read_log_figures, read_log_text, read_report_figure,
+                              read_subcircuit_text)
 from sunweave.pelgrom import read_parameter
 
 KIT_MODELS = ("libs.tech", "ngspice", "models")
@@ -48,21 +49,6 @@ SWITCH = r"\(\s*mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\s*\)"
 # Kit model files
 # --------------------------------------------------------------------------
 
-def _read_kit_file(path):
-    try:
-        return Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise CheckError(f"kit model file {path} cannot be read: {error.strerror}") from None
-
-
-def _subcircuit(path, name):
-    text = _read_kit_file(path)
-    blocks = re.findall(rf"^\.subckt\s+{name}\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if len(blocks) != 1:
-        raise CheckError(f"kit model file {path} has {len(blocks)} subcircuits {name}, not 1")
-    return blocks[0]
-
-
 def _agauss(text, path, what):
     """(mean, sigma) text of agauss(mean, sigma, mm_ok switch)."""
     match = re.fullmatch(rf"'\s*agauss\(\s*(.+?)\s*,\s*(.+?)\s*,\s*{SWITCH}\s*\)\s*'", text.strip())
@@ -74,7 +60,7 @@ def _agauss(text, path, what):
 def read_qarea_sigma(models):
     """Relative sigma of the npn13G2 area factor, drawn once per instance."""
     path = Path(models) / HBT_MODELS
-    block = _subcircuit(path, HBT_CELL)
+    block = read_subcircuit_text(path, HBT_CELL)
     found = re.findall(r"^\s*\.param\s+qarea\s*=\s*(.+?)\s*$", block, re.MULTILINE | re.IGNORECASE)
     if len(found) != 1:
         raise CheckError(f"subcircuit {HBT_CELL} in {path} has {len(found)} lines for .param qarea, not 1")
@@ -108,7 +94,7 @@ def read_mos_mismatch(models):
               for name in ("delvto", "factuo", "dw", "dl")}
 
     path = Path(models) / MOS_MODELS
-    block = _subcircuit(path, MOS_CELL)
+    block = read_subcircuit_text(path, MOS_CELL)
     expressions = re.findall(r"\b(delvto|factuo|w|l)\s*=\s*('\s*agauss\([^']*')", block, re.IGNORECASE)
     scaled = rf"{MOS_PREFIX}_(\w+)_mm\s*/\s*sqrt\(\s*m\s*\*\s*l\s*\*\s*w\s*\*\s*({emitter_check.NUMBER})\s*\)"
     forms = {"delvto": ("0", "delvto"), "factuo": ("1", "factuo"), "w": ("w", "dw"), "l": ("l", "dl")}

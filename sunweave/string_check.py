@@ -11,8 +11,8 @@ import tomllib
 from pathlib import Path
 
 from sunweave.band import BAND, judge
-from sunweave.figures import CheckError, read_log_figures, read_log_text, read_report_figure
-from sunweave.figures import read_demo as read_demo_values
+from sunweave.figures import CheckError, read_kit_file, read_log_figures, read_log_text, read_report_figure
+from sunweave.figures import read_demo as read_demo_values, read_subcircuit_text
 
 BENCH       = "string"
 CORNERS     = ("tt", "slow", "fast")
@@ -100,13 +100,6 @@ def read_log(path, taps):
 # Kit model files
 # --------------------------------------------------------------------------
 
-def _read_kit_file(path):
-    try:
-        return Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise CheckError(f"kit model file {path} cannot be read: {error.strerror}") from None
-
-
 def _number(path, name, text):
     try:
         value = float(text)
@@ -119,7 +112,7 @@ def _number(path, name, text):
 
 def read_sheet_resistance(path, section):
     """rsh_rppd of one section of the kit's cornerRES.lib."""
-    text = _read_kit_file(path)
+    text = read_kit_file(path)
     blocks = re.findall(rf"^\.lib\s+{section}\s*$(.*?)^\.endl\s+{section}\s*$", text,
                         re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if len(blocks) != 1:
@@ -145,11 +138,7 @@ def _statement(lines, start):
 
 def read_subcircuit(path):
     """The .param and .model assignments of the kit's rppd subcircuit."""
-    text = _read_kit_file(path)
-    blocks = re.findall(rf"^\.subckt\s+{SUBCIRCUIT}\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if len(blocks) != 1:
-        raise CheckError(f"kit model file {path} has {len(blocks)} subcircuits {SUBCIRCUIT}, not 1")
-    lines = blocks[0].splitlines()
+    lines = read_subcircuit_text(path, SUBCIRCUIT).splitlines()
     parameters, model = {}, {}
     for index, line in enumerate(lines):
         if re.match(r"\.param\s", line, re.IGNORECASE):
@@ -163,7 +152,7 @@ def read_subcircuit(path):
 
 def read_defaults(path):
     """Default values of the r3_cmc model parameters, from its Verilog-A."""
-    text = _read_kit_file(path)
+    text = read_kit_file(path)
     found = re.findall(r"^`MP[RI]\w\w\(\s*(\w+)\s*,\s*([-+.\w]+)\s*,", text, re.MULTILINE)
     if not found:
         raise CheckError(f"kit Verilog-A file {path} declares no model parameters")
