@@ -185,14 +185,19 @@ def _resistor_cell(kit, layout, array):
     return cell, from_db(cell.bbox(), layout.dbu), heads[0], heads[1]
 
 
+def _pad_length(canvas):
+    """Length in x of a one-via pad that holds the least metal area."""
+    rule = canvas.kit.rule
+    short = max(rule("V1_a"), rule("Vn_a")) + 2 * canvas.via_enclosure()
+    return max(short, canvas.snap_up(max(rule("Mn_d"), rule("M1_d")) / short))
+
+
 def _pad(canvas, x, y, bottom_metal, top_metal):
     """A via stack centred at x, y, long enough in x for the least metal area."""
     rule = canvas.kit.rule
     via = max(rule("V1_a"), rule("Vn_a"))
     enclosure = canvas.via_enclosure()
-    short = via + 2 * enclosure
-    length = max(short, canvas.snap_up(max(rule("Mn_d"), rule("M1_d")) / short))
-    half = length / 2 - enclosure
+    half = _pad_length(canvas) / 2 - enclosure
     return canvas.via_stack(Box(x - half, y - via / 2, x + half, y + via / 2), bottom_metal, top_metal)
 
 
@@ -225,7 +230,7 @@ def draw(kit, layout, array, name="emitter_array", ring_width=0.5, ring_gap=1.0,
     strap_top = bus_y[buses[-1]][1]
     half = STRAP_WIDTH / 2
     base_y = canvas.snap((npn.base.bottom + npn.base.top) / 2)
-    pad_half = canvas.snap_up(max(rule("Mn_d"), rule("M1_d")) / (via + 2 * enclosure)) / 2
+    pad_half = _pad_length(canvas) / 2
     base_pads = (canvas.snap(npn.base.left + pad_half), canvas.snap(npn.base.right - pad_half))
 
     # units
