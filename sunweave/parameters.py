@@ -84,9 +84,12 @@ def demo_keywords(function, demo, required=(), allowed=()):
     names = list(signature)[1:]
     needed = [name for name in names if signature[name].default is inspect.Parameter.empty]
     missing = [name for name in needed + list(required) if name not in demo]
-    if missing:
-        raise ParameterError(f"demo parameters give no {', '.join(missing)}")
     unknown = [key for key in demo if key not in names and key not in allowed]
+    faults = []
+    if missing:
+        faults.append(f"give no {', '.join(missing)}")
     if unknown:
-        raise ParameterError(f"demo parameters hold unknown keys: {', '.join(unknown)}")
+        faults.append(f"hold unknown keys: {', '.join(unknown)}")
+    if faults:
+        raise ParameterError(f"demo parameters {' and '.join(faults)}")
     return {name: demo[name] for name in names if name in demo}

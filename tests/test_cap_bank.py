@@ -315,8 +315,6 @@ def test_shield_buses_only_where_groups_are_matched(tmp_path, demo, buses):
 @pytest.mark.parametrize("case, message", [
     ("bank_garbled.toml", "unit_w must be a length"),
     ("bank_truncated.toml", "cannot be read"),
-    ("bank_no_groups.toml", "give no groups"),
-    ("bank_unknown_key.toml", "unknown keys: dummys"),
     ("bank_two_odd.toml", "cannot share one centroid"),
     ("missing.toml", "are missing"),
 ])
@@ -329,7 +327,6 @@ def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
 @pytest.mark.parametrize("case, message", [
     ("bank_garbled.toml", "unit_w must be a length"),
     ("bank_truncated.toml", "cannot be read"),
-    ("bank_no_groups.toml", "give no groups"),
     ("missing.toml", "are missing"),
 ])
 def test_bad_demo_types_no_netlist(tmp_path, case, message):

@@ -152,7 +152,6 @@ def test_drawn_centroids_coincide(tmp_path, case, references, outputs):
 @pytest.mark.parametrize("case, message", [
     ("mirror_garbled.toml", "w must be a length"),
     ("mirror_truncated.toml", "cannot be read"),
-    ("mirror_no_ratio.toml", "give no ratio"),
     ("missing.toml", "are missing"),
 ])
 def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):

@@ -131,8 +131,6 @@ def test_drawn_centroids_coincide(tmp_path, case, ratio):
 @pytest.mark.parametrize("case, message", [
     ("emitters_garbled.toml", "resistor_l must be a length"),
     ("emitters_truncated.toml", "cannot be read"),
-    ("emitters_no_ratio.toml", "give no ratio"),
-    ("emitters_unknown_key.toml", "unknown keys: dumies"),
     ("missing.toml", "are missing"),
 ])
 def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):

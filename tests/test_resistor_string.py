@@ -220,8 +220,6 @@ def test_every_segment_has_the_same_head_pattern(tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("string_garbled.toml", "segment_w must be a length"),
     ("string_truncated.toml", "cannot be read"),
-    ("string_no_taps.toml", "give no taps"),
-    ("string_unknown_key.toml", "unknown keys: tapz"),
     ("missing.toml", "are missing"),
 ])
 def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):

@@ -8,7 +8,7 @@ from sunweave.script import write_netlist
 
 
 def build(kit, demo, name):
-    bank = cap_bank.parameters(kit, **cap_bank.demo_parameters(demo))
+    bank = cap_bank.parameters(kit, **cap_bank.demo_parameters(demo, ring=True))
     return cap_bank.netlist(bank, name)
 
 

@@ -8,7 +8,7 @@ from sunweave.script import write_netlist
 
 
 def build(kit, demo, name):
-    mirror = cascode_mirror.parameters(kit, **cascode_mirror.demo_parameters(demo))
+    mirror = cascode_mirror.parameters(kit, **cascode_mirror.demo_parameters(demo, ring=True))
     return cascode_mirror.netlist(mirror, name)
 
 

@@ -8,7 +8,7 @@ from sunweave.script import write_netlist
 
 
 def build(kit, demo, name):
-    pair = diff_pair.parameters(kit, demo["w"], demo["l"], demo["fingers"], demo["dummies"])
+    pair = diff_pair.parameters(kit, **diff_pair.demo_parameters(demo, ring=True))
     return diff_pair.netlist(pair, name)
 
 

@@ -8,7 +8,7 @@ from sunweave.script import write_netlist
 
 
 def build(kit, demo, name):
-    array = emitter_array.parameters(kit, **emitter_array.demo_parameters(demo))
+    array = emitter_array.parameters(kit, **emitter_array.demo_parameters(demo, ring=True))
     return emitter_array.netlist(array, name)
 
 

@@ -8,7 +8,7 @@ from sunweave.script import write_netlist
 
 
 def build(kit, demo, name):
-    string = resistor_string.parameters(kit, **resistor_string.demo_parameters(demo))
+    string = resistor_string.parameters(kit, **resistor_string.demo_parameters(demo, ring=True))
     return resistor_string.netlist(string, name)
 
 

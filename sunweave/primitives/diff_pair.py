@@ -9,13 +9,14 @@ import klayout.db as db
 
 from sunweave.draw import Box, Canvas, boxes, from_db
 from sunweave.kit import KitError
-from sunweave.parameters import ParameterError, finger_width, number, on_grid, whole
+from sunweave.parameters import ParameterError, demo_keywords, finger_width, number, on_grid, whole
 from sunweave.pattern import row_pattern
 from sunweave.primitives import guard_ring
 
 PORTS        = ["D1", "D2", "G1", "G2", "S", "VSS"]
 DEVICE       = "sg13_lv_nmos"
 GATES_A_UNIT = 2
+RING_KEYS    = ("ring_width", "ring_gap")
 
 # Bus widths as fractions of the finger width, and the gate bus width in um
 DRAIN_BUS   = 0.2
@@ -68,6 +69,11 @@ def parameters(kit, w, l, fingers, dummies=1):
     pair = DiffPair(w=w, l=l, fingers=counts, dummies=dummies, finger_width=finger)
     pair.pattern()
     return pair
+
+
+def demo_parameters(demo, ring=False):
+    """The keyword parameters held in a demo table, which must name each one it needs."""
+    return demo_keywords(parameters, demo, RING_KEYS if ring else (), RING_KEYS)
 
 
 def minimum_finger(kit):

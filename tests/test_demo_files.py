@@ -1,0 +1,87 @@
+# --------------------------------------------------------------------------
+# test_demo_files.py
+# Demo parameter files of every primitive
+# --------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, failed_cleanly, klayout
+
+CASES = ROOT / "tests" / "cases"
+CELLS = ROOT / "cells"
+
+# Each primitive's cases: an unknown key, a missing key and a key given twice
+BAD_FILES = {
+    "diff_pair": [
+        ("pair_unknown_key.toml",    "hold unknown keys: bogus"),
+        ("pair_no_l.toml",           "give no l"),
+        ("pair_no_ring_gap.toml",    "give no ring_gap"),
+        ("pair_twice.toml",          "cannot be read: Cannot overwrite a value (at line 9"),
+    ],
+    "cascode_mirror": [
+        ("mirror_unknown_key.toml",  "give no ring_gap and hold unknown keys: ring_gapp"),
+        ("mirror_no_ratio.toml",     "give no ratio"),
+        ("mirror_twice.toml",        "cannot be read: Cannot overwrite a value (at line 17"),
+    ],
+    "emitter_array": [
+        ("emitters_unknown_key.toml", "hold unknown keys: dumies"),
+        ("emitters_no_ratio.toml",    "give no ratio"),
+        ("emitters_twice.toml",       "cannot be read: Cannot overwrite a value (at line 17"),
+    ],
+    "resistor_string": [
+        ("string_unknown_key.toml",  "hold unknown keys: tapz"),
+        ("string_no_taps.toml",      "give no taps"),
+        ("string_twice.toml",        "cannot be read: Cannot overwrite a value (at line 11"),
+    ],
+    "cap_bank": [
+        ("bank_unknown_key.toml",    "hold unknown keys: dummys"),
+        ("bank_no_groups.toml",      "give no groups"),
+        ("bank_twice.toml",          "cannot be read: Cannot overwrite a value (at line 9"),
+    ],
+}
+
+BAD_CASES = [(cell, case, message) for cell, cases in BAD_FILES.items() for case, message in cases]
+COMMITTED = [(path.parent.name, path) for path in sorted(CELLS.glob("*/*.toml"))]
+
+
+def type_netlist(cell, demo, output):
+    return subprocess.run([sys.executable, str(CELLS / cell / "netlist.py"), str(demo), str(output)], cwd=ROOT,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True, timeout=120)
+
+
+# --------------------------------------------------------------------------
+# Refused files
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, case, message", BAD_CASES)
+def test_bad_file_draws_no_layout(tmp_path, cell, case, message):
+    run = klayout(CELLS / cell / "layout.py", {"demo": CASES / case, "output": tmp_path / f"{cell}.gds"})
+    failed_cleanly(run, message, tmp_path)
+    assert case in run.stderr
+
+
+@pytest.mark.parametrize("cell, case, message", BAD_CASES)
+def test_bad_file_types_no_netlist(tmp_path, cell, case, message):
+    run = type_netlist(cell, CASES / case, tmp_path / f"{cell}.spice")
+    failed_cleanly(run, message, tmp_path)
+    assert case in run.stderr
+
+
+def test_every_primitive_has_its_cases():
+    assert sorted(BAD_FILES) == sorted(path.parent.name for path in CELLS.glob("*/layout.py"))
+    assert all((CASES / case).is_file() for _, case, _ in BAD_CASES)
+
+
+# --------------------------------------------------------------------------
+# Committed files
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, demo", COMMITTED, ids=[f"{cell}/{path.name}" for cell, path in COMMITTED])
+def test_committed_file_types_its_netlist(tmp_path, cell, demo):
+    run = type_netlist(cell, demo, tmp_path / f"{demo.stem}.spice")
+    assert run.returncode == 0 and run.stderr == "", run.stderr
+    assert ".subckt" in (tmp_path / f"{demo.stem}.spice").read_text()

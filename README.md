@@ -15,6 +15,11 @@ xschem symbol, a netgen-ready netlist written apart from the layout by the
 script beside it, demo parameters and a demo layout script. A demo instance
 of each primitive is signed off with its own bench.
 
+The layout script and the netlist script of a primitive read the same demo
+parameters file, and each refuses a file that gives a key twice, leaves out a
+key that the primitive needs or holds a key that it does not take. The error
+is one line that names the file, and no view is written.
+
 The primitives built so far are listed below.
 
 | primitive  | parameters                             | demo instance |
