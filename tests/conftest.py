@@ -6,6 +6,7 @@
 import os
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -41,6 +42,12 @@ def klayout(script, variables, klayout_path=True, cwd=ROOT):
         return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True, timeout=300)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
+
+
+def type_netlist(script, demo, output):
+    """Runs a netlist script on one demo file; returns the finished process."""
+    return subprocess.run([sys.executable, str(script), str(demo), str(output)], cwd=ROOT,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True, timeout=120)
 
 
 def port_cuts(layout, top, port, metal, via):

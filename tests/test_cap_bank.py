@@ -3,10 +3,7 @@
 # cap_bank parameters, pattern, netlist, layout and hand check
 # --------------------------------------------------------------------------
 
-import os
 import shutil
-import subprocess
-import sys
 import tomllib
 
 import klayout.db as db
@@ -18,7 +15,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import PatternError, grid_centroid, grid_pattern
 from sunweave.primitives import cap_bank
 
-from conftest import CASES, ROOT, failed_cleanly, klayout
+from conftest import CASES, ROOT, failed_cleanly, klayout, type_netlist
 
 CELL    = ROOT / "cells" / "cap_bank"
 SCRIPT  = CELL / "layout.py"
@@ -331,8 +328,7 @@ def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
 ])
 def test_bad_demo_types_no_netlist(tmp_path, case, message):
     output = tmp_path / "bank.spice"
-    run = subprocess.run([sys.executable, str(NETLIST), str(CASES / case), str(output)], cwd=ROOT,
-                         env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True, timeout=60)
+    run = type_netlist(NETLIST, CASES / case, output)
     failed_cleanly(run, message, tmp_path)
 
 

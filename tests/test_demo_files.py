@@ -3,13 +3,9 @@
 # Demo parameter files of every primitive
 # --------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
-
 import pytest
 
-from conftest import ROOT, failed_cleanly, klayout
+from conftest import ROOT, failed_cleanly, klayout, type_netlist
 
 CASES = ROOT / "tests" / "cases"
 CELLS = ROOT / "cells"
@@ -48,11 +44,6 @@ BAD_CASES = [(cell, case, message) for cell, cases in BAD_FILES.items() for case
 COMMITTED = [(path.parent.name, path) for path in sorted(CELLS.glob("*/*.toml"))]
 
 
-def type_netlist(cell, demo, output):
-    return subprocess.run([sys.executable, str(CELLS / cell / "netlist.py"), str(demo), str(output)], cwd=ROOT,
-                          env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True, timeout=120)
-
-
 # --------------------------------------------------------------------------
 # Refused files
 # --------------------------------------------------------------------------
@@ -66,7 +57,7 @@ def test_bad_file_draws_no_layout(tmp_path, cell, case, message):
 
 @pytest.mark.parametrize("cell, case, message", BAD_CASES)
 def test_bad_file_types_no_netlist(tmp_path, cell, case, message):
-    run = type_netlist(cell, CASES / case, tmp_path / f"{cell}.spice")
+    run = type_netlist(CELLS / cell / "netlist.py", CASES / case, tmp_path / f"{cell}.spice")
     failed_cleanly(run, message, tmp_path)
     assert case in run.stderr
 
@@ -82,6 +73,6 @@ def test_every_primitive_has_its_cases():
 
 @pytest.mark.parametrize("cell, demo", COMMITTED, ids=[f"{cell}/{path.name}" for cell, path in COMMITTED])
 def test_committed_file_types_its_netlist(tmp_path, cell, demo):
-    run = type_netlist(cell, demo, tmp_path / f"{demo.stem}.spice")
+    run = type_netlist(CELLS / cell / "netlist.py", demo, tmp_path / f"{demo.stem}.spice")
     assert run.returncode == 0 and run.stderr == "", run.stderr
     assert ".subckt" in (tmp_path / f"{demo.stem}.spice").read_text()

@@ -3,10 +3,6 @@
 # diff_pair parameters, netlist and drawn centroids
 # --------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
-
 import klayout.db as db
 import pytest
 
@@ -14,7 +10,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import PatternError
 from sunweave.primitives import diff_pair
 
-from conftest import CASES, ROOT, failed_cleanly, klayout, port_cuts
+from conftest import CASES, ROOT, failed_cleanly, klayout, port_cuts, type_netlist
 
 SCRIPT = ROOT / "cells" / "diff_pair" / "layout.py"
 DEMO   = ROOT / "cells" / "diff_pair" / "demo.toml"
@@ -104,7 +100,5 @@ def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
 ])
 def test_bad_demo_types_no_netlist(tmp_path, case, message):
     output = tmp_path / "pair.spice"
-    run = subprocess.run([sys.executable, str(ROOT / "cells" / "diff_pair" / "netlist.py"), str(CASES / case),
-                          str(output)], cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
-                         capture_output=True, text=True, timeout=60)
+    run = type_netlist(ROOT / "cells" / "diff_pair" / "netlist.py", CASES / case, output)
     failed_cleanly(run, message, tmp_path)

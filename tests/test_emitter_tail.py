@@ -3,15 +3,12 @@
 # The balun tail demo of emitter_array
 # --------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
 import tomllib
 
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, failed_cleanly, klayout, port_cuts
+from conftest import ROOT, failed_cleanly, klayout, port_cuts, type_netlist
 
 CELL      = ROOT / "cells" / "emitter_array"
 SCRIPT    = CELL / "layout.py"
@@ -24,12 +21,6 @@ GRID      = 0.005
 def tail_values():
     with open(TAIL, "rb") as handle:
         return tomllib.load(handle)
-
-
-def type_netlist(demo, output):
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, str(NETLISTER), str(demo), str(output)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
 
 
 def wrong_copy(folder, key, value):
@@ -56,7 +47,7 @@ def test_tail_is_one_reference_and_eight_outputs():
 def test_netlist_has_the_units_and_resistors_of_the_file(tmp_path):
     values = tail_values()
     output = tmp_path / "emitter_tail.spice"
-    run = type_netlist(TAIL, output)
+    run = type_netlist(NETLISTER, TAIL, output)
     assert run.returncode == 0, run.stderr
     lines = output.read_text().splitlines()
     assert lines[2] == ".subckt emitter_tail IREF C BASE VBP VDD VSS" and lines[-1] == ".ends"
@@ -74,7 +65,7 @@ def test_netlist_has_the_units_and_resistors_of_the_file(tmp_path):
 
 def test_committed_netlist_is_the_typed_one(tmp_path):
     output = tmp_path / "emitter_tail.spice"
-    run = type_netlist(TAIL, output)
+    run = type_netlist(NETLISTER, TAIL, output)
     assert run.returncode == 0, run.stderr
     assert COMMITTED.read_text().split("\n", 2)[2] == output.read_text().split("\n", 2)[2]
 
@@ -110,5 +101,5 @@ def test_wrong_parameter_fails_cleanly(tmp_path, key, value, message):
     layout = klayout(SCRIPT, {"demo": copy, "output": output / "emitter_tail.gds"})
     failed_cleanly(layout, message, output)
 
-    netlist = type_netlist(copy, output / "emitter_tail.spice")
+    netlist = type_netlist(NETLISTER, copy, output / "emitter_tail.spice")
     failed_cleanly(netlist, message, output)
