@@ -15,11 +15,10 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import PatternError, grid_centroid, grid_pattern
 from sunweave.primitives import cap_bank
 
-from conftest import CASES, ROOT, failed_cleanly, klayout, type_netlist
+from conftest import CASES, ROOT, klayout
 
 CELL    = ROOT / "cells" / "cap_bank"
 SCRIPT  = CELL / "layout.py"
-NETLIST = CELL / "netlist.py"
 DEMO    = CELL / "demo.toml"
 DEMO_3P = CELL / "bank_3p.toml"
 LOGS    = CASES / "bank_logs"
@@ -307,29 +306,6 @@ def test_3p_bank_has_its_ports(tmp_path):
 def test_shield_buses_only_where_groups_are_matched(tmp_path, demo, buses):
     layout, top = draw(tmp_path, demo)
     assert region(layout, top, TOPMETAL2).count() == buses
-
-
-@pytest.mark.parametrize("case, message", [
-    ("bank_garbled.toml", "unit_w must be a length"),
-    ("bank_truncated.toml", "cannot be read"),
-    ("bank_two_odd.toml", "cannot share one centroid"),
-    ("missing.toml", "are missing"),
-])
-def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
-    output = tmp_path / "bank.gds"
-    run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
-    failed_cleanly(run, message, tmp_path)
-
-
-@pytest.mark.parametrize("case, message", [
-    ("bank_garbled.toml", "unit_w must be a length"),
-    ("bank_truncated.toml", "cannot be read"),
-    ("missing.toml", "are missing"),
-])
-def test_bad_demo_types_no_netlist(tmp_path, case, message):
-    output = tmp_path / "bank.spice"
-    run = type_netlist(NETLIST, CASES / case, output)
-    failed_cleanly(run, message, tmp_path)
 
 
 # --------------------------------------------------------------------------

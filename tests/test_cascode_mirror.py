@@ -13,7 +13,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import centroid
 from sunweave.primitives import cascode_mirror
 
-from conftest import CASES, ROOT, failed_cleanly, klayout
+from conftest import CASES, ROOT, klayout
 
 SCRIPT    = ROOT / "cells" / "cascode_mirror" / "layout.py"
 DEMO      = ROOT / "cells" / "cascode_mirror" / "demo.toml"
@@ -147,17 +147,6 @@ def test_drawn_centroids_coincide(tmp_path, case, references, outputs):
     assert sum(label.startswith("SO") for label in labels) == outputs
     found = link_centroids(layout, top)
     assert abs(found["R"] - found["O"]) <= GRID
-
-
-@pytest.mark.parametrize("case, message", [
-    ("mirror_garbled.toml", "w must be a length"),
-    ("mirror_truncated.toml", "cannot be read"),
-    ("missing.toml", "are missing"),
-])
-def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
-    output = tmp_path / "mirror.gds"
-    run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
-    failed_cleanly(run, message, tmp_path)
 
 
 # --------------------------------------------------------------------------

@@ -10,30 +10,43 @@ from conftest import ROOT, failed_cleanly, klayout, type_netlist
 CASES = ROOT / "tests" / "cases"
 CELLS = ROOT / "cells"
 
-# Each primitive's cases: an unknown key, a missing key and a key given twice
+# Each primitive's cases: a refused value, a truncated file, an unknown key,
+# a missing key and a key given twice. Every primitive also gets a file that
+# is not there.
 BAD_FILES = {
     "diff_pair": [
+        ("pair_garbled.toml",        "w must be a length"),
+        ("pair_truncated.toml",      "cannot be read"),
         ("pair_unknown_key.toml",    "hold unknown keys: bogus"),
         ("pair_no_l.toml",           "give no l"),
         ("pair_no_ring_gap.toml",    "give no ring_gap"),
         ("pair_twice.toml",          "cannot be read: Cannot overwrite a value (at line 9"),
     ],
     "cascode_mirror": [
+        ("mirror_garbled.toml",      "w must be a length"),
+        ("mirror_truncated.toml",    "cannot be read"),
         ("mirror_unknown_key.toml",  "give no ring_gap and hold unknown keys: ring_gapp"),
         ("mirror_no_ratio.toml",     "give no ratio"),
         ("mirror_twice.toml",        "cannot be read: Cannot overwrite a value (at line 17"),
     ],
     "emitter_array": [
+        ("emitters_garbled.toml",     "resistor_l must be a length"),
+        ("emitters_truncated.toml",   "cannot be read"),
         ("emitters_unknown_key.toml", "hold unknown keys: dumies"),
         ("emitters_no_ratio.toml",    "give no ratio"),
         ("emitters_twice.toml",       "cannot be read: Cannot overwrite a value (at line 17"),
     ],
     "resistor_string": [
+        ("string_garbled.toml",      "segment_w must be a length"),
+        ("string_truncated.toml",    "cannot be read"),
         ("string_unknown_key.toml",  "hold unknown keys: tapz"),
         ("string_no_taps.toml",      "give no taps"),
         ("string_twice.toml",        "cannot be read: Cannot overwrite a value (at line 11"),
     ],
     "cap_bank": [
+        ("bank_garbled.toml",        "unit_w must be a length"),
+        ("bank_truncated.toml",      "cannot be read"),
+        ("bank_two_odd.toml",        "cannot share one centroid"),
         ("bank_unknown_key.toml",    "hold unknown keys: dummys"),
         ("bank_no_groups.toml",      "give no groups"),
         ("bank_twice.toml",          "cannot be read: Cannot overwrite a value (at line 9"),
@@ -41,6 +54,7 @@ BAD_FILES = {
 }
 
 BAD_CASES = [(cell, case, message) for cell, cases in BAD_FILES.items() for case, message in cases]
+BAD_CASES += [(cell, "missing.toml", "are missing") for cell in BAD_FILES]
 COMMITTED = [(path.parent.name, path) for path in sorted(CELLS.glob("*/*.toml"))]
 
 
@@ -64,7 +78,7 @@ def test_bad_file_types_no_netlist(tmp_path, cell, case, message):
 
 def test_every_primitive_has_its_cases():
     assert sorted(BAD_FILES) == sorted(path.parent.name for path in CELLS.glob("*/layout.py"))
-    assert all((CASES / case).is_file() for _, case, _ in BAD_CASES)
+    assert all((CASES / case).is_file() for cases in BAD_FILES.values() for case, _ in cases)
 
 
 # --------------------------------------------------------------------------

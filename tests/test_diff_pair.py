@@ -10,10 +10,9 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import PatternError
 from sunweave.primitives import diff_pair
 
-from conftest import CASES, ROOT, failed_cleanly, klayout, port_cuts, type_netlist
+from conftest import CASES, ROOT, klayout, port_cuts
 
 SCRIPT = ROOT / "cells" / "diff_pair" / "layout.py"
-DEMO   = ROOT / "cells" / "diff_pair" / "demo.toml"
 
 
 # --------------------------------------------------------------------------
@@ -80,25 +79,3 @@ def test_drawn_centroids_coincide(tmp_path, case):
     top = layout.top_cell()
     for first, second in (("D1", "D2"), ("G1", "G2")):
         assert abs(port_cuts(layout, top, first, 10, 19)[0] - port_cuts(layout, top, second, 10, 19)[0]) <= 0.005
-
-
-@pytest.mark.parametrize("case, message", [
-    ("pair_garbled.toml", "w must be a length"),
-    ("pair_truncated.toml", "cannot be read"),
-    ("missing.toml", "are missing"),
-])
-def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
-    output = tmp_path / "pair.gds"
-    run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
-    failed_cleanly(run, message, tmp_path)
-
-
-@pytest.mark.parametrize("case, message", [
-    ("pair_garbled.toml", "w must be a length"),
-    ("pair_truncated.toml", "cannot be read"),
-    ("missing.toml", "are missing"),
-])
-def test_bad_demo_types_no_netlist(tmp_path, case, message):
-    output = tmp_path / "pair.spice"
-    run = type_netlist(ROOT / "cells" / "diff_pair" / "netlist.py", CASES / case, output)
-    failed_cleanly(run, message, tmp_path)

@@ -14,7 +14,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import centroid, row_pattern
 from sunweave.primitives import emitter_array
 
-from conftest import CASES, ROOT, failed_cleanly, klayout, port_cuts
+from conftest import CASES, ROOT, klayout, port_cuts
 
 SCRIPT = ROOT / "cells" / "emitter_array" / "layout.py"
 DEMO   = ROOT / "cells" / "emitter_array" / "demo.toml"
@@ -126,17 +126,6 @@ def test_drawn_centroids_coincide(tmp_path, case, ratio):
     tail, tail_cuts = port_cuts(layout, top, "C", 30, 29)
     assert abs(reference - tail) <= GRID
     assert tail_cuts == ratio * reference_cuts
-
-
-@pytest.mark.parametrize("case, message", [
-    ("emitters_garbled.toml", "resistor_l must be a length"),
-    ("emitters_truncated.toml", "cannot be read"),
-    ("missing.toml", "are missing"),
-])
-def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
-    output = tmp_path / "emitters.gds"
-    run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
-    failed_cleanly(run, message, tmp_path)
 
 
 # --------------------------------------------------------------------------

@@ -15,7 +15,7 @@ from sunweave import string_check
 from sunweave.parameters import ParameterError
 from sunweave.primitives import resistor_string
 
-from conftest import CASES, ROOT, failed_cleanly, klayout
+from conftest import CASES, ROOT, klayout
 
 SCRIPT    = ROOT / "cells" / "resistor_string" / "layout.py"
 DEMO      = ROOT / "cells" / "resistor_string" / "demo.toml"
@@ -215,17 +215,6 @@ def test_every_segment_has_the_same_head_pattern(tmp_path):
     vias = dict(patterns[0])["Via1"]
     assert len(vias) >= 2, "a head holds fewer than two Via1 cuts"
     assert all(pattern == patterns[0] for pattern in patterns)
-
-
-@pytest.mark.parametrize("case, message", [
-    ("string_garbled.toml", "segment_w must be a length"),
-    ("string_truncated.toml", "cannot be read"),
-    ("missing.toml", "are missing"),
-])
-def test_bad_demo_fails_and_writes_nothing(tmp_path, case, message):
-    output = tmp_path / "string.gds"
-    run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
-    failed_cleanly(run, message, tmp_path)
 
 
 # --------------------------------------------------------------------------
