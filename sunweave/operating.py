@@ -52,6 +52,9 @@ HEADROOM = (
 # currents and would count them twice.
 LOAD_DEVICES = ("xm1", "xm6a", "xm6b", "xm6c", "xm6d", "xm8a", "xm8b", "xm8c", "xm8d", "xm7", "xm9")
 
+# Common-source devices of balun 2, whose current the M6 and M8 replica sets
+SOURCE_DEVICES = ("xm6a", "xm6b", "xm6c", "xm6d", "xm8a", "xm8b", "xm8c", "xm8d")
+
 MISMATCH_LIMIT = 0.01
 
 NOT_FINITE = re.compile(r"[-+]?(nan|inf|infinity)", re.IGNORECASE)
@@ -88,7 +91,7 @@ NAMES = bench_names()
 BRANCHES = ([device(name, "ids") for name in LOAD_DEVICES + PMOS_DEVICES]
             + [collector_current(output) for output in range(1, TAIL_OUTPUTS + 1)])
 
-FIGURES = (("supply_ma", "branch_sum_ma")
+FIGURES = (("supply_ma", "branch_sum_ma", "common_source_ma")
            + tuple(f"headroom_{figure}_v" for figure, _ in HEADROOM)
            + ("headroom_min_v", "tail_vce_v", "qref_vce_v"))
 
@@ -145,6 +148,12 @@ def read_op(path):
 
 def figures(values, source):
     """The operating-point figures of one complete set of bench values."""
+    # A reversed reference lowers the supply figure and the branch sum alike,
+    # so the reference current is held to its sense on its own.
+    if not values[BIAS_CURRENT] > 0:
+        raise CheckError(f"{source} gives {BIAS_CURRENT} as {values[BIAS_CURRENT]:.6e} A, where the reference "
+                         f"current must flow into the IBIAS pin")
+
     # Supply and branch currents
     supply_ma = (-values[SUPPLY_CURRENT] + values[BIAS_CURRENT]) * 1e3
     branch_sum_ma = (values[BIAS_CURRENT] + sum(values[name] for name in BRANCHES)) * 1e3
@@ -161,7 +170,8 @@ def figures(values, source):
                          f"more than {MISMATCH_LIMIT * 100:g} %")
 
     # Stack and tail headroom
-    results = {"supply_ma": supply_ma, "branch_sum_ma": branch_sum_ma}
+    results = {"supply_ma": supply_ma, "branch_sum_ma": branch_sum_ma,
+               "common_source_ma": sum(values[device(name, "ids")] for name in SOURCE_DEVICES) * 1e3}
     for figure, name in HEADROOM:
         results[f"headroom_{figure}_v"] = values[device(name, "vds")] - values[device(name, "vdss")]
     results["headroom_min_v"] = min(results[f"headroom_{figure}_v"] for figure, _ in HEADROOM)

@@ -35,6 +35,7 @@ TT = (CASES / "op_tt.txt").read_text()
 HAND = {
     "supply_ma":                 4.7806,
     "branch_sum_ma":             4.7806,
+    "common_source_ma":          8 * 0.158,
     "headroom_m1_v":             0.412 - 0.148,
     "headroom_m2_v":             0.305 - 0.112,
     "headroom_m3_v":             0.287 - 0.098,
@@ -214,8 +215,8 @@ def test_supply_just_positive_is_taken(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (scaled(0.0), "supply current of 0.000000e+00 mA, which is not positive"),
-    (scaled(-1e-6), "supply current of -4.780600e-06 mA, which is not positive"),
+    (scaled(0.0), "gives i(vibias) as 0.000000e+00 A, where the reference current must flow into the IBIAS pin"),
+    (scaled(-1e-6), "gives i(vibias) as -5.000000e-11 A, where the reference current must flow into the IBIAS pin"),
     (replaced(("i(vdd)", "5.000000e-05")), "supply current of 0.000000e+00 mA, which is not positive"),
     (replaced(("i(vdd)", "5.000100e-05")), "supply current of -1.000000e-06 mA, which is not positive"),
     (replaced(("i(vdd)", "4.73060e-03")), "supply current of -4.680600e+00 mA, which is not positive"),
@@ -223,6 +224,13 @@ def test_supply_just_positive_is_taken(tmp_path):
 def test_supply_not_positive_is_refused(tmp_path, text, message):
     folder = run_folder(tmp_path, text)
     refused(post(folder), message, folder)
+
+
+@pytest.mark.parametrize("word", ["-5.00000e-05", "0.000000e+00"], ids=["reversed", "zero"])
+def test_reference_current_out_of_the_pin_is_refused(tmp_path, word):
+    folder = run_folder(tmp_path, replaced(("i(vibias)", word)))
+    refused(post(folder), f"gives i(vibias) as {float(word):.6e} A, where the reference current must flow into the IBIAS pin",
+            folder)
 
 
 # The branch sum is 4.7806 mA. Moving XM1 moves the branch sum, and moving
