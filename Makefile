@@ -15,7 +15,8 @@ export KLAYOUT_PATH       := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
 CELLS    := diff_pair cascode_mirror emitter_array resistor_string cap_bank
 LAYOUTS  := $(CELLS:%=build/gds/%.gds) build/gds/cap_bank_3p.gds build/gds/emitter_tail.gds
-NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice build/netlists/emitter_tail.spice
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice build/netlists/emitter_tail.spice \
+            build/netlists/balun_pair.spice build/netlists/balun_mirror.spice
 BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/emitters.spice \
             build/benches/emitters_plain.spice build/benches/string.spice build/benches/bank.spice \
             build/benches/tail.spice build/benches/sink.spice
@@ -71,10 +72,22 @@ build/netlists/emitter_tail.spice: cells/emitter_array/netlist.py cells/emitter_
 	@mkdir -p $(@D)
 	$(PYTHON) cells/emitter_array/netlist.py cells/emitter_array/tail.toml $@
 
+# The balun's pair and bias mirror are two more demos of diff_pair and
+# cascode_mirror. Only their netlists are built.
+build/netlists/balun_pair.spice: cells/diff_pair/netlist.py cells/diff_pair/balun_pair.toml $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/diff_pair/netlist.py cells/diff_pair/balun_pair.toml $@
+
+build/netlists/balun_mirror.spice: cells/cascode_mirror/netlist.py cells/cascode_mirror/balun_mirror.toml $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/cascode_mirror/netlist.py cells/cascode_mirror/balun_mirror.toml $@
+
 update-netlists: $(NETLISTS)
 	for cell in $(CELLS); do cp build/netlists/$$cell.spice cells/$$cell/$$cell.spice; done
 	cp build/netlists/cap_bank_3p.spice cells/cap_bank/cap_bank_3p.spice
 	cp build/netlists/emitter_tail.spice cells/emitter_array/emitter_tail.spice
+	cp build/netlists/balun_pair.spice cells/diff_pair/balun_pair.spice
+	cp build/netlists/balun_mirror.spice cells/cascode_mirror/balun_mirror.spice
 
 # --------------------------------------------------------------------------
 # Benches
