@@ -19,7 +19,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice b
             build/netlists/balun_pair.spice build/netlists/balun_mirror.spice build/netlists/balun.spice
 BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/emitters.spice \
             build/benches/emitters_plain.spice build/benches/string.spice build/benches/bank.spice \
-            build/benches/tail.spice build/benches/sink.spice
+            build/benches/tail.spice build/benches/sink.spice build/benches/sparam.spice build/benches/op.spice
 REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt \
             build/reports/string_check.txt build/reports/bank_check.txt build/reports/mismatch_check.txt
 
@@ -116,7 +116,7 @@ update-netlists: $(NETLISTS)
 
 # xschem exits 0 with only an 'IS MISSING' comment for a missing symbol, so
 # the deck is checked before it replaces the target.
-build/benches/%.spice: benches/%.sch xschemrc $(wildcard cells/*/*.sym)
+build/benches/%.spice: benches/%.sch xschemrc $(wildcard cells/*/*.sym) $(wildcard balun/*.sym)
 	@mkdir -p $(@D) "$$HOME/.xschem"
 	rm -f $@ $@.partial
 	$(XSCHEM) --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x -o $(@D) -N $(@F).partial $< \
@@ -136,6 +136,7 @@ unit:
 
 signoff: all
 	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run signoff/balun.toml
 
 # The hand check reads the figures of the last sign-off run.
 build/reports/pair_offset.txt:
