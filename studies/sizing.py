@@ -1,0 +1,199 @@
+# --------------------------------------------------------------------------
+# sizing.py
+# Balun sizing attempts over corners and mismatch
+# --------------------------------------------------------------------------
+
+import argparse
+import csv
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from sunweave.figures import CheckError
+from tail_array import run
+
+ROOT    = Path(__file__).resolve().parent.parent
+NETLIST = "balun/balun.spice"
+SPEC    = "build/signoff/balun.sim.{bench}/spec"
+SPREAD  = re.compile(r"^op fast mismatch: .*\bcommon_source_ma=([-+.\deE]+)\.\.([-+.\deE]+)\(sigma ([-+.\deE]+)\)",
+                     re.MULTILINE)
+
+# --------------------------------------------------------------------------
+# Attempts
+# --------------------------------------------------------------------------
+
+# Each attempt lists the instance lines that replace or join those of the
+# committed netlist, and the instances that it drops. The committed design is
+# the last attempt and has no changes.
+
+FIRST_CUT = {
+    "XM1":   "XM1 N1 VB1 S1 VSS sg13_lv_nmos w=140u l=0.13u ng=28 m=1",
+    "XM2":   "XM2 S1 GB VSS VSS sg13_lv_nmos w=203u l=0.5u ng=29 m=1",
+    "XM1R":  "XM1R VB1 VB1 S1R VSS sg13_lv_nmos w=0.78u l=0.13u ng=1 m=1",
+    "XM7":   "XM7 DN VB3 S7 VSS sg13_lv_nmos w=89.6u l=0.13u ng=8 m=1",
+    "XM9":   "XM9 DP VB3 S9 VSS sg13_lv_nmos w=89.6u l=0.13u ng=8 m=1",
+    "XM7S":  "XM7S S7 GB VSS VSS sg13_lv_nmos w=56u l=0.5u ng=8 m=1",
+    "XM9S":  "XM9S S9 GB VSS VSS sg13_lv_nmos w=56u l=0.5u ng=8 m=1",
+    "XM7R":  "XM7R VB3 VB3 S7R VSS sg13_lv_nmos w=1.77u l=0.13u ng=1 m=1",
+    "XM6A":  "XM6A DP G6 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=45 m=1",
+    "XM8A":  "XM8A DN G8 VSS VSS sg13_lv_nmos w=90u l=0.13u ng=45 m=1",
+    "XMPR6": "XMPR6 D6R GP VDD VDD sg13_lv_pmos w=9.6u l=0.5u ng=3 m=1",
+    "XRLB3": "XRLB3 VDD D3 VSS rppd w=4u l=11.715u m=1 b=0",
+    "XRLB4": "XRLB4 VDD D4 VSS rppd w=4u l=11.715u m=1 b=0",
+    "XCC1":  "XCC1 N1 G3 cap_cmim w=25.765u l=25.765u m=3",
+    "XCB4":  "XCB4 G4 VDD cap_cmim w=25.765u l=25.765u m=3",
+    "XCCB":  "XCCB D3 G6 cap_cmim w=25.765u l=25.765u m=3",
+    "XCCD":  "XCCD D4 G8 cap_cmim w=25.765u l=25.765u m=3",
+    "XCCA":  "XCCA D3 S7 cap_cmim w=25.765u l=25.765u m=2",
+    "XCCC":  "XCCC D4 S9 cap_cmim w=25.765u l=25.765u m=2",
+}
+SINGLE_SOURCE = {
+    "XM6A": "XM6A DP G6 VSS VSS sg13_lv_nmos w=136u l=0.13u ng=68 m=1",
+    "XM8A": "XM8A DN G8 VSS VSS sg13_lv_nmos w=136u l=0.13u ng=68 m=1",
+}
+SINGLE_REPLICA = {
+    "XMPR6": "XMPR6 D6R GP VDD VDD sg13_lv_pmos w=9.6u l=0.5u ng=3 m=1",
+}
+SECOND_SOURCES  = ("XM6B", "XM6C", "XM6D", "XM8B", "XM8C", "XM8D")
+SECOND_REPLICAS = ("XM6R2", "XM6R3", "XM6R4")
+
+ATTEMPTS = [
+    ("1", "first cut at 0.9 and 1.6 with the real bias chain",           FIRST_CUT, SECOND_SOURCES + SECOND_REPLICAS),
+    ("2", "M1 wider, balun 2 current moved to M6 and M8, one replica",   {**SINGLE_SOURCE, **SINGLE_REPLICA},
+     SECOND_SOURCES + SECOND_REPLICAS),
+    ("3", "as 2 with four replica instances",                            SINGLE_SOURCE, SECOND_SOURCES),
+    ("4", "as 3 with M6 and M8 in four instances each, as committed",    {}, ()),
+]
+
+# --------------------------------------------------------------------------
+# One attempt
+# --------------------------------------------------------------------------
+
+def edit(text, replaced, dropped):
+    """The netlist with the attempt's instance lines replaced and dropped."""
+    lines = text.splitlines()
+    names = [line.split()[0].upper() if line.strip() and not line.startswith(("*", ".")) else None for line in lines]
+    for name in list(replaced) + list(dropped):
+        if names.count(name) != 1:
+            raise CheckError(f"{NETLIST} holds {names.count(name)} instances named {name}, not 1")
+    kept = []
+    for line, name in zip(lines, names):
+        if name in dropped:
+            continue
+        kept.append(replaced.get(name, line))
+    return "\n".join(kept) + "\n"
+
+
+def worst(folder, bench, rows, pick):
+    """The least or greatest value that signoff wrote for some rows of one bench."""
+    path = folder / SPEC.format(bench=bench) / "values.csv"
+    try:
+        with open(path, newline="") as handle:
+            values = [row["value"] for row in csv.DictReader(handle) if row.get("row") in rows]
+    except OSError as error:
+        raise CheckError(f"signoff table {path} cannot be read: {error.strerror}") from None
+    if not values:
+        raise CheckError(f"signoff table {path} holds no value of {', '.join(rows)}")
+    try:
+        return pick(float(value) for value in values)
+    except ValueError:
+        raise CheckError(f"signoff table {path} holds a value of {', '.join(rows)} that is no number") from None
+
+
+def at_corner(folder, bench, row, corner):
+    """The one value that signoff wrote for a row at a corner without samples."""
+    path = folder / SPEC.format(bench=bench) / "values.csv"
+    with open(path, newline="") as handle:
+        values = [row_["value"] for row_ in csv.DictReader(handle)
+                  if row_.get("row") == row and row_.get("where") == corner]
+    if len(values) != 1:
+        raise CheckError(f"signoff table {path} holds {len(values)} values of {row} at {corner}, not 1")
+    return float(values[0])
+
+
+def spread(text):
+    """Sigma over mean of the common-source current at fast, from what signoff sim printed."""
+    found = SPREAD.findall(text)
+    if len(found) != 1:
+        raise CheckError(f"signoff sim printed {len(found)} spreads of common_source_ma at fast, not 1")
+    low, high, sigma = (float(value) for value in found[0])
+    if not 0 < low <= high:
+        raise CheckError(f"signoff sim printed a common_source_ma range of {low} to {high}")
+    return 100 * sigma / ((low + high) / 2)
+
+
+def measure(label, about, replaced, dropped, work):
+    folder = work / f"attempt_{label}"
+    folder.mkdir(parents=True)
+    run(f"git -C {ROOT} archive HEAD | tar -x -C {folder}", folder)
+    netlist = folder / NETLIST
+    netlist.write_text(edit(netlist.read_text(), replaced, dropped))
+    run("make -s build/benches/sparam.spice build/benches/op.spice", folder)
+
+    # signoff sim exits 1 when a row is missed, which is a result here. The
+    # figures are read from its tables, which fail when a run did.
+    run("signoff sim signoff/balun.toml sparam --out build/signoff/balun.sim.sparam", folder, accepted=(0, 1))
+    printed = run("signoff sim signoff/balun.toml op --out build/signoff/balun.sim.op", folder, accepted=(0, 1))
+    return {
+        "attempt":          label,
+        "about":            about,
+        "s21_slow_db":      at_corner(folder, "sparam", "gain_p", "slow"),
+        "s31_slow_db":      at_corner(folder, "sparam", "gain_n", "slow"),
+        "gain_slow_db":     worst(folder, "sparam", ("gain_p_mismatch", "gain_n_mismatch"), min),
+        "gain_hot_low_db":  worst(folder, "sparam", ("gain_p_hot_low", "gain_n_hot_low"), min),
+        "s11_db":           worst(folder, "sparam", ("s11", "s11_hot_low"), max),
+        "gain_error_db":    worst(folder, "sparam", ("gain_error",), max),
+        "phase_error_deg":  worst(folder, "sparam", ("phase_error",), max),
+        "supply_tt_ma":     at_corner(folder, "op", "supply_current", "tt"),
+        "supply_fast_ma":   at_corner(folder, "op", "supply_current", "fast"),
+        "supply_worst_ma":  worst(folder, "op", ("supply_current_mismatch", "supply_current_hot"), max),
+        "source_spread_pct": spread(printed),
+        "headroom_v":       worst(folder, "op", ("headroom", "headroom_hot_low"), min),
+        "tail_vce_v":       worst(folder, "op", ("tail_vce", "tail_vce_hot_low"), min),
+    }
+
+# --------------------------------------------------------------------------
+# Table
+# --------------------------------------------------------------------------
+
+def table(results):
+    lines = ["| attempt | S21, S31 at slow | worst of 30 at slow | worst of 30 hot low | S11 | gain error | "
+             "phase error | supply tt, fast | worst of 60 fast | common-source spread | headroom | tail Vce |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in results:
+        lines.append(f"| {row['attempt']} | {row['s21_slow_db']:.2f}, {row['s31_slow_db']:.2f} dB "
+                     f"| {row['gain_slow_db']:.2f} dB | {row['gain_hot_low_db']:.2f} dB | {row['s11_db']:.1f} dB "
+                     f"| {row['gain_error_db']:.2f} dB | {row['phase_error_deg']:.2f} deg "
+                     f"| {row['supply_tt_ma']:.2f}, {row['supply_fast_ma']:.2f} mA | {row['supply_worst_ma']:.2f} mA "
+                     f"| {row['source_spread_pct']:.1f} % | {row['headroom_v']:+.3f} V | {row['tail_vce_v']:.3f} V |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sizing", description="balun sizing attempts on the schematic")
+    parser.add_argument("--work", default=str(ROOT / "build" / "study" / "sizing"), help="folder for the copies")
+    parser.add_argument("--jobs", type=int, default=1, help="attempts run side by side")
+    arguments = parser.parse_args(argv)
+    work = Path(arguments.work)
+    if work.exists():
+        print(f"error: {work} exists; remove it first, so that no result of an earlier commit is read", file=sys.stderr)
+        return 2
+    try:
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            results = list(pool.map(lambda attempt: measure(*attempt, work), ATTEMPTS))
+    except (CheckError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    commit = run("git rev-parse --short HEAD", ROOT).strip()
+    print(f"Balun sizing attempts of commit {commit}, on the schematic")
+    print()
+    for row in results:
+        print(f"{row['attempt']}: {row['about']}")
+    print()
+    print(table(results))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
