@@ -55,14 +55,19 @@ SINGLE_SOURCE = {
 SINGLE_REPLICA = {
     "XMPR6": "XMPR6 D6R GP VDD VDD sg13_lv_pmos w=9.6u l=0.5u ng=3 m=1",
 }
-SECOND_SOURCES  = ("XM6B", "XM6C", "XM6D", "XM8B", "XM8C", "XM8D")
 SECOND_REPLICAS = ("XM6R2", "XM6R3", "XM6R4")
 
+# An attempt with M6 and M8 in one instance each keeps the other three
+# instances of each, turned off and at the kit's least width, because the op
+# bench reads every instance.
+PARKED = {f"XM{side}{unit}": f"XM{side}{unit} {drain} VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1"
+          for side, drain in (("6", "DP"), ("8", "DN")) for unit in "BCD"}
+
 ATTEMPTS = [
-    ("1", "first cut at 0.9 and 1.6 with the real bias chain",           FIRST_CUT, SECOND_SOURCES + SECOND_REPLICAS),
-    ("2", "M1 wider, balun 2 current moved to M6 and M8, one replica",   {**SINGLE_SOURCE, **SINGLE_REPLICA},
-     SECOND_SOURCES + SECOND_REPLICAS),
-    ("3", "as 2 with four replica instances",                            SINGLE_SOURCE, SECOND_SOURCES),
+    ("1", "first cut at 0.9 and 1.6 with the real bias chain",           {**FIRST_CUT, **PARKED}, SECOND_REPLICAS),
+    ("2", "M1 wider, balun 2 current moved to M6 and M8, one replica",   {**SINGLE_SOURCE, **SINGLE_REPLICA, **PARKED},
+     SECOND_REPLICAS),
+    ("3", "as 2 with four replica instances",                            {**SINGLE_SOURCE, **PARKED}, ()),
     ("4", "as 3 with M6 and M8 in four instances each, as committed",    {}, ()),
 ]
 
