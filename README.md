@@ -167,6 +167,34 @@ kit's cmim minimum or off the 5 nm grid, a unit above the kit's largest MIM
 area, and a group name that is no port name or clashes with MINUS or VSS are
 refused with a one-line error.
 
+### 1.7 Balun
+
+The balun is drawn in balun/balun.sch, which balun/schematic.py writes with
+every instance on labelled pins, and xschem netlists it to balun/balun.spice.
+It holds the signal path of the Sunweave architecture, section 1.1, and the
+bias chain of section 1.2 with no ideal element. IBIAS enters balun_mirror,
+a 2:2 cascode_mirror, whose output feeds the pmos diode. Plain pmos copies of
+that diode feed QREF, the tail's follower source, the four replicas and the
+nmos diode that sets the long-channel sinks M2, M7S and M9S. The VB1, VB2 and
+VB3 replicas are diode-connected copies of M1, M3 and M7 at 8 uA, with an
+rppd resistor, and for VB2 a long-channel diode as well, in place of the
+node that each holds. The M6 and M8 replica is four single fingers of their
+finger width, whose common drain sits one rppd level shift above their gate,
+near the output level. The pair is balun_pair, a diff_pair of 128 um a side,
+and the tail is emitter_tail with 2 pF on its base line. Sizes and the
+attempts that led to them are given in the study Balun sizing.
+
+The ports of the balun are listed below.
+
+| port  | function |
+|-------|----------|
+| RFIN  | input, 50 ohm, through 15 pF |
+| OUTP  | non-inverted output through 10 pF, collecting M9 and M6 |
+| OUTN  | inverted output through 10 pF, collecting M7 and M8 |
+| IBIAS | 50 uA reference current into the pin |
+| VDD   | supply, 1.14 to 1.26 V |
+| VSS   | ground, substrate and rppd bodies |
+
 ## 2 Sign-off
 
 The project needs the `signoff` command of this machine. Only a run whose
@@ -247,6 +275,60 @@ an nmos sink of the same current. `python3 studies/tail_array.py` makes its
 figures after extraction, and `python3 benches/sink_run.py` runs the sink
 bench, which signoff does not run because it holds no cell of the library.
 
+### 2.1 Balun
+
+`signoff run signoff/balun.toml` judges the balun's schematic, because its
+layout is not drawn yet. Every row therefore fails with the note that no
+layout exists and stands open in signoff/pending, and its item
+ROW/schematic holds the schematic to the limit. The run ends SIGNOFF OPEN.
+psrr has no bench yet. The schematic figures of that run are listed below,
+each the worst over the corners and samples that its row names.
+
+| row                     | where                         | schematic | limit |
+|-------------------------|-------------------------------|-----------|-------|
+| phase_error             | 30 samples at tt              | 1.29 deg  | at most 6 deg |
+| gain_error              | 30 samples at tt              | 0.388 dB  | at most 0.8 dB |
+| gain_p, gain_n          | tt, slow, fast                | 0.213, 0.077 dB at slow | at least -3 dB |
+| s11                     | tt, slow, fast                | -12.8 dB at slow | at most -10 dB |
+| supply_current          | tt, slow, fast                | 5.30 mA at fast | at most 6 mA |
+| gain_p_mismatch, gain_n_mismatch | 30 samples at slow   | -0.641, -0.952 dB | at least -3 dB |
+| supply_current_mismatch | 30 samples at fast            | 5.58 mA   | at most 6 mA |
+| gain_p_hot_low, gain_n_hot_low | 30 samples at ff, 85 C, 1.14 V | 1.49, 1.31 dB | at least -3 dB |
+| s11_hot_low             | ff, 85 C, 1.14 V              | -12.2 dB  | at most -10 dB |
+| supply_current_hot      | 30 samples at ff, 85 C, 1.26 V | 5.68 mA  | at most 6 mA |
+| tail_vce                | 30 samples at tt, slow, fast  | 0.432 V at slow | at least 0.4 V |
+| tail_vce_hot_low        | 30 samples at ff, 85 C, 1.14 V | 0.432 V  | at least 0.4 V |
+| headroom                | tt, slow, fast                | 3.8 mV at slow | at least 0 V |
+| headroom_hot_low        | ff, 85 C, 1.14 V              | 9.3 mV    | at least 0 V |
+
+The last four rows are the project's own. tail_vce holds the tail window's
+floor of the Sunweave architecture, section 2.2, in every sample, and
+headroom holds Vds above Vdsat for every stacked device of the signal path,
+the QREF feeder and the mirror. The least headroom at slow is that of the
+mirror's output device, and at the hot low crossing that of M3.
+
+The sparam bench's post script, `python3 -m sunweave.sparam`, reads the
+wrdata file of the bench, writes the 3-port Touchstone file balun.s3p beside
+it and reads that file back through scikit-rf. From the network read back
+it prints s11_max_db, s21_min_db, s31_min_db, gain_error_db and
+phase_error_deg over the band. It stops with a one-line error and leaves no
+balun.s3p when the file is missing or garbled, holds a value that is not
+finite, or does not hold the 11 points from 0.95 to 1.45 GHz, and when S21
+has no positive or S31 no negative real part at 1.2 GHz, which is what
+swapped outputs give. The op bench's post script, `python3 -m
+sunweave.operating`, prints supply_ma, the VDD current plus IBIAS, with Vds
+less Vdsat of every stacked device, the least tail Vce and QREF's Vce. It
+stops when a name is missing, doubled, unknown or garbled, when the supply
+current is not positive, and when IBIAS flows out of its pin.
+
+Two hand checks run on every pass of these scripts or in the unit tests.
+They are listed below.
+
+| check | compares | tolerance |
+|-------|----------|-----------|
+| tests/test_sparam.py, ideal three-port | the post script's figures of a 10 ohm arm with 100 ohm to VSS and port 3 driven from a gain of -1, against S11 = 1/11, S21 = 5/11 and S31 = -5/11, that is -20.83, -6.85 and -6.85 dB with no gain or phase error | 0.01 dB, 0.01 deg |
+| sunweave.operating, every op run | supply_ma against IBIAS plus the 27 branch currents that leave VDD (M1, M6, M8, M7, M9, the eight pmos sources and the eight tail collectors) | 1 % |
+
 ## 3 Use
 
 Two commands build and check the project from the repository's root.
@@ -254,7 +336,7 @@ Two commands build and check the project from the repository's root.
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds every layout, netlist and bench deck from source into build/, safely with -j |
-| `make test` | runs the unit tests, `signoff run signoff/primitives.toml` and the hand checks |
+| `make test` | runs the unit tests, `signoff run signoff/primitives.toml`, `signoff run signoff/balun.toml` and the hand checks |
 
 The build needs $PDK_ROOT with the ihp-sg13g2 kit, and klayout, xschem,
 magic, netgen, ngspice and signoff on PATH. Every klayout run of the
