@@ -10,13 +10,20 @@ Sunweave design review table
 
 This table follows each finding of the Design review of the architecture and
 each case of the second review of the plan to its fix and to the test or run
-that covers it. The project is at step 3 of the order of work (Sunweave
+that covers it. The project is at step 4 of the order of work (Sunweave
 architecture, section 11). The library skeleton, diff_pair, guard_ring,
 cascode_mirror, emitter_array, resistor_string and cap_bank exist, with the
 pair, mirror, emitters, string, bank and tail demo benches judged by
-``signoff run signoff/primitives.toml``, which ends SIGNOFF PASS. A row whose
-test belongs to a later step names that step and is marked as not yet
-covered.
+``signoff run signoff/primitives.toml``, which ends SIGNOFF PASS. The balun
+schematic with its real bias chain is judged on its sparam and op benches by
+``signoff run signoff/balun.toml``, which ends SIGNOFF OPEN because the
+layout is not drawn yet. A row whose test belongs to a later step names that
+step and is marked as not yet covered.
+
+Two runs give the balun figures below, both from the repository's root at
+commit 5aa2da0 after ``make all``. Run B is ``signoff run
+signoff/balun.toml``, and run S is ``PYTHONPATH=. python3
+studies/sizing.py --jobs 2``, the four attempts of the study Balun sizing.
 
 Every figure below is given with the run that made it. The first-cut deck is
 the pre-layout feasibility deck with ideal biases and ideal passives that the
@@ -47,9 +54,13 @@ in its order, with the severity it gives them.
      - An emitter ratio of 8, replicas of 10 uA or less, the M6 and M8
        replica drain held at the output DC level, and the current budget of
        Sunweave architecture, section 2.1.
-     - Step 4, op bench with the real bias chain at every corner and
-       crossing. Step 6, the same after extraction.
-     - not yet covered
+     - Step 4, op bench with the real bias chain. In run B the schematic
+       drew 5.30 mA at fast, at most 5.58 mA over 30 samples at fast and
+       5.68 mA over 30 samples at ff, 85 C, 1.26 V, with M6 and M8 at
+       0.63 mA each at tt. Run S attempt 2, with one replica finger,
+       reached 5.80 mA. The crossings run is the next step, and step 6
+       repeats the rows after extraction.
+     - schematic covered, crossings and extraction not yet covered
    * - 2
      - At the slow corner with rppd and cap_cmim 10 % low, the first-cut deck
        gave S21 of -3.40 dB before layout and -4.8 dB with 25 to 100 fF added
@@ -58,9 +69,11 @@ in its order, with the severity it gives them.
      - The locked corners set R and C against the transistors, low at slow
        and high at fast. The couplers are 3 pF and RL1 is 330 ohm, which gave
        -2.0 dB in the scaled first-cut run at the target current.
-     - Step 4, sparam bench at slow on the schematic. Step 6, the same after
-       extraction.
-     - not yet covered
+     - Step 4, sparam bench at slow on the schematic. In run B S21 and S31
+       were 0.21 and 0.08 dB at slow, and the worst of 30 samples -0.95 dB.
+       The first-cut sizing with the real bias chain gave -2.57 dB there
+       (run S, attempt 1). Step 6, the same after extraction.
+     - schematic covered, extraction not yet covered
    * - 3
      - At ff, 85 C and 1.14 V with rppd high, the first-cut deck held M3 at a
        Vds of 0.10 V against a Vdsat of 0.19 V, and S31 fell to -3.0 dB with
@@ -69,9 +82,14 @@ in its order, with the severity it gives them.
      - VB2 tracks to hold the tail node near 0.36 V, and VB1 and VB3 come
        from tracking replicas. The op bench prints Vds less Vdsat for every
        stacked device and Vce for Q5.
-     - Step 4, crossings run on the schematic. Step 6, crossings again after
-       layout.
-     - not yet covered
+     - Step 4, the project row headroom_hot_low at ff, 85 C, 1.14 V, where
+       M3 keeps 9.3 mV above Vdsat in run B, and tail_vce_hot_low, where
+       Q5 keeps 0.432 V of Vce over 30 samples. With VB2 from its replica
+       the tail's Vce stays between 0.432 and 0.505 V over the 90 samples
+       of tail_vce at tt, slow and fast. The crossings run on the schematic is the next step,
+       and step 6 repeats them after layout.
+     - hot low crossing covered on the schematic, crossings run not yet
+       covered
    * - 4
      - A diode replica of about 1 kohm at the M1 gate with no bypass gave an
        S11 of -7.8 dB and an S21 of -6.6 dB in the first-cut deck at tt,
@@ -79,8 +97,10 @@ in its order, with the severity it gives them.
      - high
      - CB1 of 10 pF from VB1 to VSS, which brought S11 back to -15.1 dB in
        the same run.
-     - Step 4, sparam bench with the real bias chain at all corners.
-     - not yet covered
+     - Step 4, sparam bench with the real bias chain at all corners. With
+       CB1 on the VB1 replica, run B gave an S11 of -12.8 dB at slow, the
+       worst corner, and -12.2 dB at ff, 85 C, 1.14 V.
+     - schematic covered, extraction not yet covered
    * - 5
      - In the first-cut deck the M7 and M9 sources sit at 0.28 V, and at
        0.21 V at ss and -40 C. One 32/0.5 um sink needs 0.21 to 0.25 V alone,
@@ -92,7 +112,8 @@ in its order, with the severity it gives them.
      - Step 2, mirror demo bench, signed off after extraction at tt, slow
        and fast with the output cascode 0.090 V above Vdsat at slow. Step 4,
        op bench.
-     - mirror part covered, op bench not yet covered
+     - mirror part and op bench covered; in run B M7S and M9S keep their
+       Vds above Vdsat at every corner, within the headroom row
    * - 6
      - A degenerated 1:4 npn13G2 array gave a ratio error of 2.6 % at slow
        and 1.9 % at tt against the 2 % row, mostly from the base currents.
@@ -123,9 +144,14 @@ in its order, with the severity it gives them.
      - medium
      - Post scripts print magnitudes and require the 11 band points, and
        the op bench fails unless the supply current is positive.
-     - Step 4, unit tests of the post scripts with a sign-swapped and a
-       truncated input.
-     - not yet covered
+     - Step 4, tests/test_sparam.py and tests/test_operating.py. The
+       sparam post script refuses a band of 10 points, a band shifted off
+       0.95 to 1.45 GHz, a negative Re S21 at 1.2 GHz, swapped outputs, a
+       NaN and a garbled bench or Touchstone file, and finds the worst
+       point at either end of the band. The op post script refuses a
+       supply current that is zero or negative, a swapped sign on the VDD
+       current and a branch sum more than 1 % off.
+     - covered
    * - 9
      - The plan's CI budget of 42 min on 8 cores comes to about 120 min on 2
        cores. The extracted two-tone bench took 80 s a corner with every
@@ -196,9 +222,11 @@ section 1.
      - OUTP collects M9 and M6, and OUTN collects M7 and M8. The sparam post
        script fails unless Re S21 is positive and Re S31 negative at
        1.2 GHz.
-     - Step 4, sparam bench polarity check, and a unit test of the post
-       script with the outputs swapped.
-     - not yet covered
+     - Step 4. The sparam post script checks the polarity on every run of
+       run B, at each corner and sample, tests/test_sparam.py refuses
+       swapped outputs, and tests/test_balun_schematic.py checks that the
+       drains of M9 and M6 meet on OUTP's side.
+     - covered on the schematic
    * - 2
      - The usual base-current compensation, a follower from the QREF
        collector to the base line, puts the collector one Vgs above the
@@ -229,8 +257,15 @@ section 1.
        architecture, section 2.1. The kit's channel-length mismatch of M6
        and M8 themselves stays, and the 30-sample sparam run prints the gain
        figures of each sample.
-     - Step 4, 30-sample sparam run at tt with the real bias chain.
-     - not yet covered
+     - Step 4. The gain rows are sampled at slow and at the hot low
+       crossing. The replica is four single fingers of the 2 um finger
+       width of M6 and M8, each its own instance, at 36 uA in all. In run S
+       one replica finger spread the M6 and M8 current by 12.6 % over 30
+       samples at fast, and four by 6.8 %, which brought the worst supply
+       sample from 5.80 to 5.65 mA. M6 and M8 in four instances each left
+       6.8 %. The worst gain sample at slow is -0.95 dB in run B. Step 6
+       repeats it after extraction (pending row sunweave:gain_samples_slow).
+     - schematic covered, extraction not yet covered
 
 The pmos follower scheme also puts the QREF collector close to the Q5
 collector voltage, so both devices see nearly the same Vce, and the scratch
@@ -389,5 +424,53 @@ section 1.
      - Step 3, emitter_match in ``signoff run signoff/primitives.toml``
        (1.02 %), the tail_ratio row of emitter_tail, and the study
        Emitter array arrangements and the balun tail (``python3
-       studies/tail_array.py``). Step 4, op bench with the tail's Vce.
-     - demo covered, op bench not yet covered
+       studies/tail_array.py``). Step 4, the op bench's tail Vce, held to
+       0.4 V in every sample by the project rows tail_vce and
+       tail_vce_hot_low, at least 0.432 V in run B, and the 2 pF CBASE on
+       the tail's base line in the balun schematic.
+     - covered on the schematic
+   * - 14
+     - S21 moves about 0.055 dB per % of tail current, the M6 and M8
+       replica's spread moves both outputs by about 0.3 dB, and layout cost
+       the first cut up to 1.4 dB, so a schematic that only just meets 1 dB
+       would land near -3.7 dB in its worst extracted sample.
+     - high
+     - The schematic's worst sample must reach -1.3 dB at slow and at the
+       hot low crossing, and the gain rows are sampled there.
+     - Step 4, gain_p_mismatch, gain_n_mismatch, gain_p_hot_low and
+       gain_n_hot_low on the schematic. In run B the worst samples were
+       -0.95 dB at slow and 1.31 dB at ff, 85 C, 1.14 V. Step 6 after
+       extraction.
+     - schematic covered, extraction not yet covered
+   * - 15
+     - The first cut gave -3.1 dB (S21) and -3.4 dB (S31) at ff, 85 C,
+       1.14 V with rppd high, below its slow figure, and an S11 of -8.4 dB
+       with an RL1 that bought gain at slow.
+     - high
+     - The locked rows gain_p_hot_low, gain_n_hot_low and s11_hot_low at
+       that crossing, sized against from the start.
+     - Step 4, those rows on the schematic. Run B gave 1.49 and 1.31 dB
+       over 30 samples and an S11 of -12.2 dB. The first-cut sizing with
+       the real chain fell to -15.1 dB there (run S, attempt 1), with its
+       stacks out of saturation.
+     - schematic covered, extraction not yet covered
+   * - 16
+     - A network of resistors cannot invert, so the resistive hand-check
+       three-port has a positive S31 and fails the polarity check.
+     - medium
+     - Port 3 is driven from a source of gain -1 on the centre node through
+       50 ohm, with 100 ohm from that node to VSS, giving S11 1/11, S21 5/11
+       and S31 -5/11.
+     - tests/test_sparam.py runs that three-port through ngspice and the
+       sparam post script, and compares -20.83, -6.85 and -6.85 dB within
+       0.01 dB. The resistive three-port, whose third port also loads the
+       centre node, gives S21 = S31 = 5/14 and is refused.
+     - covered
+   * - 17
+     - With RLB at 700 ohm and M3's Vdsat near 0.19 V the tail sweep leaves
+       saturation above about 1.85 mA.
+     - medium
+     - The loads scale with 1/I_tail, every step prints its headroom, and a
+       step with under 50 mV of margin is reported as out of headroom.
+     - Step 5, tail sweep.
+     - not yet covered
