@@ -3,9 +3,12 @@
 # Bench logs, reports, demo values and kit files for checks
 # --------------------------------------------------------------------------
 
+import argparse
 import json
 import math
+import os
 import re
+import sys
 import tomllib
 from pathlib import Path
 
@@ -106,3 +109,32 @@ def read_demo(path, counts=(), sizes=()):
             raise CheckError(f"demo parameters {path} give {name} as {value!r}, which is no size in um")
         values[name] = float(value)
     return values
+
+
+# --------------------------------------------------------------------------
+# Bench post scripts
+# --------------------------------------------------------------------------
+
+# argparse prints its usage as a second line and exits with 2, so its
+# errors are raised as check errors instead.
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise CheckError(message)
+
+
+def post_script(prog, description, bench_file, measure, names, argv=None):
+    """Runs a bench post script on one run folder; prints its figures and returns the exit code."""
+    parser = Parser(prog=prog, description=description)
+    parser.add_argument("folder", nargs="?", help=f"run folder holding {bench_file}, by default $SIGNOFF_DIR")
+    try:
+        arguments = parser.parse_args(argv)
+        folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise CheckError("no run folder is given and SIGNOFF_DIR is not set")
+        results = measure(folder)
+    except CheckError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name in names:
+        print(f"{name} = {results[name]:.6e}")
+    return 0

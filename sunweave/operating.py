@@ -3,14 +3,12 @@
 # Balun supply current and headroom from the op bench
 # --------------------------------------------------------------------------
 
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from sunweave.figures import NUMBER, CheckError
+from sunweave.figures import NUMBER, CheckError, post_script
 
 # --------------------------------------------------------------------------
 # Bench output names
@@ -194,29 +192,9 @@ def operating_point(folder):
 # Command line
 # --------------------------------------------------------------------------
 
-# argparse prints its usage as a second line and exits with 2, so its
-# errors are raised as check errors instead.
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise CheckError(message)
-
-
 def main(argv=None):
-    parser = Parser(prog="python3 -m sunweave.operating",
-                    description="balun supply current and headroom from the op bench")
-    parser.add_argument("folder", nargs="?", help="run folder holding op.txt, by default $SIGNOFF_DIR")
-    try:
-        arguments = parser.parse_args(argv)
-        folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise CheckError("no run folder is given and SIGNOFF_DIR is not set")
-        results = operating_point(folder)
-    except CheckError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name in FIGURES:
-        print(f"{name} = {results[name]:.6e}")
-    return 0
+    return post_script("python3 -m sunweave.operating", "balun supply current and headroom from the op bench", OP_FILE,
+                       operating_point, FIGURES, argv)
 
 
 if __name__ == "__main__":

@@ -3,9 +3,7 @@
 # Balun S-parameter figures from the sparam bench
 # --------------------------------------------------------------------------
 
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from sunweave.figures import CheckError
+from sunweave.figures import CheckError, post_script
 
 # --------------------------------------------------------------------------
 # Band, ports and files
@@ -235,28 +233,9 @@ def convert(folder):
 # Command line
 # --------------------------------------------------------------------------
 
-# argparse prints its usage as a second line and exits with 2, so its
-# errors are raised as check errors instead.
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise CheckError(message)
-
-
 def main(argv=None):
-    parser = Parser(prog="python3 -m sunweave.sparam", description="balun S-parameter figures from the sparam bench")
-    parser.add_argument("folder", nargs="?", help="run folder holding sparam.txt, by default $SIGNOFF_DIR")
-    try:
-        arguments = parser.parse_args(argv)
-        folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise CheckError("no run folder is given and SIGNOFF_DIR is not set")
-        results = convert(folder)
-    except CheckError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name in FIGURES:
-        print(f"{name} = {results[name]:.6e}")
-    return 0
+    return post_script("python3 -m sunweave.sparam", "balun S-parameter figures from the sparam bench", SPARAM_FILE,
+                       convert, FIGURES, argv)
 
 
 if __name__ == "__main__":

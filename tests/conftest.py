@@ -68,3 +68,24 @@ def failed_cleanly(run, message, folder):
     assert run.returncode != 0
     assert message in run.stderr and len(run.stderr.strip().splitlines()) == 1, run.stderr
     assert list(folder.iterdir()) == []
+
+
+def run_folder(tmp_path, file_name, text):
+    """A run folder that holds one bench output file, as text or as bytes."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    if isinstance(text, bytes):
+        (folder / file_name).write_bytes(text)
+    else:
+        (folder / file_name).write_text(text)
+    return folder
+
+
+def post_script(module, *arguments, folder=None):
+    """Runs a post script from the project's root, with SIGNOFF_DIR set only where folder is given."""
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", module, *map(str, arguments)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)

@@ -3,17 +3,15 @@
 # Balun operating-point post script and its hand check
 # --------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
-import sys
 
 import pytest
 
 from sunweave import operating
 from sunweave.figures import CheckError
 
-from conftest import CASES, ROOT
+import conftest
+from conftest import CASES
 
 TT = (CASES / "op_tt.txt").read_text()
 
@@ -101,23 +99,11 @@ def scaled(factor):
 
 
 def run_folder(tmp_path, text):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    if isinstance(text, bytes):
-        (folder / "op.txt").write_bytes(text)
-    else:
-        (folder / "op.txt").write_text(text)
-    return folder
+    return conftest.run_folder(tmp_path, "op.txt", text)
 
 
 def post(*arguments, folder=None):
-    """Runs the post script from the project's root, with SIGNOFF_DIR set only where folder is given."""
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "sunweave.operating", *map(str, arguments)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=120)
+    return conftest.post_script("sunweave.operating", *arguments, folder=folder)
 
 
 def printed(run):

@@ -4,11 +4,9 @@
 # --------------------------------------------------------------------------
 
 import math
-import os
 import re
 import shutil
 import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -16,7 +14,8 @@ import pytest
 from sunweave import sparam
 from sunweave.figures import CheckError
 
-from conftest import CASES, ROOT
+import conftest
+from conftest import CASES
 
 # wrdata order of the bench, s_1_1 s_2_1 s_3_1 s_1_2 s_2_2 s_3_2 s_1_3 s_2_3 s_3_3
 ORDER  = ((0, 0), (1, 0), (2, 0), (0, 1), (1, 1), (2, 1), (0, 2), (1, 2), (2, 2))
@@ -69,23 +68,11 @@ def wrdata_text(s, frequencies=BAND):
 
 
 def run_folder(tmp_path, text):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    if isinstance(text, bytes):
-        (folder / "sparam.txt").write_bytes(text)
-    else:
-        (folder / "sparam.txt").write_text(text)
-    return folder
+    return conftest.run_folder(tmp_path, "sparam.txt", text)
 
 
 def post(*arguments, folder=None):
-    """Runs the post script from the project's root, with SIGNOFF_DIR set only where folder is given."""
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "sunweave.sparam", *map(str, arguments)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=120)
+    return conftest.post_script("sunweave.sparam", *arguments, folder=folder)
 
 
 def printed(run):
