@@ -267,13 +267,15 @@ the gate line, and the probe's w, l and ng must follow the mirror unit of the
 demo. The mismatch check refuses that gm/Id when the probe's current differs
 from the reference unit's by more than 1 %.
 
-Two studies stand beside the sign-off, and neither runs in CI. The Mirror
+Three studies stand beside the sign-off, and none runs in CI. The Mirror
 matching study records the sizings tried for the demo mirror. The study
 Emitter array arrangements and the balun tail records the arrangements tried
 for the demo array, the balun tail with its collector node capacitance, and
 an nmos sink of the same current. `python3 studies/tail_array.py` makes its
 figures after extraction, and `python3 benches/sink_run.py` runs the sink
 bench, which signoff does not run because it holds no cell of the library.
+The study Balun sizing records the attempts made on the balun schematic, and
+`PYTHONPATH=. python3 studies/sizing.py` makes its figures with `signoff sim`.
 
 ### 2.1 Balun
 
