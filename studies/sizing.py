@@ -90,31 +90,35 @@ def edit(text, replaced, dropped):
     return "\n".join(kept) + "\n"
 
 
-def worst(folder, bench, rows, pick):
-    """The least or greatest value that signoff wrote for some rows of one bench."""
+def table_values(folder, bench, keep, about):
+    """The numbers that signoff wrote for one bench, of the table rows that keep accepts."""
     path = folder / SPEC.format(bench=bench) / "values.csv"
     try:
         with open(path, newline="") as handle:
-            values = [row["value"] for row in csv.DictReader(handle) if row.get("row") in rows]
+            values = [row["value"] for row in csv.DictReader(handle) if keep(row)]
     except OSError as error:
         raise CheckError(f"signoff table {path} cannot be read: {error.strerror}") from None
+    try:
+        return path, [float(value) for value in values]
+    except ValueError:
+        raise CheckError(f"signoff table {path} holds a value of {about} that is no number") from None
+
+
+def worst(folder, bench, rows, pick):
+    """The least or greatest value that signoff wrote for some rows of one bench."""
+    path, values = table_values(folder, bench, lambda row: row.get("row") in rows, ", ".join(rows))
     if not values:
         raise CheckError(f"signoff table {path} holds no value of {', '.join(rows)}")
-    try:
-        return pick(float(value) for value in values)
-    except ValueError:
-        raise CheckError(f"signoff table {path} holds a value of {', '.join(rows)} that is no number") from None
+    return pick(values)
 
 
 def at_corner(folder, bench, row, corner):
     """The one value that signoff wrote for a row at a corner without samples."""
-    path = folder / SPEC.format(bench=bench) / "values.csv"
-    with open(path, newline="") as handle:
-        values = [row_["value"] for row_ in csv.DictReader(handle)
-                  if row_.get("row") == row and row_.get("where") == corner]
+    path, values = table_values(folder, bench, lambda entry: entry.get("row") == row and entry.get("where") == corner,
+                                row)
     if len(values) != 1:
         raise CheckError(f"signoff table {path} holds {len(values)} values of {row} at {corner}, not 1")
-    return float(values[0])
+    return values[0]
 
 
 def spread(text):
