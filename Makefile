@@ -141,7 +141,7 @@ signoff: all
 # The hand check reads the figures of the last sign-off run.
 build/reports/pair_offset.txt:
 	@mkdir -p $(@D)
-	$(PYTHON) -m sunweave.pelgrom build/signoff/primitives/report.json cells/diff_pair/demo.toml \
+	$(PYTHON) -m sunweave.checks.pair build/signoff/primitives/report.json cells/diff_pair/demo.toml \
 	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
@@ -149,20 +149,20 @@ build/reports/pair_offset.txt:
 MIRROR_LOGS := $(foreach corner,tt slow fast,build/signoff/primitives/spec/mirror/$(corner)/run.log)
 build/reports/mirror_check.txt:
 	@mkdir -p $(@D)
-	$(PYTHON) -m sunweave.mirror_check $(MIRROR_LOGS) > $@.partial \
+	$(PYTHON) -m sunweave.checks.mirror $(MIRROR_LOGS) > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
 # The emitter check reads the run logs of the last sign-off run.
 build/reports/emitter_check.txt:
 	@mkdir -p $(@D)
-	$(PYTHON) -m sunweave.emitter_check build/signoff/primitives/spec cells/emitter_array/demo.toml \
+	$(PYTHON) -m sunweave.checks.emitters build/signoff/primitives/spec cells/emitter_array/demo.toml \
 	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models/sg13g2_hbt_mod.lib > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
 # The string check reads the run logs and the report of the last sign-off run.
 build/reports/string_check.txt:
 	@mkdir -p $(@D)
-	$(PYTHON) -m sunweave.string_check build/signoff/primitives/spec build/signoff/primitives/report.json \
+	$(PYTHON) -m sunweave.checks.string build/signoff/primitives/spec build/signoff/primitives/report.json \
 	  cells/resistor_string/demo.toml --limits signoff/primitives.limits.toml --kit $(PDK_ROOT)/$(KIT) > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
@@ -170,7 +170,7 @@ build/reports/string_check.txt:
 # sign-off run, and the kit's capacitor models.
 build/reports/bank_check.txt:
 	@mkdir -p $(@D)
-	$(PYTHON) -m sunweave.bank_check build/signoff/primitives/spec cells/cap_bank/demo.toml \
+	$(PYTHON) -m sunweave.checks.bank build/signoff/primitives/spec cells/cap_bank/demo.toml \
 	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models --report build/signoff/primitives/report.json > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
@@ -178,7 +178,7 @@ build/reports/bank_check.txt:
 # of the last sign-off run, and the kit's mismatch models.
 build/reports/mismatch_check.txt:
 	@mkdir -p $(@D)
-	$(PYTHON) -m sunweave.mismatch build/signoff/primitives/spec build/signoff/primitives/report.json \
+	$(PYTHON) -m sunweave.checks.mismatch build/signoff/primitives/spec build/signoff/primitives/report.json \
 	  cells/cascode_mirror/demo.toml cells/emitter_array/demo.toml \
 	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }

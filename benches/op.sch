@@ -57,7 +57,7 @@ value="* defaults for a standalone run
 .param vdd=1.2
 .param ibias=50u
 
-* The post script sunweave.operating reads op.txt. Every
+* The post script sunweave.checks.op reads op.txt. Every
 * current that leaves VDD flows through one of the branches
 * printed here, so their sum checks the supply figure.
 .control

@@ -15,8 +15,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from sunweave import mismatch
-from sunweave.figures import CheckError, read_log_figures
+from sunweave.checks import mismatch
+from sunweave.checks.figures import CheckError, read_log_figures
 from sunweave.kit import KitError, pdk_root
 
 MODELS  = "ihp-sg13g2/libs.tech/ngspice/models"

@@ -54,7 +54,7 @@ value="* defaults for a standalone run
 .param vdd=1.2
 .param ibias=50u
 
-* The post script sunweave.sparam reads sparam.txt, in which
+* The post script sunweave.checks.sparam reads sparam.txt, in which
 * wrdata gives every vector its own frequency column.
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sunweave.figures import CheckError
+from sunweave.checks.figures import CheckError
 from tail_array import run
 
 ROOT    = Path(__file__).resolve().parent.parent

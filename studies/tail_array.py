@@ -13,8 +13,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sunweave import mismatch
-from sunweave.figures import CheckError, read_demo, read_log_figures
+from sunweave.checks import mismatch
+from sunweave.checks.figures import CheckError, read_demo, read_log_figures
 from sunweave.kit import Kit
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -102,7 +102,7 @@ def printed_sigma(text):
 
 
 def estimate_pct(references, resistor_w, resistor_l, drop, temperature):
-    """The hand estimate of sunweave.mismatch for one arrangement."""
+    """The hand estimate of sunweave.checks.mismatch for one arrangement."""
     models = Kit().root / "libs.tech" / "ngspice" / "models"
     qarea = 100 * mismatch.read_qarea_sigma(models)
     resistor = mismatch.resistor_sigma_pct(models, resistor_w, resistor_l, temperature)

@@ -5,7 +5,7 @@
 
 import pytest
 
-from sunweave.band import BAND, judge
+from sunweave.checks.band import BAND, judge
 
 
 @pytest.mark.parametrize("measured, estimate, expected", [

@@ -9,7 +9,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from sunweave import bank_check
+from sunweave.checks import bank as bank_check
 from sunweave.kit import Kit
 from sunweave.parameters import ParameterError
 from sunweave.pattern import PatternError, grid_centroid, grid_pattern

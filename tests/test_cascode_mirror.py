@@ -8,7 +8,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from sunweave import mirror_check
+from sunweave.checks import mirror
 from sunweave.parameters import ParameterError
 from sunweave.pattern import centroid
 from sunweave.primitives import cascode_mirror
@@ -163,16 +163,16 @@ def test_drawn_centroids_coincide(tmp_path, case, references, outputs):
     (0.05, False),
 ])
 def test_band_edges(measured, expected):
-    assert mirror_check.judge(measured, 0.1) is expected
+    assert mirror.judge(measured, 0.1) is expected
 
 
 def test_zero_estimate_never_passes():
-    assert mirror_check.judge(0.0, 0.0) is False
+    assert mirror.judge(0.0, 0.0) is False
 
 
 def test_estimate_of_the_tt_run():
-    figures = mirror_check.read_figures(CASES / "mirror_tt.log")
-    assert mirror_check.estimate_pct(figures) == pytest.approx(3.5129012510 * 0.067490534635 / 200.2468002 * 100)
+    figures = mirror.read_figures(CASES / "mirror_tt.log")
+    assert mirror.estimate_pct(figures) == pytest.approx(3.5129012510 * 0.067490534635 / 200.2468002 * 100)
 
 
 @pytest.mark.parametrize("log, status", [
@@ -182,12 +182,12 @@ def test_estimate_of_the_tt_run():
     ("mirror_below_band.log", 1),
 ])
 def test_log_against_band(capsys, log, status):
-    assert mirror_check.main([str(CASES / log)]) == status
+    assert mirror.main([str(CASES / log)]) == status
     assert ("PASS" if status == 0 else "FAIL") in capsys.readouterr().out
 
 
 def test_one_log_outside_fails_the_set(capsys):
-    assert mirror_check.main([str(CASES / "mirror_tt.log"), str(CASES / "mirror_above_band.log")]) == 1
+    assert mirror.main([str(CASES / "mirror_tt.log"), str(CASES / "mirror_above_band.log")]) == 1
 
 
 @pytest.mark.parametrize("log, message", [
@@ -199,6 +199,6 @@ def test_one_log_outside_fails_the_set(capsys):
     ("missing.log", "cannot be read"),
 ])
 def test_bad_log_fails(capsys, log, message):
-    assert mirror_check.main([str(CASES / log)]) == 2
+    assert mirror.main([str(CASES / log)]) == 2
     error = capsys.readouterr().err
     assert message in error and len(error.strip().splitlines()) == 1

@@ -8,7 +8,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from sunweave import emitter_check
+from sunweave.checks import emitters
 from sunweave.kit import Kit
 from sunweave.parameters import ParameterError
 from sunweave.pattern import centroid, row_pattern
@@ -133,13 +133,13 @@ def test_drawn_centroids_coincide(tmp_path, case, ratio):
 # --------------------------------------------------------------------------
 
 def models():
-    return Kit().root / emitter_check.HBT_LIBRARY
+    return Kit().root / emitters.HBT_LIBRARY
 
 
 def spec_folder(tmp_path, replaced=None, missing=None):
     """A signoff spec folder from the case logs, one run swapped or left out."""
-    runs = [(emitter_check.PLAIN, corner) for corner in emitter_check.CORNERS]
-    runs += [(emitter_check.COMPENSATED, corner) for corner in (*emitter_check.CORNERS, *emitter_check.CROSSINGS)]
+    runs = [(emitters.PLAIN, corner) for corner in emitters.CORNERS]
+    runs += [(emitters.COMPENSATED, corner) for corner in (*emitters.CORNERS, *emitters.CROSSINGS)]
     for bench, corner in runs:
         if (bench, corner) == missing:
             continue
@@ -153,26 +153,26 @@ def spec_folder(tmp_path, replaced=None, missing=None):
 
 
 def run(spec, model=None):
-    return emitter_check.main([str(spec), str(DEMO), "--models", str(model or models())])
+    return emitters.main([str(spec), str(DEMO), "--models", str(model or models())])
 
 
 def test_model_of_one_emitter():
-    model = emitter_check.read_model(models())
+    model = emitters.read_model(models())
     assert model["vef"] == pytest.approx(189)
     assert model["re"] == pytest.approx(28.52)
     assert model["rth"] == pytest.approx(3260 * 4 ** 0.9)
 
 
 def test_plain_estimate_is_the_base_current_share():
-    assert emitter_check.plain_error_pct(8, 900) == pytest.approx(1.0)
-    assert emitter_check.plain_error_pct(4, 250) == pytest.approx(2.0)
+    assert emitters.plain_error_pct(8, 900) == pytest.approx(1.0)
+    assert emitters.plain_error_pct(4, 250) == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("first, second", [(0.43, 0.57), (0.57, 0.43)])
 def test_compensated_estimate_follows_the_vce_difference_either_way(first, second):
-    model = emitter_check.read_model(models())
-    one = emitter_check.compensated_error_pct(model, 27, 175e-6, 0.84, 0.033, first, second)
-    other = emitter_check.compensated_error_pct(model, 27, 175e-6, 0.84, 0.033, second, first)
+    model = emitters.read_model(models())
+    one = emitters.compensated_error_pct(model, 27, 175e-6, 0.84, 0.033, first, second)
+    other = emitters.compensated_error_pct(model, 27, 175e-6, 0.84, 0.033, second, first)
     assert one == pytest.approx(other) and one > 0
 
 
@@ -186,7 +186,7 @@ def test_compensated_estimate_follows_the_vce_difference_either_way(first, secon
     (0.5, False),
 ])
 def test_band_edges(factor, expected):
-    assert emitter_check.judge(0.47 * factor, 0.47) is expected
+    assert emitters.judge(0.47 * factor, 0.47) is expected
 
 
 def test_signed_off_runs_pass(tmp_path, capsys):

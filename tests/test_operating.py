@@ -7,8 +7,8 @@ import re
 
 import pytest
 
-from sunweave import operating
-from sunweave.figures import CheckError
+from sunweave.checks import op
+from sunweave.checks.figures import CheckError
 
 import conftest
 from conftest import CASES
@@ -103,7 +103,7 @@ def run_folder(tmp_path, text):
 
 
 def post(*arguments, folder=None):
-    return conftest.post_script("sunweave.operating", *arguments, folder=folder)
+    return conftest.post_script("sunweave.checks.op", *arguments, folder=folder)
 
 
 def printed(run):
@@ -114,7 +114,7 @@ def printed(run):
         assert re.fullmatch(r"[a-z0-9_]+ = [-+]?\d\.\d{6}e[-+]\d\d", line), line
         name, value = line.split(" = ")
         figures[name] = float(value)
-    assert list(figures) == list(operating.FIGURES)
+    assert list(figures) == list(op.FIGURES)
     return figures
 
 
@@ -133,15 +133,15 @@ def refused(run, message, folder=None):
 # --------------------------------------------------------------------------
 
 def test_typical_case_holds_every_bench_name_in_order():
-    assert [line.split(" = ")[0] for line in TT.splitlines()] == operating.NAMES
-    assert len(operating.NAMES) == 2 + 3 * (18 + 8) + 8 + 1 + 8 + 2
+    assert [line.split(" = ")[0] for line in TT.splitlines()] == op.NAMES
+    assert len(op.NAMES) == 2 + 3 * (18 + 8) + 8 + 1 + 8 + 2
 
 
 def test_branches_are_the_loads_the_pmos_sources_and_the_tail_collectors():
-    assert len(operating.BRANCHES) == len(set(operating.BRANCHES)) == 11 + 8 + 8
-    assert "@n.x1.xmpq.nsg13_lv_pmos[ids]" in operating.BRANCHES
-    assert "@n.x1.xpair.xa1.nsg13_lv_nmos[ids]" not in operating.BRANCHES
-    assert "@q.x1.xtail.xqout8.qnpn13g2[ic]" in operating.BRANCHES
+    assert len(op.BRANCHES) == len(set(op.BRANCHES)) == 11 + 8 + 8
+    assert "@n.x1.xmpq.nsg13_lv_pmos[ids]" in op.BRANCHES
+    assert "@n.x1.xpair.xa1.nsg13_lv_nmos[ids]" not in op.BRANCHES
+    assert "@q.x1.xtail.xqout8.qnpn13g2[ic]" in op.BRANCHES
 
 
 # --------------------------------------------------------------------------
@@ -159,10 +159,10 @@ def test_signoff_dir_names_the_run_folder(tmp_path):
 
 
 def test_tail_vce_is_the_least_of_eight_unequal_values():
-    values = operating.read_op(CASES / "op_tt.txt")
+    values = op.read_op(CASES / "op_tt.txt")
     vce = [values["v(x1.t)"] - values[f"v(x1.xtail.eout{output})"] for output in range(1, 9)]
     assert len(set(vce)) == 8
-    assert operating.figures(values, "tt")["tail_vce_v"] == min(vce) == vce[4]
+    assert op.figures(values, "tt")["tail_vce_v"] == min(vce) == vce[4]
 
 
 @pytest.mark.parametrize("changes, least", [
@@ -316,10 +316,10 @@ def test_value_that_is_not_finite_is_refused(tmp_path, word):
 
 
 def test_figures_refuse_a_mismatch_without_the_command_line():
-    values = operating.read_op(CASES / "op_tt.txt")
+    values = op.read_op(CASES / "op_tt.txt")
     values["@n.x1.xm1.nsg13_lv_nmos[ids]"] = 0.0
     with pytest.raises(CheckError, match="branch sum of 3.489600e"):
-        operating.figures(values, "op.txt")
+        op.figures(values, "op.txt")
 
 
 # --------------------------------------------------------------------------

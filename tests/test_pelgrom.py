@@ -5,7 +5,7 @@
 
 import pytest
 
-from sunweave import pelgrom
+from sunweave.checks import pair
 from sunweave.kit import Kit
 
 from conftest import CASES, ROOT
@@ -14,18 +14,18 @@ DEMO = ROOT / "cells" / "diff_pair" / "demo.toml"
 
 
 def models():
-    return Kit().root / pelgrom.MISMATCH_LIBRARY
+    return Kit().root / pair.MISMATCH_LIBRARY
 
 
 def test_estimate_of_the_balun_pair():
-    threshold = pelgrom.read_parameter(models(), pelgrom.THRESHOLD_PARAMETER)
+    threshold = pair.read_parameter(models(), pair.THRESHOLD_PARAMETER)
     assert threshold == pytest.approx(0.0039)
-    assert pelgrom.pair_offset_sigma_mv(threshold, 80, 0.13) == pytest.approx(1.710, abs=0.001)
+    assert pair.pair_offset_sigma_mv(threshold, 80, 0.13) == pytest.approx(1.710, abs=0.001)
 
 
 def test_estimate_scales_with_area():
-    small = pelgrom.pair_offset_sigma_mv(0.0039, 20, 0.13)
-    large = pelgrom.pair_offset_sigma_mv(0.0039, 80, 0.13)
+    small = pair.pair_offset_sigma_mv(0.0039, 20, 0.13)
+    large = pair.pair_offset_sigma_mv(0.0039, 80, 0.13)
     assert small == pytest.approx(2 * large)
 
 
@@ -39,11 +39,11 @@ def test_estimate_scales_with_area():
     (0.5, False),
 ])
 def test_band_edges(factor, expected):
-    assert pelgrom.judge(1.71 * factor, 1.71) is expected
+    assert pair.judge(1.71 * factor, 1.71) is expected
 
 
 def run(report, models_path=None, demo=DEMO):
-    return pelgrom.main([str(report), str(demo), "--models", str(models_path or models())])
+    return pair.main([str(report), str(demo), "--models", str(models_path or models())])
 
 
 def test_report_within_band_passes(capsys):

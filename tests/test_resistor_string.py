@@ -11,7 +11,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from sunweave import string_check
+from sunweave.checks import string as string_check
 from sunweave.parameters import ParameterError
 from sunweave.primitives import resistor_string
 

@@ -7,7 +7,7 @@ import importlib.util
 
 import pytest
 
-from sunweave.figures import CheckError
+from sunweave.checks.figures import CheckError
 
 from conftest import ROOT
 

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from sunweave.figures import CheckError
+from sunweave.checks.figures import CheckError
 
 from conftest import ROOT
 

@@ -11,8 +11,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from sunweave import sparam
-from sunweave.figures import CheckError
+from sunweave.checks import sparam
+from sunweave.checks.figures import CheckError
 
 import conftest
 from conftest import CASES
@@ -72,7 +72,7 @@ def run_folder(tmp_path, text):
 
 
 def post(*arguments, folder=None):
-    return conftest.post_script("sunweave.sparam", *arguments, folder=folder)
+    return conftest.post_script("sunweave.checks.sparam", *arguments, folder=folder)
 
 
 def printed(run):

@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# pelgrom.py
+# pair.py
 # Pair offset hand check against the kit's mismatch parameters
 # --------------------------------------------------------------------------
 
@@ -10,8 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from sunweave.band import BAND, judge
-from sunweave.figures import CheckError, read_report_figure
+from sunweave.checks.band import BAND, judge
+from sunweave.checks.figures import CheckError, read_report_figure
 
 MISMATCH_LIBRARY = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 THRESHOLD_PARAMETER = "sg13g2_lv_nmos_delvto_mm"
@@ -53,7 +53,7 @@ def read_size(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="pelgrom", description="pair offset sigma against the Pelgrom estimate")
+    parser = argparse.ArgumentParser(prog="sunweave.checks.pair", description="pair offset sigma against the Pelgrom estimate")
     parser.add_argument("report", help="signoff report.json")
     parser.add_argument("demo", help="demo parameters of the pair, with w and l in um")
     parser.add_argument("--models", required=True, help="the kit's sg13g2_moslv_mismatch.lib")

@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# emitter_check.py
+# emitters.py
 # Emitter array ratio error against hand estimates
 # --------------------------------------------------------------------------
 
@@ -10,8 +10,8 @@ import re
 import sys
 from pathlib import Path
 
-from sunweave.band import BAND, judge
-from sunweave.figures import CheckError, read_demo, read_subcircuit_text
+from sunweave.checks.band import BAND, judge
+from sunweave.checks.figures import CheckError, read_demo, read_subcircuit_text
 
 HBT_LIBRARY = "libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
 HBT_CELL    = "npn13G2"
@@ -178,7 +178,7 @@ def _positive(row):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="emitter_check",
+    parser = argparse.ArgumentParser(prog="sunweave.checks.emitters",
                                      description="emitter array ratio error against hand estimates")
     parser.add_argument("spec", help="signoff spec folder, with emitters/CORNER/run.log and emitters_plain/CORNER/run.log")
     parser.add_argument("demo", help="demo parameters of the array, with ratio and references")

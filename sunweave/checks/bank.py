@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# bank_check.py
+# bank.py
 # Capacitor bank figures against the kit's cap_cmim model
 # --------------------------------------------------------------------------
 
@@ -11,8 +11,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from sunweave.band import BAND, judge
-from sunweave.figures import CheckError, read_log_figures, read_report_figure
+from sunweave.checks.band import BAND, judge
+from sunweave.checks.figures import CheckError, read_log_figures, read_report_figure
 
 BENCH         = "bank"
 REPORT_FIGURE = "spec.bank_match"
@@ -223,7 +223,7 @@ def deviation(measured, estimate):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="bank_check",
+    parser = argparse.ArgumentParser(prog="sunweave.checks.bank",
                                      description="cap_bank group capacitances and ratio sigma against the kit's model")
     parser.add_argument("spec", help="signoff spec folder, with bank/CORNER/run.log")
     parser.add_argument("demo", help="demo parameters of the bank, with unit_w, unit_l and two groups")

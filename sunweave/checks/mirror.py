@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# mirror_check.py
+# mirror.py
 # Mirror ratio error against the output conductance estimate
 # --------------------------------------------------------------------------
 
@@ -7,8 +7,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from sunweave.band import BAND, judge
-from sunweave.figures import CheckError, read_log_figures
+from sunweave.checks.band import BAND, judge
+from sunweave.checks.figures import CheckError, read_log_figures
 
 FIGURES = ("ratio_error_pct", "vds_difference_v", "out_conductance_us", "out_current_ua")
 
@@ -50,7 +50,7 @@ def check(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="mirror_check",
+    parser = argparse.ArgumentParser(prog="sunweave.checks.mirror",
                                      description="mirror ratio error against g_out x dV / Iout")
     parser.add_argument("logs", nargs="+", help="run.log of the mirror bench, or the folder that holds it")
     arguments = parser.parse_args(argv)

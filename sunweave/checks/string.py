@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# string_check.py
+# string.py
 # Resistor string taps, current and match against hand estimates
 # --------------------------------------------------------------------------
 
@@ -10,9 +10,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from sunweave.band import BAND, judge
-from sunweave.figures import CheckError, read_kit_file, read_log_figures, read_log_text, read_report_figure
-from sunweave.figures import read_demo as read_demo_values, read_subcircuit_text
+from sunweave.checks.band import BAND, judge
+from sunweave.checks.figures import CheckError, read_kit_file, read_log_figures, read_log_text, read_report_figure
+from sunweave.checks.figures import read_demo as read_demo_values, read_subcircuit_text
 
 BENCH       = "string"
 CORNERS     = ("tt", "slow", "fast")
@@ -282,7 +282,7 @@ def check(spec, report, demo_path, limits, kit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="string_check",
+    parser = argparse.ArgumentParser(prog="sunweave.checks.string",
                                      description="resistor string taps, current and match against hand estimates")
     parser.add_argument("spec", help="signoff spec folder, with string/CORNER/run.log")
     parser.add_argument("report", help="signoff report.json")

@@ -1,5 +1,5 @@
 # --------------------------------------------------------------------------
-# operating.py
+# op.py
 # Balun supply current and headroom from the op bench
 # --------------------------------------------------------------------------
 
@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from sunweave.figures import NUMBER, CheckError, post_script
+from sunweave.checks.figures import NUMBER, CheckError, post_script
 
 # --------------------------------------------------------------------------
 # Bench output names
@@ -193,7 +193,7 @@ def operating_point(folder):
 # --------------------------------------------------------------------------
 
 def main(argv=None):
-    return post_script("python3 -m sunweave.operating", "balun supply current and headroom from the op bench", OP_FILE,
+    return post_script("python3 -m sunweave.checks.op", "balun supply current and headroom from the op bench", OP_FILE,
                        operating_point, FIGURES, argv)
 
 

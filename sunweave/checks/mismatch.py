@@ -10,11 +10,11 @@ import re
 import sys
 from pathlib import Path
 
-from sunweave import emitter_check, string_check
-from sunweave.band import BAND, judge
-from sunweave.figures import (CheckError, read_demo, read_log_figures, read_log_text, read_report_figure,
+from sunweave.checks import emitters, string
+from sunweave.checks.band import BAND, judge
+from sunweave.checks.figures import (CheckError, read_demo, read_log_figures, read_log_text, read_report_figure,
                               read_subcircuit_text)
-from sunweave.pelgrom import read_parameter
+from sunweave.checks.pair import read_parameter
 
 KIT_MODELS = ("libs.tech", "ngspice", "models")
 
@@ -96,7 +96,7 @@ def read_mos_mismatch(models):
     path = Path(models) / MOS_MODELS
     block = read_subcircuit_text(path, MOS_CELL)
     expressions = re.findall(r"\b(delvto|factuo|w|l)\s*=\s*('\s*agauss\([^']*')", block, re.IGNORECASE)
-    scaled = rf"{MOS_PREFIX}_(\w+)_mm\s*/\s*sqrt\(\s*m\s*\*\s*l\s*\*\s*w\s*\*\s*({emitter_check.NUMBER})\s*\)"
+    scaled = rf"{MOS_PREFIX}_(\w+)_mm\s*/\s*sqrt\(\s*m\s*\*\s*l\s*\*\s*w\s*\*\s*({emitters.NUMBER})\s*\)"
     forms = {"delvto": ("0", "delvto"), "factuo": ("1", "factuo"), "w": ("w", "dw"), "l": ("l", "dl")}
     factors, seen = set(), set()
     for name, text in expressions:
@@ -134,10 +134,10 @@ def kit_folder(models):
 def resistor_sigma_pct(models, w_um, l_um, temperature):
     """Relative sigma of one rppd resistor of the kit, heads included, in %."""
     kit = kit_folder(models)
-    model = string_check.read_model(kit)
-    rsh = string_check.read_sheet_resistance(kit / string_check.RES_CORNERS, RES_TYPICAL)
+    model = string.read_model(kit)
+    rsh = string.read_sheet_resistance(kit / string.RES_CORNERS, RES_TYPICAL)
     segment = {"segment_w": w_um, "segment_l": l_um, "parallel": 1}
-    return string_check.segment_sigma_pct(model, rsh, segment, temperature)
+    return string.segment_sigma_pct(model, rsh, segment, temperature)
 
 
 # --------------------------------------------------------------------------
@@ -158,17 +158,17 @@ def read_mirror_log(path):
 def read_emitter_log(path):
     """(emitter resistor drop in V, analysis temperature in C) of one emitters bench log."""
     text = read_log_text(path)
-    values = emitter_check.read_log(path, (), operating_point=True)
+    values = emitters.read_log(path, (), operating_point=True)
 
     # The bench echoes the operating point in plain decimals, so a log cut
     # inside that line still parses. The line must end before the log does.
-    point = emitter_check.OPERATING_POINT.search(text)
+    point = emitters.OPERATING_POINT.search(text)
     if text[point.end():point.end() + 1] != "\n":
         raise CheckError(f"bench log {path} ends inside its operating point line")
     if not values["emitter"] > 0:
         raise CheckError(f"bench log {path} gives the reference emitter at {values['emitter']} V, "
                          "which is no drop across a conducting emitter resistor")
-    if not values["temperature"] > -emitter_check.KELVIN:
+    if not values["temperature"] > -emitters.KELVIN:
         raise CheckError(f"bench log {path} names an analysis temperature of {values['temperature']} C")
     return values["emitter"], values["temperature"]
 
@@ -213,7 +213,7 @@ def mirror_sigma_pct(unit_sigma, references, outputs):
 
 
 def thermal_voltage(temperature):
-    return emitter_check.BOLTZMANN * (temperature + emitter_check.KELVIN) / emitter_check.CHARGE
+    return emitters.BOLTZMANN * (temperature + emitters.KELVIN) / emitters.CHARGE
 
 
 def area_share(drop, temperature):
@@ -273,7 +273,7 @@ def check(spec, report, mirror_demo, emitter_demo, models):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="mismatch",
+    parser = argparse.ArgumentParser(prog="sunweave.checks.mismatch",
                                      description="mirror and emitter array sigma against the kit's mismatch")
     parser.add_argument("spec", help="signoff spec folder, with mirror/tt/run.log and emitters/tt/run.log")
     parser.add_argument("report", help="signoff report.json with spec.mirror_match and spec.emitter_match")

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from sunweave.figures import CheckError, post_script
+from sunweave.checks.figures import CheckError, post_script
 
 # --------------------------------------------------------------------------
 # Band, ports and files
@@ -234,7 +234,7 @@ def convert(folder):
 # --------------------------------------------------------------------------
 
 def main(argv=None):
-    return post_script("python3 -m sunweave.sparam", "balun S-parameter figures from the sparam bench", SPARAM_FILE,
+    return post_script("python3 -m sunweave.checks.sparam", "balun S-parameter figures from the sparam bench", SPARAM_FILE,
                        convert, FIGURES, argv)
 
 

@@ -251,16 +251,18 @@ the hand check, and misses 2 % at slow with 2.76 %.
 Six hand checks compare figures with estimates. A sigma or a ratio error
 fails outside a factor of 1.5 of its estimate, and the tolerances of the
 voltage, current and capacitance comparisons are given in the table.
-`make test` writes them to build/reports/.
+`make test` writes them to build/reports/. The hand checks and the bench
+post scripts are modules of the package sunweave.checks, each named after
+the bench or figure that it checks.
 
 | check                     | compares                                   | estimate from |
 |---------------------------|--------------------------------------------|---------------|
-| `python3 -m sunweave.pelgrom` | pair offset sigma, 1.49 mV             | the kit's sg13g2_lv_nmos_delvto_mm, 1.71 mV for 80/0.13 um a side |
-| `python3 -m sunweave.mirror_check` | mirror ratio error at each corner | output conductance times the Vds difference, over the output current |
-| `python3 -m sunweave.emitter_check` | emitter ratio error at each corner, with and without compensation | (N + 1)/beta without compensation, and self-heating and Early effect with it |
-| `python3 -m sunweave.string_check` | tap voltages within 1 % of the supply, string current within 2 %, at each corner, and middle tap sigma, 0.0659 % | k/n of the supply, the kit's rsh, width offsets, head resistance and temperature coefficients, and the kit's smm_rsh, smm_w and smm_l scaled over the segment area, 0.0723 % |
-| `python3 -m sunweave.bank_check` | group capacitance within 5 % at each corner, and ratio sigma, 0.143 % | unit count times the kit's cap_carea and edge term, and the kit's cap_carea_mm over the unit area, 0.112 % |
-| `python3 -m sunweave.mismatch` | mirror ratio sigma, 0.552 %, and emitter ratio sigma, 1.02 % | the kit's lv nmos delvto, factuo, dw and dl at the gm/Id of the bench's unit probe, 0.534 %, and the kit's npn13G2 qarea and rppd mismatch shared by the emitter degeneration, 1.15 % |
+| `python3 -m sunweave.checks.pair` | pair offset sigma, 1.49 mV             | the kit's sg13g2_lv_nmos_delvto_mm, 1.71 mV for 80/0.13 um a side |
+| `python3 -m sunweave.checks.mirror` | mirror ratio error at each corner | output conductance times the Vds difference, over the output current |
+| `python3 -m sunweave.checks.emitters` | emitter ratio error at each corner, with and without compensation | (N + 1)/beta without compensation, and self-heating and Early effect with it |
+| `python3 -m sunweave.checks.string` | tap voltages within 1 % of the supply, string current within 2 %, at each corner, and middle tap sigma, 0.0659 % | k/n of the supply, the kit's rsh, width offsets, head resistance and temperature coefficients, and the kit's smm_rsh, smm_w and smm_l scaled over the segment area, 0.0723 % |
+| `python3 -m sunweave.checks.bank` | group capacitance within 5 % at each corner, and ratio sigma, 0.143 % | unit count times the kit's cap_carea and edge term, and the kit's cap_carea_mm over the unit area, 0.112 % |
+| `python3 -m sunweave.checks.mismatch` | mirror ratio sigma, 0.552 %, and emitter ratio sigma, 1.02 % | the kit's lv nmos delvto, factuo, dw and dl at the gm/Id of the bench's unit probe, 0.534 %, and the kit's npn13G2 qarea and rppd mismatch shared by the emitter degeneration, 1.15 % |
 
 The mirror bench reads gm/Id from XPROBEUNIT, a copy of one mirror unit on
 the gate line, and the probe's w, l and ng must follow the mirror unit of the
@@ -309,7 +311,7 @@ headroom holds Vds above Vdsat for every stacked device of the signal path,
 the QREF feeder and the mirror. The least headroom at slow is that of the
 mirror's output device, and at the hot low crossing that of M3.
 
-The sparam bench's post script, `python3 -m sunweave.sparam`, reads the
+The sparam bench's post script, `python3 -m sunweave.checks.sparam`, reads the
 wrdata file of the bench, writes the 3-port Touchstone file balun.s3p beside
 it and reads that file back through scikit-rf. From the network read back
 it prints s11_max_db, s21_min_db, s31_min_db, gain_error_db and
@@ -318,7 +320,7 @@ balun.s3p when the file is missing or garbled, holds a value that is not
 finite, or does not hold the 11 points from 0.95 to 1.45 GHz, and when S21
 has no positive or S31 no negative real part at 1.2 GHz, which is what
 swapped outputs give. The op bench's post script, `python3 -m
-sunweave.operating`, prints supply_ma, the VDD current plus IBIAS, with Vds
+sunweave.checks.op`, prints supply_ma, the VDD current plus IBIAS, with Vds
 less Vdsat of every stacked device, the least tail Vce and QREF's Vce. It
 stops when a name is missing, doubled, unknown or garbled, when the supply
 current is not positive, and when IBIAS flows out of its pin.
@@ -329,7 +331,7 @@ They are listed below.
 | check | compares | tolerance |
 |-------|----------|-----------|
 | tests/test_sparam.py, ideal three-port | the post script's figures of a 10 ohm arm with 100 ohm to VSS and port 3 driven from a gain of -1, against S11 = 1/11, S21 = 5/11 and S31 = -5/11, that is -20.83, -6.85 and -6.85 dB with no gain or phase error | 0.01 dB, 0.01 deg |
-| sunweave.operating, every op run | supply_ma against IBIAS plus the 27 branch currents that leave VDD (M1, M6, M8, M7, M9, the eight pmos sources and the eight tail collectors) | 1 % |
+| sunweave.checks.op, every op run | supply_ma against IBIAS plus the 27 branch currents that leave VDD (M1, M6, M8, M7, M9, the eight pmos sources and the eight tail collectors) | 1 % |
 
 ## 3 Use
 
@@ -338,7 +340,7 @@ Two commands build and check the project from the repository's root.
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds every layout, netlist and bench deck from source into build/, safely with -j |
-| `make test` | runs the unit tests, `signoff run signoff/primitives.toml`, `signoff run signoff/balun.toml` and the hand checks |
+| `make test` | runs the unit tests, `signoff run signoff/primitives.toml`, `signoff run signoff/balun.toml` and the hand checks of sunweave.checks |
 
 The build needs $PDK_ROOT with the ihp-sg13g2 kit, and klayout, xschem,
 magic, netgen, ngspice and signoff on PATH. Every klayout run of the
@@ -347,4 +349,6 @@ writes and deletes one fixed file in the temporary folder, and two runs that
 load it at once can fail. `make update-netlists` copies
 freshly typed netlists over the committed ones in cells/, and sign-off fails
 while a committed netlist differs from the one its script types out.
+`make reports` alone runs the checks of the package sunweave.checks on the
+files of the last sign-off run and writes one report each to build/reports/.
 .ci/run installs the Python packages and runs `make test` from a clean clone.

@@ -22,7 +22,7 @@ uA at tt, into the reference units together. Each arrangement below keeps
 the ratio of 8 and changes the number of reference units and the emitter
 resistors, with the pmos follower and current source unchanged. The signed
 sigma is that of 30 mismatch samples at tt, and the estimate is that of
-sunweave.mismatch from the kit's qarea and rppd mismatch at the bench's
+sunweave.checks.mismatch from the kit's qarea and rppd mismatch at the bench's
 V_RE. The cold low crossing is ss, -40 C and 1.14 V, where the base line is
 highest. The follower margin is the voltage across the pmos current source
 above its saturation voltage. The results of run A are listed below.
@@ -171,7 +171,7 @@ of 4.55 % against 0.857 %.
 
 ## 6 Hand estimates
 
-sunweave.mismatch estimates each sigma from the kit's mismatch parameters.
+sunweave.checks.mismatch estimates each sigma from the kit's mismatch parameters.
 For the emitter array it takes qarea and the rppd terms smm_rsh, smm_w and
 smm_l at the bench's V_RE, and for an nmos mirror delvto, factuo, dw and dl
 at the gm/Id of the bench's unit probe. `make test` compares the mirror and
