@@ -14,14 +14,18 @@ export KLAYOUT_PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH       := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
 CELLS    := diff_pair cascode_mirror emitter_array resistor_string cap_bank
-LAYOUTS  := $(CELLS:%=build/gds/%.gds) build/gds/cap_bank_3p.gds build/gds/emitter_tail.gds
+RINGS    := substrate_ring nwell_ring
+LAYOUTS  := $(CELLS:%=build/gds/%.gds) build/gds/cap_bank_3p.gds build/gds/emitter_tail.gds \
+            $(RINGS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice build/netlists/emitter_tail.spice \
-            build/netlists/balun_pair.spice build/netlists/balun_mirror.spice build/netlists/balun.spice
+            build/netlists/balun_pair.spice build/netlists/balun_mirror.spice build/netlists/balun.spice \
+            $(RINGS:%=build/netlists/%.spice)
 BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/emitters.spice \
             build/benches/emitters_plain.spice build/benches/string.spice build/benches/bank.spice \
             build/benches/tail.spice build/benches/sink.spice build/benches/sparam.spice build/benches/op.spice
 REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt \
-            build/reports/string_check.txt build/reports/bank_check.txt build/reports/mismatch_check.txt
+            build/reports/string_check.txt build/reports/bank_check.txt build/reports/mismatch_check.txt \
+            build/reports/ring_nets.txt
 
 SOURCES  := $(wildcard sunweave/*.py sunweave/primitives/*.py)
 
@@ -82,6 +86,17 @@ build/netlists/balun_mirror.spice: cells/cascode_mirror/netlist.py cells/cascode
 	@mkdir -p $(@D)
 	$(PYTHON) cells/cascode_mirror/netlist.py cells/cascode_mirror/balun_mirror.toml $@
 
+# The guard ring primitive has two demo cells and no demo.toml, so each
+# ring is drawn and typed from its own table in cells/guard_ring.
+$(RINGS:%=build/gds/%.gds): build/gds/%.gds: cells/guard_ring/layout.py cells/guard_ring/%.toml $(SOURCES)
+	@mkdir -p $(@D) build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -rd kit=$(KIT) -rd demo=cells/guard_ring/$*.toml -rd output=$@ \
+	  -r cells/guard_ring/layout.py
+
+$(RINGS:%=build/netlists/%.spice): build/netlists/%.spice: cells/guard_ring/netlist.py cells/guard_ring/%.toml $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/guard_ring/netlist.py cells/guard_ring/$*.toml $@
+
 # --------------------------------------------------------------------------
 # Balun netlist
 # --------------------------------------------------------------------------
@@ -109,6 +124,7 @@ update-netlists: $(NETLISTS)
 	cp build/netlists/balun_pair.spice cells/diff_pair/balun_pair.spice
 	cp build/netlists/balun_mirror.spice cells/cascode_mirror/balun_mirror.spice
 	cp build/netlists/balun.spice balun/balun.spice
+	for ring in $(RINGS); do cp build/netlists/$$ring.spice cells/guard_ring/$$ring.spice; done
 
 # --------------------------------------------------------------------------
 # Benches
@@ -181,6 +197,15 @@ build/reports/mismatch_check.txt:
 	$(PYTHON) -m sunweave.checks.mismatch build/signoff/primitives/spec build/signoff/primitives/report.json \
 	  cells/cascode_mirror/demo.toml cells/emitter_array/demo.toml \
 	  --models $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/models > $@.partial \
+	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
+
+# signoff's LVS refuses a cell with no device, so this check of the ring
+# nets stands in for it on the guard ring demos. It reads the layouts, the
+# committed netlists and Magic's netlists of the last sign-off run.
+build/reports/ring_nets.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) -m sunweave.checks.ring_nets --kit $(KIT) $(foreach ring,$(RINGS),--cell build/gds/$(ring).gds \
+	  cells/guard_ring/$(ring).spice build/signoff/primitives/netlists/$(ring).spice) > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
 clean:

@@ -51,6 +51,16 @@ BAD_FILES = {
         ("bank_no_groups.toml",      "give no groups"),
         ("bank_twice.toml",          "cannot be read: Cannot overwrite a value (at line 9"),
     ],
+    "guard_ring": [
+        ("ring_garbled.toml",        "opening_w must be a length"),
+        ("ring_truncated.toml",      "cannot be read"),
+        ("ring_unknown_key.toml",    "hold unknown keys: ring_widht"),
+        ("ring_no_opening_h.toml",   "give no opening_h"),
+        ("ring_nwell_no_gap.toml",   "an nwell ring needs ring_gap"),
+        ("ring_substrate_gap.toml",  "so it takes no ring_gap"),
+        ("ring_gap_under_rule.toml", "ring_gap 0.235 um is under the 0.24 um"),
+        ("ring_twice.toml",          "cannot be read: Cannot overwrite a value (at line 10"),
+    ],
 }
 
 BAD_CASES = [(cell, case, message) for cell, cases in BAD_FILES.items() for case, message in cases]

@@ -81,3 +81,34 @@ def test_ntap_ring_sits_in_its_well(kit):
 def test_bad_ring_is_refused(kit, kind, width, gap, message):
     with pytest.raises(ParameterError, match=message):
         ringed(kit, kind, width, gap)
+
+
+# --------------------------------------------------------------------------
+# Demo cells
+# --------------------------------------------------------------------------
+
+NWELL_DEMO = {"kind": "nwell", "opening_w": 6, "opening_h": 4, "ring_width": 0.5, "well_ring_width": 1.0}
+
+
+def test_nwell_demo_at_the_well_spacing_is_drawn(kit):
+    demo = guard_ring.parameters(kit, **NWELL_DEMO, ring_gap=0.24)
+    layout = kit.new_layout()
+    top = guard_ring.draw_demo(kit, layout, demo, "nwell_ring")
+    well = merged(kit, layout, top, "NWell")
+    tie = merged(kit, layout, top, "Activ") - well
+    assert demo.ports == ["WELL", "VSS"]
+    assert well.separation_check(tie, round(0.24 / layout.dbu)).is_empty()
+    assert not well.separation_check(tie, round(0.245 / layout.dbu)).is_empty()
+
+
+@pytest.mark.parametrize("values, message", [
+    (dict(NWELL_DEMO, ring_gap=0.235),                     "ring_gap 0.235 um is under the 0.24 um"),
+    (dict(NWELL_DEMO),                                     "an nwell ring needs ring_gap"),
+    (dict(NWELL_DEMO, kind="substrate", ring_gap=1.0),     "takes no ring_gap, well_ring_width"),
+    (dict(NWELL_DEMO, kind="ptap", ring_gap=1.0),          "demo ring kind must be one of substrate, nwell"),
+    (dict(NWELL_DEMO, opening_w=6.002, ring_gap=1.0),      "opening_w 6.002 um is off the 5 nm grid"),
+    (dict(NWELL_DEMO, well_ring_width=0.995, ring_gap=1.0), "at least 1 um wide"),
+])
+def test_bad_demo_ring_is_refused(kit, values, message):
+    with pytest.raises(ParameterError, match=message):
+        guard_ring.parameters(kit, **values)

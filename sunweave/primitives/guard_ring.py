@@ -3,12 +3,15 @@
 # Closed contacted ptap and ntap rings around a cell
 # --------------------------------------------------------------------------
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from sunweave.draw import Box, Canvas, DrawError, from_db
-from sunweave.parameters import ParameterError, number
+from sunweave.parameters import ParameterError, demo_keywords, number
 
-KINDS = ("ptap", "ntap")
+KINDS      = ("ptap", "ntap")
+DEMO_KINDS = ("substrate", "nwell")
 
 
 def check(kit, kind, width, gap):
@@ -68,3 +71,73 @@ def draw(kit, layout, cell, kind="ptap", width=0.5, gap=1.0, net=None, around=No
     if net:
         canvas.pin("Metal1", Box(inner.left - width, inner.bottom, inner.left, inner.top), net)
     return inner, outer
+
+
+# --------------------------------------------------------------------------
+# Demo cells
+# --------------------------------------------------------------------------
+
+@dataclass
+class RingDemo:
+    kind: str                 # substrate or nwell
+    opening_w: float          # inside of the innermost ring, um
+    opening_h: float
+    ring_width: float         # substrate ring, um
+    ring_gap: float           # n-well edge to the substrate ring, um
+    well_ring_width: float    # ntap ring, um
+
+    @property
+    def ports(self):
+        return ["WELL", "VSS"] if self.kind == "nwell" else ["VSS"]
+
+
+def parameters(kit, kind, opening_w, opening_h, ring_width, ring_gap=None, well_ring_width=None):
+    """Checked parameters of one demo cell."""
+    if kind not in DEMO_KINDS:
+        raise ParameterError(f"demo ring kind must be one of {', '.join(DEMO_KINDS)}, not {kind!r}")
+    opening_w = number("opening_w", opening_w, minimum=kit.rule("Act_b"))
+    opening_h = number("opening_h", opening_h, minimum=kit.rule("Act_b"))
+    for name, value in (("opening_w", opening_w), ("opening_h", opening_h)):
+        if abs(value / kit.grid - round(value / kit.grid)) > 1e-6:
+            raise ParameterError(f"{name} {value:g} um is off the {kit.grid * 1000:g} nm grid")
+    if kind == "substrate":
+        extra = [name for name, value in (("ring_gap", ring_gap), ("well_ring_width", well_ring_width))
+                 if value is not None]
+        if extra:
+            raise ParameterError(f"a substrate ring has no well inside, so it takes no {', '.join(extra)}")
+        ring_width, _ = check(kit, "ptap", ring_width, 0)
+        return RingDemo(kind, opening_w, opening_h, ring_width, 0.0, 0.0)
+    missing = [name for name, value in (("ring_gap", ring_gap), ("well_ring_width", well_ring_width))
+               if value is None]
+    if missing:
+        raise ParameterError(f"an nwell ring needs {' and '.join(missing)}")
+    well_ring_width, _ = check(kit, "ntap", well_ring_width, 0)
+    ring_width, ring_gap = check(kit, "ptap", ring_width, ring_gap)
+    if ring_gap < kit.rule("NW_f") - 1e-9:
+        raise ParameterError(f"ring_gap {ring_gap:g} um is under the {kit.rule('NW_f'):g} um that a substrate tie "
+                             "keeps from an n-well")
+    return RingDemo(kind, opening_w, opening_h, ring_width, ring_gap, well_ring_width)
+
+
+def demo_parameters(demo):
+    """The keyword parameters held in a demo table, which must name each one it needs."""
+    return demo_keywords(parameters, demo)
+
+
+def netlist(demo, name):
+    """The demo cell's ports. signoff's LVS takes ptap1 and ntap1 as wires, so no device is typed."""
+    return f".subckt {name} {' '.join(demo.ports)}\n.ends\n"
+
+
+def draw_demo(kit, layout, demo, name):
+    top = layout.create_cell(name)
+    opening = Box(0, 0, demo.opening_w, demo.opening_h)
+    if demo.kind == "substrate":
+        draw(kit, layout, top, "ptap", demo.ring_width, 0, net="VSS", around=opening)
+        return top
+
+    # n-well ring, then the substrate ring around its well
+    _, outer = draw(kit, layout, top, "ntap", demo.well_ring_width, 0, net="WELL", around=opening)
+    well = outer.grown(kit.rule("NW_e"))
+    draw(kit, layout, top, "ptap", demo.ring_width, demo.ring_gap, net="VSS", around=well)
+    return top

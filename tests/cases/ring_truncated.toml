@@ -1,0 +1,3 @@
+kind = "substrate"
+opening_w = 6
+opening_h = [4, 

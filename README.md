@@ -29,7 +29,7 @@ The primitives built so far are listed below.
 | emitter_array | ratio, reference units, dummies, emitter resistor w and l, follower and source w, l and fingers | 4:32 array at about 100 mV of degeneration, and emitter_tail, the balun 1 tail of one reference and 8 output units at about 50 mV |
 | resistor_string | segment w and l, segments, taps, parallel, dummies | 4-tap divider across the supply, 8 segments of 2/8 um, one dummy at each row end |
 | cap_bank   | unit w and l, groups, dummies          | 1:4 bank of 10/10 um units with one ring of dummies, and cap_bank_3p, one group of four 22.3/22.3 um units |
-| guard_ring | kind (ptap or ntap), width, gap, net   | the ring around every demo instance |
+| guard_ring | kind (ptap or ntap), width, gap, net   | the ring around every demo instance, and two ring cells, substrate_ring and nwell_ring |
 
 ### 1.1 diff_pair
 
@@ -105,6 +105,19 @@ The ports of the demo cell are listed below.
 The ring is one closed Activ and Metal1 shape with contacts along all four
 sides. A ptap ring carries pSD, and an ntap ring sits in an NWell that covers
 the ring and everything inside it. An ntap ring is at least 1 um wide.
+
+Two demo cells in cells/guard_ring/ hold rings alone, each drawn and typed
+from its own parameters file. They are listed below.
+
+| cell           | rings                                      | ports    |
+|----------------|--------------------------------------------|----------|
+| substrate_ring | 0.5 um ptap ring around a 6 by 4 um opening | VSS     |
+| nwell_ring     | 1 um ntap ring around a 6 by 4 um opening, in its NWell, inside a 0.5 um ptap ring 1 um from the well | WELL VSS |
+
+Their schematics hold the ports and no device, because signoff's LVS takes
+ptap1 and ntap1 as wires. A substrate ring refuses ring_gap and
+well_ring_width, and an nwell ring needs both, with ring_gap at least the
+kit's 0.24 um from an NWell to a substrate tie.
 
 ### 1.5 resistor_string
 
@@ -204,9 +217,11 @@ items, which CI prints. The locked specification tables in signoff/ are
 copies of the project's locked files and are never edited here.
 
 The results of `signoff run signoff/primitives.toml` on the demo cells are
-listed below. The run ends SIGNOFF PASS. DRC with the kit's deck found no
-violation and LVS matched every device and port of all seven cells. Each row
-figure is taken after extraction, at its worst corner.
+listed below. The run ends SIGNOFF OPEN. DRC with the kit's deck found no
+violation in the nine cells, and LVS matched every device and port of the
+seven cells that hold devices. LVS fails the two guard ring cells with "the
+schematic holds no device", and their rows in signoff/pending start with
+'tool:'. Each row figure is taken after extraction, at its worst corner.
 
 | cell           | row or figure                         | result            | limit        |
 |----------------|---------------------------------------|-------------------|--------------|
@@ -228,6 +243,8 @@ figure is taken after extraction, at its worst corner.
 | resistor_string | area and wiring capacitance          | 388.4 um2, 29.7 fF |             |
 | cap_bank       | area and wiring capacitance           | 13309 um2, 286.0 fF |            |
 | cap_bank_3p    | area and wiring capacitance           | 3761.3 um2, 60.7 fF |            |
+| substrate_ring | area and wiring capacitance           | 35.7 um2, 0 fF    |              |
+| nwell_ring     | area and wiring capacitance           | 110.1 um2, 1.17 fF |             |
 
 The demo mirror meets its matching row, mirror_match, with the sizing that
 the Mirror matching study chose, and the 4:32 demo array meets emitter_match
@@ -263,6 +280,16 @@ the bench or figure that it checks.
 | `python3 -m sunweave.checks.string` | tap voltages within 1 % of the supply, string current within 2 %, at each corner, and middle tap sigma, 0.0659 % | k/n of the supply, the kit's rsh, width offsets, head resistance and temperature coefficients, and the kit's smm_rsh, smm_w and smm_l scaled over the segment area, 0.0723 % |
 | `python3 -m sunweave.checks.bank` | group capacitance within 5 % at each corner, and ratio sigma, 0.143 % | unit count times the kit's cap_carea and edge term, and the kit's cap_carea_mm over the unit area, 0.112 % |
 | `python3 -m sunweave.checks.mismatch` | mirror ratio sigma, 0.552 %, and emitter ratio sigma, 1.02 % | the kit's lv nmos delvto, factuo, dw and dl at the gm/Id of the bench's unit probe, 0.534 %, and the kit's npn13G2 qarea and rppd mismatch shared by the emitter degeneration, 1.15 % |
+
+The ring nets check, `python3 -m sunweave.checks.ring_nets`, stands in for
+LVS on the two guard ring cells. It extracts the nets of ptap, ntap and
+NWell through Cont and Metal1 with KLayout, without the substrate as a
+conductor, and fails a ring net with no label or with two port labels, a
+port that names no ring net or several, and a label off the rings. It also
+fails Magic's netlist of the sign-off run when its ports differ from the
+schematic's or an R or C element reaches a net that is no port. A ring that
+is cut once stays one net, so the check does not judge whether a ring is
+closed.
 
 The mirror bench reads gm/Id from XPROBEUNIT, a copy of one mirror unit on
 the gate line, and the probe's w, l and ng must follow the mirror unit of the
