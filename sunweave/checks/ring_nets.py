@@ -160,7 +160,7 @@ def faults(ports, nets, stray, extracted):
         elif count > 1:
             found.append(f"the port {port} names {count} separate ring nets in the layout")
 
-    name, extracted_ports, elements = extracted
+    _, extracted_ports, elements = extracted
     if extracted_ports != ports:
         found.append(f"the extracted ports {' '.join(extracted_ports)} are not the schematic's {' '.join(ports)}")
     for element, first, second in elements:
