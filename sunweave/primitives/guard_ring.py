@@ -25,9 +25,13 @@ def check(kit, kind, width, gap):
     if width < contact_span - 1e-9:
         raise ParameterError(f"guard ring width {width:g} um holds no contact: at least {contact_span:g} um")
     for name, value in (("width", width), ("gap", gap)):
-        if abs(value / kit.grid - round(value / kit.grid)) > 1e-6:
-            raise ParameterError(f"guard ring {name} {value:g} um is off the {kit.grid * 1000:g} nm grid")
+        on_grid(kit, f"guard ring {name}", value)
     return width, gap
+
+
+def on_grid(kit, name, value):
+    if abs(value / kit.grid - round(value / kit.grid)) > 1e-6:
+        raise ParameterError(f"{name} {value:g} um is off the {kit.grid * 1000:g} nm grid")
 
 
 def ring_region(canvas, inner, width):
@@ -98,8 +102,7 @@ def parameters(kit, kind, opening_w, opening_h, ring_width, ring_gap=None, well_
     opening_w = number("opening_w", opening_w, minimum=kit.rule("Act_b"))
     opening_h = number("opening_h", opening_h, minimum=kit.rule("Act_b"))
     for name, value in (("opening_w", opening_w), ("opening_h", opening_h)):
-        if abs(value / kit.grid - round(value / kit.grid)) > 1e-6:
-            raise ParameterError(f"{name} {value:g} um is off the {kit.grid * 1000:g} nm grid")
+        on_grid(kit, name, value)
     if kind == "substrate":
         extra = [name for name, value in (("ring_gap", ring_gap), ("well_ring_width", well_ring_width))
                  if value is not None]
