@@ -18,6 +18,13 @@ NUMBER = r"[-+]?\d\.\d+[eE][-+]\d+"
 ERRORS = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", re.IGNORECASE | re.MULTILINE)
 
 
+# wrdata writes every value in exponent form. A value in any plain form is
+# read, and only a word that is no number or a value that is not finite is
+# refused.
+WORD       = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+NOT_FINITE = re.compile(r"[-+]?(nan|inf|infinity)", re.IGNORECASE)
+
+
 class CheckError(RuntimeError):
     pass
 
@@ -51,6 +58,36 @@ def read_log_figures(path, names, text=None):
             raise CheckError(f"bench log {path} gives {name} as {lines[0]!r}, which is no complete number")
         figures[name] = float(lines[0])
     return figures
+
+
+def read_word(word, path, line):
+    if WORD.fullmatch(word):
+        value = float(word)
+        if math.isfinite(value):
+            return value
+    elif not NOT_FINITE.fullmatch(word):
+        raise CheckError(f"{path} line {line} holds {word!r}, which is no number")
+    raise CheckError(f"{path} line {line} holds {word!r}, which is not finite")
+
+
+def read_wrdata(path, columns):
+    """The rows of one wrdata file as line numbers and values, each row of the given width."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"{path} cannot be read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise CheckError(f"{path} cannot be read: it is not text") from None
+
+    rows = []
+    for line, text in enumerate(lines, 1):
+        words = text.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise CheckError(f"{path} line {line} holds {len(words)} columns, not {columns}")
+        rows.append((line, [read_word(word, path, line) for word in words]))
+    return rows
 
 
 def read_report_figure(path, figure):

@@ -4,14 +4,13 @@
 # --------------------------------------------------------------------------
 
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import skrf
 
-from sunweave.checks.figures import CheckError, post_script
+from sunweave.checks.figures import CheckError, post_script, read_wrdata
 
 # --------------------------------------------------------------------------
 # Band, ports and files
@@ -35,9 +34,6 @@ PARTIAL_FILE    = "balun.partial.s3p"
 VECTORS = [(row, column) for column in range(PORTS) for row in range(PORTS)]
 COLUMNS = 3 * len(VECTORS)
 
-NUMBER     = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-NOT_FINITE = re.compile(r"[-+]?(nan|inf|infinity)", re.IGNORECASE)
-
 FIGURES = ("s11_max_db", "s21_min_db", "s31_min_db", "gain_error_db", "phase_error_deg")
 
 
@@ -58,34 +54,10 @@ def parameter_name(row, column):
 # Bench output
 # --------------------------------------------------------------------------
 
-def read_value(word, path, line):
-    if NUMBER.fullmatch(word):
-        value = float(word)
-        if math.isfinite(value):
-            return value
-    elif not NOT_FINITE.fullmatch(word):
-        raise CheckError(f"{path} line {line} holds {word!r}, which is no number")
-    raise CheckError(f"{path} line {line} holds {word!r}, which is not finite")
-
-
 def read_sparam(path):
     """Frequencies in Hz and the S matrix at each, from the wrdata file of the bench."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CheckError(f"{path} cannot be read: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise CheckError(f"{path} cannot be read: it is not text") from None
-
     frequencies, matrices = [], []
-    for line, text in enumerate(lines, 1):
-        words = text.split()
-        if not words:
-            continue
-        if len(words) != COLUMNS:
-            raise CheckError(f"{path} line {line} holds {len(words)} columns, not {COLUMNS}")
-        values = [read_value(word, path, line) for word in words]
-
+    for line, values in read_wrdata(path, COLUMNS):
         matrix = np.zeros((PORTS, PORTS), complex)
         for index, (row, column) in enumerate(VECTORS):
             frequency, real, imaginary = values[3 * index:3 * index + 3]
