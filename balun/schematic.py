@@ -129,9 +129,12 @@ note("Each rppd body is tied to VSS by its body attribute.", -620, -2120)
 at = group("input stage", 0, -2400)
 cap("CIN", *at(0, 3), "RFIN", "S1", "22.305u", "22.305u", 20)
 nmos("M1", *at(0, 1), "N1", "VB1", "S1", "VSS", "210u", "0.13u", 42)
-nmos("M2", *at(0, 2), "S1", "GB", "VSS", "VSS", "182u", "0.5u", 26)
+nmos("M2", *at(0, 2), "S1", "GM2", "VSS", "VSS", "182u", "0.5u", 26)
 res("RL1", *at(0.1, 0), "VDD", "N1", "4u", "4.815u")
 cap("CB1", *at(CAP / COL, 3), "VB1", "VSS", "22.59u", "22.59u", 13)
+res("RM2", *at(1.5, 2), "GB", "GM2", "0.5u", "145.69u")
+cap("CM2", *at(CAP / COL, 2), "GM2", "VSS", "25.765u", "25.765u", 2)
+note("RM2 and CM2 filter the M2 gate line against supply ripple.", *at(-0.3, 3.8))
 
 # balun 1
 at = group("balun 1", 1300, -2400)
