@@ -22,10 +22,11 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice b
             $(RINGS:%=build/netlists/%.spice)
 BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/emitters.spice \
             build/benches/emitters_plain.spice build/benches/string.spice build/benches/bank.spice \
-            build/benches/tail.spice build/benches/sink.spice build/benches/sparam.spice build/benches/op.spice
+            build/benches/tail.spice build/benches/sink.spice build/benches/sparam.spice build/benches/op.spice \
+            build/benches/psrr.spice
 REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt \
             build/reports/string_check.txt build/reports/bank_check.txt build/reports/mismatch_check.txt \
-            build/reports/ring_nets.txt
+            build/reports/ring_nets.txt build/reports/psrr_check.txt
 
 SOURCES  := $(wildcard sunweave/*.py sunweave/primitives/*.py)
 
@@ -206,6 +207,14 @@ build/reports/ring_nets.txt:
 	@mkdir -p $(@D)
 	$(PYTHON) -m sunweave.checks.ring_nets --kit $(KIT) $(foreach ring,$(RINGS),--cell build/gds/$(ring).gds \
 	  cells/guard_ring/$(ring).spice build/signoff/primitives/netlists/$(ring).spice) > $@.partial \
+	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
+
+# The psrr hand check reads the balun's psrr run at tt of the last sign-off
+# run, the committed netlists and the kit's typical R and C models.
+build/reports/psrr_check.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) -m sunweave.checks.psrr_path build/signoff/balun/spec/psrr/tt balun/balun.spice \
+	  cells/diff_pair/balun_pair.spice --kit $(PDK_ROOT)/$(KIT) > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
 clean:

@@ -1,0 +1,164 @@
+# --------------------------------------------------------------------------
+# psrr.py
+# Balun supply rejection attempts on the M2 gate line
+# --------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from sunweave.checks.figures import CheckError
+from sizing import NETLIST, edit
+from tail_array import run
+
+ROOT    = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow", "fast")
+FIGURES = ("psrr_db", "psrr_p_db", "psrr_n_db", "sink_sensitivity_pct_per_v", "psrr_sweep_min_db",
+           "psrr_sweep_worst_mhz")
+NUMBER  = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+# --------------------------------------------------------------------------
+# Attempts
+# --------------------------------------------------------------------------
+
+# Each attempt lists the instance lines that replace those of the committed
+# netlist, and the instances that it drops. The committed design is the last
+# attempt and has no changes.
+
+ATTEMPTS = [
+    ("1", "M2 on the gate line GB with no filter, as in study Balun sizing",
+     {"XM2": "XM2 S1 GB VSS VSS sg13_lv_nmos w=182u l=0.5u ng=26 m=1"}, ("XRM2", "XCM2")),
+    ("2", "RM2 of rppd 0.5/72.71 um and CM2 of 8 cap_cmim units",
+     {"XRM2": "XRM2 GB GM2 VSS rppd w=0.5u l=72.71u m=1 b=0",
+      "XCM2": "XCM2 GM2 VSS cap_cmim w=25.765u l=25.765u m=8"}, ()),
+    ("3", "RM2 of rppd 0.5/145.69 um and CM2 of 2 cap_cmim units, as committed", {}, ()),
+]
+
+# --------------------------------------------------------------------------
+# Printed figures
+# --------------------------------------------------------------------------
+
+def corner_figures(text, bench, corner, names):
+    """The figures that signoff sim printed for one bench at one corner without samples."""
+    lines = re.findall(rf"^{bench} {corner}: (.*)$", text, re.MULTILINE)
+    if len(lines) != 1:
+        raise CheckError(f"signoff sim printed {len(lines)} lines for {bench} at {corner}, not 1")
+    figures = {}
+    for pair in lines[0].split(", "):
+        match = re.fullmatch(rf"(\w+)=({NUMBER})", pair)
+        if not match:
+            raise CheckError(f"signoff sim printed {pair!r} for {bench} at {corner}, which is no figure")
+        figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise CheckError(f"signoff sim printed no {missing[0]} for {bench} at {corner}")
+    return figures
+
+
+def sample_range(text, bench, corner, name):
+    """(least, greatest) of one figure over the samples that signoff sim ran at a corner."""
+    lines = re.findall(rf"^{bench} {corner} mismatch: (.*)$", text, re.MULTILINE)
+    if len(lines) != 1:
+        raise CheckError(f"signoff sim printed {len(lines)} sample lines for {bench} at {corner}, not 1")
+    found = re.findall(rf"(?:^|, ){name}=({NUMBER})\.\.({NUMBER})\(sigma {NUMBER}\)", lines[0])
+    if len(found) != 1:
+        raise CheckError(f"signoff sim printed no sample range of {name} for {bench} at {corner}")
+    low, high = (float(value) for value in found[0])
+    if low > high:
+        raise CheckError(f"signoff sim printed a range of {name} from {low} to {high} at {corner}")
+    return low, high
+
+
+def slow_gain(text):
+    """Least S21 or S31 over the samples at slow."""
+    return min(sample_range(text, "sparam", "slow", name)[0] for name in ("s21_min_db", "s31_min_db"))
+
+
+def worst_s11(text):
+    """Greatest S11 over the three corners."""
+    return max(corner_figures(text, "sparam", corner, ("s11_max_db",))["s11_max_db"] for corner in CORNERS)
+
+
+# --------------------------------------------------------------------------
+# One attempt
+# --------------------------------------------------------------------------
+
+def measure(label, about, replaced, dropped, work):
+    folder = work / f"attempt_{label}"
+    folder.mkdir(parents=True)
+    run(f"git -C {ROOT} archive HEAD | tar -x -C {folder}", folder)
+    netlist = folder / NETLIST
+    netlist.write_text(edit(netlist.read_text(), replaced, dropped))
+    run("make -s build/benches/sparam.spice build/benches/psrr.spice", folder)
+
+    # signoff sim exits 1 when a row is missed, which is a result here. The
+    # stretch sweep row is missed in every attempt.
+    psrr = run("signoff sim signoff/balun.toml psrr --schematic --out build/signoff/balun.sim.psrr", folder,
+               accepted=(0, 1))
+    sparam = run("signoff sim signoff/balun.toml sparam --schematic --out build/signoff/balun.sim.sparam", folder,
+                 accepted=(0, 1))
+    result = {"attempt": label, "about": about,
+              "corners": {corner: corner_figures(psrr, "psrr", corner, FIGURES) for corner in CORNERS},
+              "psrr_samples_db": sample_range(psrr, "psrr", "tt", "psrr_db")}
+    result["gain_slow_samples_db"] = slow_gain(sparam)
+    result["s11_db"] = worst_s11(sparam)
+    return result
+
+
+# --------------------------------------------------------------------------
+# Tables
+# --------------------------------------------------------------------------
+
+def corner_table(results):
+    lines = ["| attempt | corner | psrr_db | psrr_p_db | psrr_n_db | M2 sink sensitivity | least over 1 to 100 MHz |",
+             "|---|---|---|---|---|---|---|"]
+    for row in results:
+        for corner in CORNERS:
+            figures = row["corners"][corner]
+            lines.append(f"| {row['attempt']} | {corner} | {figures['psrr_db']:.1f} dB | {figures['psrr_p_db']:.1f} dB "
+                         f"| {figures['psrr_n_db']:.1f} dB | {figures['sink_sensitivity_pct_per_v']:.1f} %/V "
+                         f"| {figures['psrr_sweep_min_db']:.1f} dB at {figures['psrr_sweep_worst_mhz']:.0f} MHz |")
+    return "\n".join(lines)
+
+
+def sample_table(results):
+    lines = ["| attempt | psrr_db over 30 samples at tt | worst of 30 S21, S31 at slow | S11 at the corners |",
+             "|---|---|---|---|"]
+    for row in results:
+        low, high = row["psrr_samples_db"]
+        lines.append(f"| {row['attempt']} | {low:.1f} to {high:.1f} dB | {row['gain_slow_samples_db']:.2f} dB "
+                     f"| {row['s11_db']:.1f} dB |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="psrr", description="balun supply rejection attempts on the schematic")
+    parser.add_argument("--work", default=str(ROOT / "build" / "study" / "psrr"), help="folder for the copies")
+    parser.add_argument("--jobs", type=int, default=1, help="attempts run side by side")
+    arguments = parser.parse_args(argv)
+    work = Path(arguments.work)
+    if work.exists():
+        print(f"error: {work} exists; remove it first, so that no result of an earlier commit is read", file=sys.stderr)
+        return 2
+    try:
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            results = list(pool.map(lambda attempt: measure(*attempt, work), ATTEMPTS))
+    except (CheckError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    commit = run("git rev-parse --short HEAD", ROOT).strip()
+    print(f"Balun supply rejection attempts of commit {commit}, on the schematic")
+    print()
+    for row in results:
+        print(f"{row['attempt']}: {row['about']}")
+    print()
+    print(corner_table(results))
+    print()
+    print(sample_table(results))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
