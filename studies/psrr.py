@@ -24,17 +24,20 @@ NUMBER  = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 # --------------------------------------------------------------------------
 
 # Each attempt lists the instance lines that replace those of the committed
-# netlist, and the instances that it drops. The committed design is the last
-# attempt and has no changes.
+# netlist, the instances that it drops and the net of the M2 gate, which the
+# psrr bench probes. The committed design is the last attempt and has no
+# changes.
 
 ATTEMPTS = [
     ("1", "M2 on the gate line GB with no filter, as in study Balun sizing",
-     {"XM2": "XM2 S1 GB VSS VSS sg13_lv_nmos w=182u l=0.5u ng=26 m=1"}, ("XRM2", "XCM2")),
+     {"XM2": "XM2 S1 GB VSS VSS sg13_lv_nmos w=182u l=0.5u ng=26 m=1"}, ("XRM2", "XCM2"), "gb"),
     ("2", "RM2 of rppd 0.5/72.71 um and CM2 of 8 cap_cmim units",
      {"XRM2": "XRM2 GB GM2 VSS rppd w=0.5u l=72.71u m=1 b=0",
-      "XCM2": "XCM2 GM2 VSS cap_cmim w=25.765u l=25.765u m=8"}, ()),
-    ("3", "RM2 of rppd 0.5/145.69 um and CM2 of 2 cap_cmim units, as committed", {}, ()),
+      "XCM2": "XCM2 GM2 VSS cap_cmim w=25.765u l=25.765u m=8"}, (), "gm2"),
+    ("3", "RM2 of rppd 0.5/145.69 um and CM2 of 2 cap_cmim units, as committed", {}, (), "gm2"),
 ]
+PROBE = "let sink_gate = v(x1.gm2)"
+DECK  = "build/benches/psrr.spice"
 
 # --------------------------------------------------------------------------
 # Printed figures
@@ -85,13 +88,22 @@ def worst_s11(text):
 # One attempt
 # --------------------------------------------------------------------------
 
-def measure(label, about, replaced, dropped, work):
+def probe(text, gate):
+    """The psrr deck with the M2 gate probed on one net."""
+    if text.count(PROBE) != 1:
+        raise CheckError(f"the psrr deck holds {text.count(PROBE)} lines {PROBE!r}, not 1")
+    return text.replace(PROBE, f"let sink_gate = v(x1.{gate})")
+
+
+def measure(label, about, replaced, dropped, gate, work):
     folder = work / f"attempt_{label}"
     folder.mkdir(parents=True)
     run(f"git -C {ROOT} archive HEAD | tar -x -C {folder}", folder)
     netlist = folder / NETLIST
     netlist.write_text(edit(netlist.read_text(), replaced, dropped))
     run("make -s build/benches/sparam.spice build/benches/psrr.spice", folder)
+    deck = folder / DECK
+    deck.write_text(probe(deck.read_text(), gate))
 
     # signoff sim exits 1 when a row is missed, which is a result here. The
     # stretch sweep row is missed in every attempt.

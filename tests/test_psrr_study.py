@@ -92,6 +92,17 @@ def test_worst_s11_is_the_greatest_corner(values, greatest):
 
 def test_every_attempt_edits_the_committed_netlist():
     text = (ROOT / study.NETLIST).read_text()
-    for _, _, replaced, dropped in study.ATTEMPTS:
+    for _, _, replaced, dropped, _ in study.ATTEMPTS:
         study.edit(text, replaced, dropped)
-    assert study.ATTEMPTS[-1][2:] == ({}, ())
+    assert study.ATTEMPTS[-1][2:] == ({}, (), "gm2")
+
+
+def test_probe_moves_the_gate_probe():
+    deck = (ROOT / "benches" / "psrr.sch").read_text()
+    assert "let sink_gate = v(x1.gb)" in study.probe(deck, "gb")
+
+
+@pytest.mark.parametrize("copies", [0, 2])
+def test_deck_without_one_probe_line_is_refused(copies):
+    with pytest.raises(CheckError, match=f"holds {copies} lines"):
+        study.probe(f"{study.PROBE}\n" * copies, "gb")

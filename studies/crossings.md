@@ -135,7 +135,7 @@ it, and it stays open (pending row sunweave:qref_vce). The least tail Vce is
 ## 5 Runs
 
 The runs behind the figures are listed below. Each started from the
-worktree's root at commit aeabdca, after `make -j4 all`, and run B came
+repository's root at commit aeabdca, after `make -j4 all`, and run B came
 before run C.
 
 | run | command | commit |

@@ -24,7 +24,7 @@ every row of the sparam and op benches. The attempts are listed below.
 | 1 | The first cut with currents at 0.9 and widths at 1.6 times, the feasibility point of the architecture, with the real bias chain. M1 is 140/0.13 um at 1.44 mA, M7 and M9 are 89.6/0.13 um and their sinks carry as much as M6 and M8, RLB3 and RLB4 are 778 ohm, the couplers are 3 and 2 pF, and one replica finger sets M6 and M8, each one instance. |
 | 2 | M1 is 210/0.13 um at 1.28 mA. Balun 2 runs M7 and M9 at 0.25 mA on 67.2/0.13 um and M6 and M8 at about 0.6 mA on 136/0.13 um in fingers of 2 um. The couplers are 4 pF and RLB3 and RLB4 are 550 ohm. VB2 comes from a replica of M3 over a long-channel diode and an rppd resistor. One replica finger still sets M6 and M8. |
 | 3 | Attempt 2 with the replica in four single-finger instances. |
-| 4 | Attempt 3 with M6 and M8 in four instances each. This is the committed design. |
+| 4 | Attempt 3 with M6 and M8 in four instances each. This was the committed design at run S. |
 
 The results of run S are listed below. The worst of 60 at fast takes the 30
 samples at fast and the 30 at ff, 85 C, 1.26 V. The common-source spread is
@@ -68,9 +68,15 @@ the instance count changes, and its nominal M6 current is a little lower.
 M6 and M8 in four instances each (attempt 4) leave the spread of their sum
 at 6.8 %, since the draws of M6 and M8 are independent and partly cancel in
 the sum, and the replica's draw moves both alike. The four instances lower
-the worst gain error from 0.45 to 0.39 dB. The committed design meets both
-targets on the schematic with -0.95 dB at slow, 1.31 dB at the hot low
-crossing and 5.68 mA at ff, 85 C, 1.26 V, 0.02 mA inside the supply target.
+the worst gain error from 0.45 to 0.39 dB. Attempt 4 meets both targets on
+the schematic with -0.95 dB at slow, 1.31 dB at the hot low crossing and
+5.68 mA at ff, 85 C, 1.26 V, 0.02 mA inside the supply target.
+
+The committed design is attempt 4 with the M2 gate line filtered by RM2 and
+CM2, which came after run S for the supply rejection row. The study Balun
+supply rejection gives its attempts. With the filter the worst of 30 samples
+at slow is -0.46 dB, the hot low crossing 1.39 dB and ff, 85 C, 1.26 V
+5.66 mA, in run B2 of section 6.
 
 ## 4 Design point
 
@@ -85,6 +91,8 @@ The committed sizes are listed below. Widths are totals over fingers.
 | M7, M9 | 67.2/0.13 um, 8 fingers | 0.25 mA each |
 | M7S, M9S | 35/0.5 um, 5 fingers | 0.25 mA each |
 | M6, M8 | four instances of 34/0.13 um, 17 fingers each | 0.63 mA each |
+| RM2 | rppd 0.5/145.69 um, 74 kohm, M2 gate filter | |
+| CM2 | 2 units of 25.765 um, 2 pF, M2 gate filter | |
 | RL1 | rppd 4/4.815 um, 330 ohm | |
 | RLB3, RLB4 | rppd 4/8.205 um, 550 ohm | |
 | RLP, RLN | rppd 4/6.57 um, 444 ohm | |
@@ -107,9 +115,10 @@ schematic, and the extracted runs wait for the layout.
 ## 6 Runs
 
 The runs behind the figures are listed below. Each started from the
-repository's root at commit 5aa2da0, after `make all`.
+repository's root after `make all`.
 
-| run | command |
-|-----|---------|
-| S   | `PYTHONPATH=. python3 studies/sizing.py --jobs 2`, which copies the committed project for each attempt into build/study/sizing, edits its balun netlist and runs `signoff sim signoff/balun.toml` on the sparam and op benches |
-| B   | `signoff run signoff/balun.toml` |
+| run | command | commit |
+|-----|---------|--------|
+| S   | `PYTHONPATH=. python3 studies/sizing.py --jobs 2`, which copies the committed project for each attempt into build/study/sizing, edits its balun netlist and runs `signoff sim signoff/balun.toml` on the sparam and op benches | 5aa2da0 |
+| B   | `signoff run signoff/balun.toml` | 5aa2da0 |
+| B2  | `signoff run signoff/balun.toml` | 080cacb |
