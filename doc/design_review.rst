@@ -14,16 +14,30 @@ that covers it. The project is at step 4 of the order of work (Sunweave
 architecture, section 11). The library skeleton, diff_pair, guard_ring,
 cascode_mirror, emitter_array, resistor_string and cap_bank exist, with the
 pair, mirror, emitters, string, bank and tail demo benches judged by
-``signoff run signoff/primitives.toml``, which ends SIGNOFF PASS. The balun
-schematic with its real bias chain is judged on its sparam and op benches by
-``signoff run signoff/balun.toml``, which ends SIGNOFF OPEN because the
-layout is not drawn yet. A row whose test belongs to a later step names that
+``signoff run signoff/primitives.toml``, which ends SIGNOFF OPEN because
+signoff's LVS refuses the two guard ring cells. The balun schematic with its
+real bias chain is judged on its sparam, op and psrr benches by ``signoff run
+signoff/balun.toml``, which ends SIGNOFF OPEN because the layout is not drawn
+yet. A row whose test belongs to a later step names that
 step and is marked as not yet covered.
 
-Two runs give the balun figures below, both from the repository's root at
-commit 5aa2da0 after ``make all``. Run B is ``signoff run
-signoff/balun.toml``, and run S is ``PYTHONPATH=. python3
-studies/sizing.py --jobs 2``, the four attempts of the study Balun sizing.
+Four runs give the balun figures below, each from the repository's root
+after ``make all``. They are listed below.
+
+===  ==================================================================  =======
+Run  Command                                                             Commit
+===  ==================================================================  =======
+B    ``signoff run signoff/balun.toml``                                  080cacb
+C    ``PYTHONPATH=. python3 studies/crossings.py``, the study Balun       aeabdca
+     crossings
+P    ``PYTHONPATH=. python3 studies/psrr.py --jobs 2``, the attempts of   ccd8cdc
+     the study Balun supply rejection
+S    ``PYTHONPATH=. python3 studies/sizing.py --jobs 2``, the four        5aa2da0
+     attempts of the study Balun sizing
+===  ==================================================================  =======
+
+The balun of commits aeabdca, ccd8cdc and 080cacb is one design, with the M2
+gate filter RM2 and CM2. Run S came before the filter.
 
 Every figure below is given with the run that made it. The first-cut deck is
 the pre-layout feasibility deck with ideal biases and ideal passives that the
@@ -56,11 +70,11 @@ in its order, with the severity it gives them.
        Sunweave architecture, section 2.1.
      - Step 4, op bench with the real bias chain. In run B the schematic
        drew 5.30 mA at fast, at most 5.58 mA over 30 samples at fast and
-       5.68 mA over 30 samples at ff, 85 C, 1.26 V, with M6 and M8 at
-       0.63 mA each at tt. Run S attempt 2, with one replica finger,
-       reached 5.80 mA. The crossings run is the next step, and step 6
-       repeats the rows after extraction.
-     - schematic covered, crossings and extraction not yet covered
+       5.66 mA over 30 samples at ff, 85 C, 1.26 V. Run S attempt 2, with
+       one replica finger, reached 5.80 mA. In the crossings run C the
+       most was 5.370 mA, at ff with R and C low. Step 6 repeats the rows
+       after extraction.
+     - schematic and crossings covered, extraction not yet covered
    * - 2
      - At the slow corner with rppd and cap_cmim 10 % low, the first-cut deck
        gave S21 of -3.40 dB before layout and -4.8 dB with 25 to 100 fF added
@@ -70,7 +84,7 @@ in its order, with the severity it gives them.
        and high at fast. The couplers are 3 pF and RL1 is 330 ohm, which gave
        -2.0 dB in the scaled first-cut run at the target current.
      - Step 4, sparam bench at slow on the schematic. In run B S21 and S31
-       were 0.21 and 0.08 dB at slow, and the worst of 30 samples -0.95 dB.
+       were 0.32 and 0.26 dB at slow, and the worst of 30 samples -0.46 dB.
        The first-cut sizing with the real bias chain gave -2.57 dB there
        (run S, attempt 1). Step 6, the same after extraction.
      - schematic covered, extraction not yet covered
@@ -84,12 +98,14 @@ in its order, with the severity it gives them.
        stacked device and Vce for Q5.
      - Step 4, the project row headroom_hot_low at ff, 85 C, 1.14 V, where
        M3 keeps 9.3 mV above Vdsat in run B, and tail_vce_hot_low, where
-       Q5 keeps 0.432 V of Vce over 30 samples. With VB2 from its replica
-       the tail's Vce stays between 0.432 and 0.505 V over the 90 samples
-       of tail_vce at tt, slow and fast. The crossings run on the schematic is the next step,
-       and step 6 repeats them after layout.
-     - hot low crossing covered on the schematic, crossings run not yet
-       covered
+       Q5 keeps 0.440 V of Vce over 30 samples. With VB2 from its replica
+       the tail's Vce stays between 0.440 and 0.508 V over the 90 samples
+       of tail_vce at tt, slow and fast. The crossings run C on the
+       schematic holds M3 above Vdsat at all eight crossings, by 9.3 mV at
+       ff, 85 C, 1.14 V with R high and by 105.1 mV there with R low, and
+       meets every balun row. Step 6 repeats it after layout (pending row
+       sunweave:crossings).
+     - schematic and crossings covered, extraction not yet covered
    * - 4
      - A diode replica of about 1 kohm at the M1 gate with no bypass gave an
        S11 of -7.8 dB and an S21 of -6.6 dB in the first-cut deck at tt,
@@ -98,8 +114,8 @@ in its order, with the severity it gives them.
      - CB1 of 10 pF from VB1 to VSS, which brought S11 back to -15.1 dB in
        the same run.
      - Step 4, sparam bench with the real bias chain at all corners. With
-       CB1 on the VB1 replica, run B gave an S11 of -12.8 dB at slow, the
-       worst corner, and -12.2 dB at ff, 85 C, 1.14 V.
+       CB1 on the VB1 replica, run B gave an S11 of -12.5 dB at slow, the
+       worst corner, and -11.8 dB at ff, 85 C, 1.14 V.
      - schematic covered, extraction not yet covered
    * - 5
      - In the first-cut deck the M7 and M9 sources sit at 0.28 V, and at
@@ -112,8 +128,9 @@ in its order, with the severity it gives them.
      - Step 2, mirror demo bench, signed off after extraction at tt, slow
        and fast with the output cascode 0.090 V above Vdsat at slow. Step 4,
        op bench.
-     - mirror part and op bench covered; in run B M7S and M9S keep their
-       Vds above Vdsat at every corner, within the headroom row
+     - mirror part, op bench and crossings covered; in the crossings run C
+       M7S and M9S keep 123.2 mV above Vdsat at ss, -40 C, 1.14 V and
+       81.3 mV at slow, their least
    * - 6
      - A degenerated 1:4 npn13G2 array gave a ratio error of 2.6 % at slow
        and 1.9 % at tt against the 2 % row, mostly from the base currents.
@@ -263,7 +280,8 @@ section 1.
        one replica finger spread the M6 and M8 current by 12.6 % over 30
        samples at fast, and four by 6.8 %, which brought the worst supply
        sample from 5.80 to 5.65 mA. M6 and M8 in four instances each left
-       6.8 %. The worst gain sample at slow is -0.95 dB in run B. Step 6
+       6.8 %. The worst gain sample at slow was -0.95 dB before the M2
+       gate filter (run S, attempt 4) and is -0.46 dB in run B. Step 6
        repeats it after extraction (pending row sunweave:gain_samples_slow).
      - schematic covered, extraction not yet covered
 
@@ -426,7 +444,7 @@ section 1.
        Emitter array arrangements and the balun tail (``python3
        studies/tail_array.py``). Step 4, the op bench's tail Vce, held to
        0.4 V in every sample by the project rows tail_vce and
-       tail_vce_hot_low, at least 0.432 V in run B, and the 2 pF CBASE on
+       tail_vce_hot_low, at least 0.440 V in run B, and the 2 pF CBASE on
        the tail's base line in the balun schematic.
      - covered on the schematic
    * - 14
@@ -439,7 +457,7 @@ section 1.
        hot low crossing, and the gain rows are sampled there.
      - Step 4, gain_p_mismatch, gain_n_mismatch, gain_p_hot_low and
        gain_n_hot_low on the schematic. In run B the worst samples were
-       -0.95 dB at slow and 1.31 dB at ff, 85 C, 1.14 V. Step 6 after
+       -0.46 dB at slow and 1.39 dB at ff, 85 C, 1.14 V. Step 6 after
        extraction.
      - schematic covered, extraction not yet covered
    * - 15
@@ -449,8 +467,8 @@ section 1.
      - high
      - The locked rows gain_p_hot_low, gain_n_hot_low and s11_hot_low at
        that crossing, sized against from the start.
-     - Step 4, those rows on the schematic. Run B gave 1.49 and 1.31 dB
-       over 30 samples and an S11 of -12.2 dB. The first-cut sizing with
+     - Step 4, those rows on the schematic. Run B gave 1.39 and 1.47 dB
+       over 30 samples and an S11 of -11.8 dB. The first-cut sizing with
        the real chain fell to -15.1 dB there (run S, attempt 1), with its
        stacks out of saturation.
      - schematic covered, extraction not yet covered
@@ -474,3 +492,70 @@ section 1.
        step with under 50 mV of margin is reported as out of headroom.
      - Step 5, tail sweep.
      - not yet covered
+
+
+4  Findings of the review of a constant-gm reference
+====================================================
+
+The Design review of the architecture, section 5, reviews a constant-gm
+reference inside the block, which the architecture withdrew. Its findings
+are listed below in the form of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 16 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 18
+     - At ss, 85 C, 1.14 V with rppd low the reference's larger nmos kept
+       0.111 V of Vds, and gm times R fell from 0.84 at tt to 0.64. A pmos
+       four times wider saturated it but drew 6.44 mA at slow.
+     - high
+     - None. The reference was withdrawn, and the balun takes its bias from
+       IBIAS through balun_mirror and plain pmos copies.
+     - No test, since the balun holds no constant-gm reference.
+     - closed by withdrawal
+   * - 19
+     - A saturated constant-gm current goes as 1/(mu R^2), so at ff, 85 C,
+       1.26 V with rppd low the deck drew about 7.0 mA.
+     - high
+     - None. The reference was withdrawn, and the supply rows stay at the
+       fast corner and at ff, 85 C, 1.26 V, where a fixed reference draws
+       the most.
+     - supply_current_hot in run B, 5.66 mA over 30 samples. In the
+       crossings run C, ff with R and C low drew 5.370 mA at -40 C and
+       1.26 V against 5.302 mA at fast with R and C high, so low rppd still
+       draws a little more with the fixed reference, inside 6 mA.
+     - covered on the schematic
+   * - 20
+     - Under a constant-gm bias the load drop goes as 1/(mu R), so low rppd
+       became the headroom worst case at ff, 85 C, 1.14 V, with -98 mV of
+       margin on M3.
+     - medium
+     - None needed with a fixed reference, where the drop goes as R.
+     - The crossings run C at ff, 85 C, 1.14 V gave 45.2 mV of least
+       headroom with R and C low against 9.3 mV with R and C high, so high
+       rppd stays the headroom worst case.
+     - covered on the schematic
+   * - 21
+     - Ripple in the M2 sink current flows through M1 and RL1 into the M3
+       gate only, so it reaches the outputs as a differential signal. With
+       the reference's sensitivity on every source PSRR fell to 28.1 dB at
+       slow.
+     - medium
+     - The psrr bench prints the M2 sink current's sensitivity to VDD, and
+       the M2 gate line is filtered by RM2 (74 kohm) and CM2 (2 pF) with its
+       corner near 1 MHz. Without the filter the sink moved by 29.8 to
+       33.8 %/V and psrr_db was 27.1 dB at fast (run P, attempt 1).
+     - Step 4, the psrr bench. In run B psrr_db was 42.3 dB or more over 30
+       samples at tt and 37.8 dB at fast, against 25 dB, with the sink at
+       7.8 to 9.4 %/V (run P). The hand check of the M2 sink path gives
+       41.19 dB against 44.24 dB at tt, within its factor of 2. The stretch
+       row psrr_sweep misses 25 dB with 10.5 dB near 100 MHz at fast
+       (pending row sunweave:psrr_sweep). Step 6 after extraction.
+     - schematic covered, extraction not yet covered

@@ -188,7 +188,9 @@ It holds the signal path of the Sunweave architecture, section 1.1, and the
 bias chain of section 1.2 with no ideal element. IBIAS enters balun_mirror,
 a 2:2 cascode_mirror, whose output feeds the pmos diode. Plain pmos copies of
 that diode feed QREF, the tail's follower source, the four replicas and the
-nmos diode that sets the long-channel sinks M2, M7S and M9S. The VB1, VB2 and
+nmos diode that sets the long-channel sinks M2, M7S and M9S. M2 takes its
+gate through RM2 and CM2, a filter with its corner near 1 MHz, because
+ripple in its current reaches one pair gate only. The VB1, VB2 and
 VB3 replicas are diode-connected copies of M1, M3 and M7 at 8 uA, with an
 rppd resistor, and for VB2 a long-channel diode as well, in place of the
 node that each holds. The M6 and M8 replica is four single fingers of their
@@ -296,7 +298,7 @@ the gate line, and the probe's w, l and ng must follow the mirror unit of the
 demo. The mismatch check refuses that gm/Id when the probe's current differs
 from the reference unit's by more than 1 %.
 
-Three studies stand beside the sign-off, and none runs in CI. The Mirror
+Five studies stand beside the sign-off, and none runs in CI. The Mirror
 matching study records the sizings tried for the demo mirror. The study
 Emitter array arrangements and the balun tail records the arrangements tried
 for the demo array, the balun tail with its collector node capacitance, and
@@ -305,6 +307,12 @@ figures after extraction, and `python3 benches/sink_run.py` runs the sink
 bench, which signoff does not run because it holds no cell of the library.
 The study Balun sizing records the attempts made on the balun schematic, and
 `PYTHONPATH=. python3 studies/sizing.py` makes its figures with `signoff sim`.
+The study Balun supply rejection records the psrr figures and the attempts
+on the M2 gate line (`PYTHONPATH=. python3 studies/psrr.py`). The study
+Balun crossings runs the sparam and op benches on the schematic at the
+crossings of the Sunweave architecture, section 5, with R and C crossed in
+studies/crossings.toml (`PYTHONPATH=. python3 studies/crossings.py`). Every
+crossing meets the balun rows there.
 
 ### 2.1 Balun
 
@@ -312,30 +320,37 @@ The study Balun sizing records the attempts made on the balun schematic, and
 layout is not drawn yet. Every row therefore fails with the note that no
 layout exists and stands open in signoff/pending, and its item
 ROW/schematic holds the schematic to the limit. The run ends SIGNOFF OPEN.
-psrr has no bench yet. The schematic figures of that run are listed below,
-each the worst over the corners and samples that its row names.
+The schematic figures of that run at commit 080cacb are listed below, each
+the worst over the corners and samples that its row names.
 
 | row                     | where                         | schematic | limit |
 |-------------------------|-------------------------------|-----------|-------|
-| phase_error             | 30 samples at tt              | 1.29 deg  | at most 6 deg |
-| gain_error              | 30 samples at tt              | 0.388 dB  | at most 0.8 dB |
-| gain_p, gain_n          | tt, slow, fast                | 0.213, 0.077 dB at slow | at least -3 dB |
-| s11                     | tt, slow, fast                | -12.8 dB at slow | at most -10 dB |
+| phase_error             | 30 samples at tt              | 1.52 deg  | at most 6 deg |
+| gain_error              | 30 samples at tt              | 0.206 dB  | at most 0.8 dB |
+| gain_p, gain_n          | tt, slow, fast                | 0.315, 0.257 dB at slow | at least -3 dB |
+| s11                     | tt, slow, fast                | -12.5 dB at slow | at most -10 dB |
 | supply_current          | tt, slow, fast                | 5.30 mA at fast | at most 6 mA |
-| gain_p_mismatch, gain_n_mismatch | 30 samples at slow   | -0.641, -0.952 dB | at least -3 dB |
+| psrr                    | 30 samples at tt              | 42.3 dB   | at least 25 dB |
+| gain_p_mismatch, gain_n_mismatch | 30 samples at slow   | -0.464, -0.462 dB | at least -3 dB |
 | supply_current_mismatch | 30 samples at fast            | 5.58 mA   | at most 6 mA |
-| gain_p_hot_low, gain_n_hot_low | 30 samples at ff, 85 C, 1.14 V | 1.49, 1.31 dB | at least -3 dB |
-| s11_hot_low             | ff, 85 C, 1.14 V              | -12.2 dB  | at most -10 dB |
-| supply_current_hot      | 30 samples at ff, 85 C, 1.26 V | 5.68 mA  | at most 6 mA |
-| tail_vce                | 30 samples at tt, slow, fast  | 0.432 V at slow | at least 0.4 V |
-| tail_vce_hot_low        | 30 samples at ff, 85 C, 1.14 V | 0.432 V  | at least 0.4 V |
+| gain_p_hot_low, gain_n_hot_low | 30 samples at ff, 85 C, 1.14 V | 1.39, 1.47 dB | at least -3 dB |
+| s11_hot_low             | ff, 85 C, 1.14 V              | -11.8 dB  | at most -10 dB |
+| supply_current_hot      | 30 samples at ff, 85 C, 1.26 V | 5.66 mA  | at most 6 mA |
+| tail_vce                | 30 samples at tt, slow, fast  | 0.440 V at slow | at least 0.4 V |
+| tail_vce_hot_low        | 30 samples at ff, 85 C, 1.14 V | 0.440 V  | at least 0.4 V |
 | headroom                | tt, slow, fast                | 3.8 mV at slow | at least 0 V |
 | headroom_hot_low        | ff, 85 C, 1.14 V              | 9.3 mV    | at least 0 V |
+| psrr_corners            | tt, slow, fast                | 37.8 dB at fast | at least 25 dB |
+| psrr_sweep, stretch     | tt, slow, fast                | 10.5 dB at fast | at least 25 dB, missed |
 
-The last four rows are the project's own. tail_vce holds the tail window's
+tail_vce, tail_vce_hot_low, headroom, headroom_hot_low, psrr_corners and
+psrr_sweep are the project's own rows. tail_vce holds the tail window's
 floor of the Sunweave architecture, section 2.2, in every sample, and
 headroom holds Vds above Vdsat for every stacked device of the signal path,
-the QREF feeder and the mirror. The least headroom at slow is that of the
+the QREF feeder and the mirror. The specification's psrr row takes its
+samples at tt only, so psrr_corners holds the same figure at each corner.
+The stretch row psrr_sweep holds the least figure over 1 to 100 MHz to the
+same 25 dB and misses it near 100 MHz (pending row sunweave:psrr_sweep). The least headroom at slow is that of the
 mirror's output device, and at the hot low crossing that of M3.
 
 The sparam bench's post script, `python3 -m sunweave.checks.sparam`, reads the
@@ -350,15 +365,24 @@ swapped outputs give. The op bench's post script, `python3 -m
 sunweave.checks.op`, prints supply_ma, the VDD current plus IBIAS, with Vds
 less Vdsat of every stacked device, the least tail Vce and QREF's Vce. It
 stops when a name is missing, doubled, unknown or garbled, when the supply
-current is not positive, and when IBIAS flows out of its pin.
+current is not positive, and when IBIAS flows out of its pin. The psrr
+bench's post script, `python3 -m sunweave.checks.psrr`, prints psrr_db at
+10 MHz as the specification defines it, the same figure for each output
+alone, the M2 sink current's ripple in % per volt, and the least figure of
+the 1 to 100 MHz sweep with its frequency. It stops when the sweep has no
+10 MHz point or is off its 41 points, when a value is garbled or not finite,
+when the supply ripple or an output difference is zero, and when the sink
+current is not positive.
 
-Two hand checks run on every pass of these scripts or in the unit tests.
-They are listed below.
+Four hand checks run on every pass of these scripts, in the unit tests or in
+`make reports`. They are listed below.
 
 | check | compares | tolerance |
 |-------|----------|-----------|
 | tests/test_sparam.py, ideal three-port | the post script's figures of a 10 ohm arm with 100 ohm to VSS and port 3 driven from a gain of -1, against S11 = 1/11, S21 = 5/11 and S31 = -5/11, that is -20.83, -6.85 and -6.85 dB with no gain or phase error | 0.01 dB, 0.01 deg |
 | sunweave.checks.op, every op run | supply_ma against IBIAS plus the 27 branch currents that leave VDD (M1, M6, M8, M7, M9, the eight pmos sources and the eight tail collectors) | 1 % |
+| tests/test_psrr.py, resistive divider | the psrr post script's figures of a divider that halves the supply to OUTP and, with a capacitor at 100 MHz across its upper arm, to OUTN, against 32.05 dB at 10 MHz, 13.01 dB at 100 MHz as the least point, and 83.33 %/V for a 12 kohm sink on 1.2 V | 1e-4 dB |
+| `python3 -m sunweave.checks.psrr_path` | psrr_db at tt, 44.24 dB, against the M2 sink ripple carried through RL1, the couplers, the pair, M6 and M8 and the output DC blocks, 41.19 dB, with the kit's typical R and C at the drawn sizes | a factor of 2 in voltage |
 
 ## 3 Use
 
