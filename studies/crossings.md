@@ -140,5 +140,5 @@ before run C.
 
 | run | command | commit |
 |-----|---------|--------|
-| C   | `PYTHONPATH=. python3 studies/crossings.py > /tmp/crossings_out.md`, which runs `signoff sim -j 4 studies/crossings.toml sparam op --schematic --corner NAME --samples 0` with the `--at` settings of each crossing, its output in build/study/crossings | aeabdca |
+| C   | `PYTHONPATH=. python3 studies/crossings.py`, which prints the tables of section 3 and runs `signoff sim -j 4 studies/crossings.toml sparam op --schematic --corner NAME --samples 0` with the `--at` settings of each crossing, its output in build/study/crossings | aeabdca |
 | B   | `signoff run -j 4 signoff/balun.toml`, whose table build/signoff/balun/spec/values.csv gives the hot low rows | aeabdca |
