@@ -3,17 +3,13 @@
 # Balun supply rejection attempts on the M2 gate line
 # --------------------------------------------------------------------------
 
-import argparse
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from sunweave.checks.figures import CheckError
-from sizing import NETLIST, edit
+from sizing import copy_attempt, run_attempts
 from tail_array import run
 
-ROOT    = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
 FIGURES = ("psrr_db", "psrr_p_db", "psrr_n_db", "sink_sensitivity_pct_per_v", "psrr_sweep_min_db",
            "psrr_sweep_worst_mhz")
@@ -96,12 +92,7 @@ def probe(text, gate):
 
 
 def measure(label, about, replaced, dropped, gate, work):
-    folder = work / f"attempt_{label}"
-    folder.mkdir(parents=True)
-    run(f"git -C {ROOT} archive HEAD | tar -x -C {folder}", folder)
-    netlist = folder / NETLIST
-    netlist.write_text(edit(netlist.read_text(), replaced, dropped))
-    run("make -s build/benches/sparam.spice build/benches/psrr.spice", folder)
+    folder = copy_attempt(label, replaced, dropped, ("sparam", "psrr"), work)
     deck = folder / DECK
     deck.write_text(probe(deck.read_text(), gate))
 
@@ -146,26 +137,10 @@ def sample_table(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="psrr", description="balun supply rejection attempts on the schematic")
-    parser.add_argument("--work", default=str(ROOT / "build" / "study" / "psrr"), help="folder for the copies")
-    parser.add_argument("--jobs", type=int, default=1, help="attempts run side by side")
-    arguments = parser.parse_args(argv)
-    work = Path(arguments.work)
-    if work.exists():
-        print(f"error: {work} exists; remove it first, so that no result of an earlier commit is read", file=sys.stderr)
+    results = run_attempts(argv, "psrr", "balun supply rejection attempts on the schematic", ATTEMPTS, measure,
+                           "Balun supply rejection attempts")
+    if results is None:
         return 2
-    try:
-        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            results = list(pool.map(lambda attempt: measure(*attempt, work), ATTEMPTS))
-    except (CheckError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    commit = run("git rev-parse --short HEAD", ROOT).strip()
-    print(f"Balun supply rejection attempts of commit {commit}, on the schematic")
-    print()
-    for row in results:
-        print(f"{row['attempt']}: {row['about']}")
-    print()
     print(corner_table(results))
     print()
     print(sample_table(results))

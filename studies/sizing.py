@@ -132,13 +132,19 @@ def spread(text):
     return 100 * sigma / ((low + high) / 2)
 
 
-def measure(label, about, replaced, dropped, work):
+def copy_attempt(label, replaced, dropped, benches, work):
+    """A copy of the committed project with the attempt's netlist and the benches built; returns its folder."""
     folder = work / f"attempt_{label}"
     folder.mkdir(parents=True)
     run(f"git -C {ROOT} archive HEAD | tar -x -C {folder}", folder)
     netlist = folder / NETLIST
     netlist.write_text(edit(netlist.read_text(), replaced, dropped))
-    run("make -s build/benches/sparam.spice build/benches/op.spice", folder)
+    run("make -s " + " ".join(f"build/benches/{bench}.spice" for bench in benches), folder)
+    return folder
+
+
+def measure(label, about, replaced, dropped, work):
+    folder = copy_attempt(label, replaced, dropped, ("sparam", "op"), work)
 
     # signoff sim exits 1 when a row is missed, which is a result here. The
     # figures are read from its tables, which fail when a run did.
@@ -179,27 +185,36 @@ def table(results):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sizing", description="balun sizing attempts on the schematic")
-    parser.add_argument("--work", default=str(ROOT / "build" / "study" / "sizing"), help="folder for the copies")
+def run_attempts(argv, prog, description, attempts, measure, title):
+    """Measures each attempt in a copy of its own and prints the title and their list; returns the results or None."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("--work", default=str(ROOT / "build" / "study" / prog), help="folder for the copies")
     parser.add_argument("--jobs", type=int, default=1, help="attempts run side by side")
     arguments = parser.parse_args(argv)
     work = Path(arguments.work)
     if work.exists():
         print(f"error: {work} exists; remove it first, so that no result of an earlier commit is read", file=sys.stderr)
-        return 2
+        return None
     try:
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            results = list(pool.map(lambda attempt: measure(*attempt, work), ATTEMPTS))
+            results = list(pool.map(lambda attempt: measure(*attempt, work), attempts))
     except (CheckError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
-        return 2
+        return None
     commit = run("git rev-parse --short HEAD", ROOT).strip()
-    print(f"Balun sizing attempts of commit {commit}, on the schematic")
+    print(f"{title} of commit {commit}, on the schematic")
     print()
     for row in results:
         print(f"{row['attempt']}: {row['about']}")
     print()
+    return results
+
+
+def main(argv=None):
+    results = run_attempts(argv, "sizing", "balun sizing attempts on the schematic", ATTEMPTS, measure,
+                           "Balun sizing attempts")
+    if results is None:
+        return 2
     print(table(results))
     return 0
 

@@ -17,6 +17,8 @@ SPEC = importlib.util.spec_from_file_location("psrr_study", ROOT / "studies" / "
 study = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(study)
 
+from sizing import NETLIST, edit
+
 PSRR = """psrr tt mismatch: psrr_db=42.288..46.256(sigma 0.9), psrr_p_db=24.1..24.7(sigma 0.1)
 psrr tt: psrr_db=44.244, psrr_p_db=24.4, psrr_n_db=23.839, sink_sensitivity_pct_per_v=8.6147, psrr_sweep_min_db=13.627, psrr_sweep_worst_mhz=100
 psrr slow: psrr_db=51.258, psrr_p_db=26.958, psrr_n_db=26.594, sink_sensitivity_pct_per_v=9.4468, psrr_sweep_min_db=17.16, psrr_sweep_worst_mhz=100
@@ -91,9 +93,9 @@ def test_worst_s11_is_the_greatest_corner(values, greatest):
 # --------------------------------------------------------------------------
 
 def test_every_attempt_edits_the_committed_netlist():
-    text = (ROOT / study.NETLIST).read_text()
+    text = (ROOT / NETLIST).read_text()
     for _, _, replaced, dropped, _ in study.ATTEMPTS:
-        study.edit(text, replaced, dropped)
+        edit(text, replaced, dropped)
     assert study.ATTEMPTS[-1][2:] == ({}, (), "gm2")
 
 
