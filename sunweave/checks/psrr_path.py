@@ -24,7 +24,7 @@ RES_SECTION  = "res_typ"
 CAP_SECTION  = "cap_typ"
 FACTOR_LIMIT = 2.0
 
-RESISTORS  = ("XRL1", "XRB3", "XRLB3", "XRB6", "XRLP", "XRLN")
+RESISTORS  = ("XRL1", "XRB3", "XRLB3", "XRB6", "XRLP")
 CAPACITORS = ("XCC1", "XCCA", "XCCB", "XCOP")
 SOURCE     = ["DP", "G6", "VSS", "VSS"]
 PAIR_UNITS = re.compile(r"XA\d+")
@@ -137,10 +137,11 @@ def high_pass(resistance, capacitance):
 def estimate(figures, operating, values, units):
     """Ripple at each step of the path per volt of supply, and the two estimated figures in dB."""
     steps = {}
+    omega = 2 * math.pi * FREQUENCY_HZ
 
     # M2 sink ripple into RL1
     steps["sink_ripple_a"] = figures["sink_sensitivity_pct_per_v"] / 100 * operating["sink_current"]
-    coupling = complex(values["XRB3"], -1 / (2 * math.pi * FREQUENCY_HZ * values["XCC1"]))
+    coupling = complex(values["XRB3"], -1 / (omega * values["XCC1"]))
     load = 1 / abs(1 / values["XRL1"] + 1 / coupling)
     steps["n1_ripple_v"] = steps["sink_ripple_a"] * load
 
@@ -148,7 +149,6 @@ def estimate(figures, operating, values, units):
     steps["gate_difference_v"] = steps["n1_ripple_v"] * high_pass(values["XRB3"], values["XCC1"])
 
     # Pair drains, each loaded by RLB3 and the two couplers into balun 2
-    omega = 2 * math.pi * FREQUENCY_HZ
     drain = 1 / abs(1 / values["XRLB3"] + complex(0, omega * values["XCCA"])
                     + 1 / complex(values["XRB6"], -1 / (omega * values["XCCB"])))
     steps["drain_difference_v"] = units * operating["pair_unit_gm"] * steps["gate_difference_v"] * drain
@@ -158,7 +158,7 @@ def estimate(figures, operating, values, units):
     steps["output_current_a"] = values["sources"] * operating["source_unit_gm"] * steps["source_gate_difference_v"]
 
     # Output DC blocks into the ports
-    block = complex(PORT_OHM, -1 / (2 * math.pi * FREQUENCY_HZ * values["XCOP"]))
+    block = complex(PORT_OHM, -1 / (omega * values["XCOP"]))
     share = values["XRLP"] / abs(values["XRLP"] + block)
     steps["output_difference_v"] = steps["output_current_a"] * share * PORT_OHM
 
