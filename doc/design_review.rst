@@ -21,7 +21,7 @@ signoff/balun.toml``, which ends SIGNOFF OPEN because the layout is not drawn
 yet. A row whose test belongs to a later step names that
 step and is marked as not yet covered.
 
-Four runs give the balun figures below, each from the repository's root
+Five runs give the balun figures below, each from the repository's root
 after ``make all``. They are listed below.
 
 ===  ==================================================================  =======
@@ -30,14 +30,16 @@ Run  Command                                                             Commit
 B    ``signoff run signoff/balun.toml``                                  080cacb
 C    ``PYTHONPATH=. python3 studies/crossings.py``, the study Balun       aeabdca
      crossings
+F    ``PYTHONPATH=. python3 studies/phase_correction.py --jobs 3``, the   508f767
+     study Phase correction
 P    ``PYTHONPATH=. python3 studies/psrr.py --jobs 2``, the attempts of   ccd8cdc
      the study Balun supply rejection
 S    ``PYTHONPATH=. python3 studies/sizing.py --jobs 2``, the four        5aa2da0
      attempts of the study Balun sizing
 ===  ==================================================================  =======
 
-The balun of commits aeabdca, ccd8cdc and 080cacb is one design, with the M2
-gate filter RM2 and CM2. Run S came before the filter.
+The balun of commits aeabdca, ccd8cdc, 080cacb and 508f767 is one design,
+with the M2 gate filter RM2 and CM2. Run S came before the filter.
 
 Every figure below is given with the run that made it. The first-cut deck is
 the pre-layout feasibility deck with ideal biases and ideal passives that the
@@ -152,8 +154,15 @@ in its order, with the severity it gives them.
        from the four drain currents probed in the block, and a comparison at
        the imbalanced point (M8 widened by half) that must agree within
        10 %.
-     - Step 5, phase study and its unit test.
-     - not yet covered
+     - Step 5. sunweave/phase.py holds equations 3 to 5 with signed alpha
+       and beta and tests/test_phase.py checks it against the phasor sum of
+       equation 2. In the study Phase correction (run F) the four drain
+       currents probed in the balun give G_B near +1.03 and alpha and beta
+       of the same sign. Equation 3 agrees with the sparam bench within
+       5.0 % at the balanced point and 8.0 % with both balun 2 units
+       widened alike, and misses by 53.8 % with M8 alone widened by half
+       (pending row sunweave:phase_imbalanced).
+     - covered on the schematic, imbalanced point a listed miss
    * - 8
      - The first-cut figure script read 4 of the 11 band points and printed
        -0.24 dB where the full band gives -0.54 dB, with exit status 0. A
