@@ -42,8 +42,8 @@ def step(fingers, phase, gain, margin=0.1):
     return {"fingers": fingers, "corners": {name: dict(corner) for name in study.CORNERS}}
 
 
-def run_folder(tmp_path, source):
-    path = tmp_path / study.OUT.format(corner="tt") / "spec" / "op" / "tt" / "op.txt"
+def run_folder(tmp_path, source, corner="tt", place="tt"):
+    path = tmp_path / study.OUT.format(corner=corner) / "spec" / "op" / place / "op.txt"
     path.parent.mkdir(parents=True)
     if source is not None:
         shutil.copy(source, path)
@@ -187,3 +187,18 @@ def test_corner_with_a_missing_figure_is_refused(tmp_path):
     with pytest.raises(CheckError, match="printed no headroom_m4_v for op at tt"):
         study.read_corner(PRINTED.replace("headroom_m4_v=0.1575, ", ""), run_folder(tmp_path, CASES / "op_tt.txt"),
                           "tt")
+
+
+def test_hot_low_crossing_is_read_from_the_run_at_fast(tmp_path):
+    printed = PRINTED.replace("op tt temp=85 vdd=1.14", "op fast temp=85 vdd=1.14")
+    folder = run_folder(tmp_path, CASES / "op_tt.txt", "fast", study.HOT_LOW_FOLDER)
+    result = study.read_hot_low(printed, folder)
+    assert result["headroom_m3_v"] == 0.10254 and result["tail_vce_v"] == 0.45508
+    assert result["margin_v"] == pytest.approx(0.05508)
+    assert result["tail_ma"] == pytest.approx(TAIL_TT_MA)
+
+
+def test_hot_low_crossing_without_its_line_is_refused(tmp_path):
+    folder = run_folder(tmp_path, CASES / "op_tt.txt", "fast", study.HOT_LOW_FOLDER)
+    with pytest.raises(CheckError, match="printed 0 lines for op at fast temp=85 vdd=1.14, not 1"):
+        study.read_hot_low(PRINTED, folder)
