@@ -10,18 +10,19 @@ Sunweave design review table
 
 This table follows each finding of the Design review of the architecture and
 each case of the second review of the plan to its fix and to the test or run
-that covers it. The project is at step 4 of the order of work (Sunweave
-architecture, section 11). The library skeleton, diff_pair, guard_ring,
+that covers it. The project has done steps 1 to 5 of the order of work
+(Sunweave architecture, section 11) on the schematic. The library skeleton, diff_pair, guard_ring,
 cascode_mirror, emitter_array, resistor_string and cap_bank exist, with the
 pair, mirror, emitters, string, bank and tail demo benches judged by
 ``signoff run signoff/primitives.toml``, which ends SIGNOFF OPEN because
 signoff's LVS refuses the two guard ring cells. The balun schematic with its
 real bias chain is judged on its sparam, op and psrr benches by ``signoff run
 signoff/balun.toml``, which ends SIGNOFF OPEN because the layout is not drawn
-yet. A row whose test belongs to a later step names that
-step and is marked as not yet covered.
+yet. The phase correction code and study and the tail sweep stand beside
+them. A row whose test belongs to a later step names that step and is marked
+as not yet covered.
 
-Five runs give the balun figures below, each from the repository's root
+Six runs give the balun figures below, each from the repository's root
 after ``make all``. They are listed below.
 
 ===  ==================================================================  =======
@@ -36,10 +37,12 @@ P    ``PYTHONPATH=. python3 studies/psrr.py --jobs 2``, the attempts of   ccd8cd
      the study Balun supply rejection
 S    ``PYTHONPATH=. python3 studies/sizing.py --jobs 2``, the four        5aa2da0
      attempts of the study Balun sizing
+T    ``PYTHONPATH=. python3 studies/tail_sweep.py --jobs 2``, the study   0e3178d
+     Balun 1 tail current sweep
 ===  ==================================================================  =======
 
-The balun of commits aeabdca, ccd8cdc, 080cacb and 508f767 is one design,
-with the M2 gate filter RM2 and CM2. Run S came before the filter.
+The balun of commits aeabdca, ccd8cdc, 080cacb, 508f767 and 0e3178d is one
+design, with the M2 gate filter RM2 and CM2. Run S came before the filter.
 
 Every figure below is given with the run that made it. The first-cut deck is
 the pre-layout feasibility deck with ideal biases and ideal passives that the
@@ -499,8 +502,16 @@ section 1.
      - medium
      - The loads scale with 1/I_tail, every step prints its headroom, and a
        step with under 50 mV of margin is reported as out of headroom.
-     - Step 5, tail sweep.
-     - not yet covered
+     - Step 5, the study Balun 1 tail current sweep (run T). With the loads
+       scaled M3 and M4 keep at least 104.4 mV above Vdsat at every step
+       from 0.5 to 3 mA at tt, slow and fast, and the tail Vce's floor sets
+       the edge of headroom instead. Both errors fall as the current rises,
+       so the optimum is the last step in headroom, 1.493 mA at tt,
+       1.193 mA at slow (the committed design) and 1.923 mA at fast. The
+       committed design is the largest step in headroom at all three
+       corners. At ff, 85 C, 1.14 V no step keeps 50 mV. The extracted
+       sweep waits for the layout (pending row sunweave:tail_sweep).
+     - covered on the schematic, extraction not yet covered
 
 
 4  Findings of the review of a constant-gm reference

@@ -298,7 +298,7 @@ the gate line, and the probe's w, l and ng must follow the mirror unit of the
 demo. The mismatch check refuses that gm/Id when the probe's current differs
 from the reference unit's by more than 1 %.
 
-Five studies stand beside the sign-off, and none runs in CI. The Mirror
+Seven studies stand beside the sign-off, and none runs in CI. The Mirror
 matching study records the sizings tried for the demo mirror. The study
 Emitter array arrangements and the balun tail records the arrangements tried
 for the demo array, the balun tail with its collector node capacitance, and
@@ -312,7 +312,16 @@ on the M2 gate line (`PYTHONPATH=. python3 studies/psrr.py`). The study
 Balun crossings runs the sparam and op benches on the schematic at the
 crossings of the Sunweave architecture, section 5, with R and C crossed in
 studies/crossings.toml (`PYTHONPATH=. python3 studies/crossings.py`). Every
-crossing meets the balun rows there.
+crossing meets the balun rows there. The study Phase correction sets
+equation 3 of "Current-Steered Active Balun with Phase Correction" against
+the sparam bench, with the
+parameters extracted from the drain currents of M7, M8, M9 and M6 probed in
+a copy of the balun (`PYTHONPATH=. python3 studies/phase_correction.py`).
+The module sunweave.phase holds equations 2 to 5 of that paper and the
+extraction. The study Balun 1 tail current sweep steps the tail from 0.5 to
+3 mA with the loads scaled (`PYTHONPATH=. python3 studies/tail_sweep.py`),
+and draws studies/tail_sweep.svg with matplotlib, which
+`pip install ".[plot]"` adds.
 
 ### 2.1 Balun
 

@@ -183,9 +183,8 @@ both errors still falling past the last step in headroom at each corner. The
 step nearest the paper's current at tt, 42 fingers at 1.738 mA, keeps
 +48.3 mV of margin and so falls just outside the rule. The sweep does not
 separate the gain error of balun 1 from that of balun 2, so it does not show
-why the curves have no minimum here. The phase-correction study of the
-Sunweave architecture, section 1.3, extracts both from the drain currents in
-the block, and it is not built yet.
+why the curves have no minimum here. The study Phase correction extracts both
+from the drain currents in the block, at the committed current only.
 
 The committed design, 32 fingers at 1.329 mA at tt, is not the optimum at tt.
 There 36 fingers give 1.250 deg against 1.357 deg and 0.016 dB against
