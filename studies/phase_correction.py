@@ -15,7 +15,7 @@ from sunweave.checks import psrr_path
 from sunweave.checks import sparam as sparam_check
 from sunweave.checks.figures import CheckError, read_log_figures, read_wrdata
 from sunweave.kit import Kit, KitError
-from sizing import NETLIST, copy_attempt, run_attempts
+from sizing import NETLIST, copy_attempt, edit, instance_lines, run_attempts
 from tail_array import run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,40 +90,27 @@ WIDTH = re.compile(r"\bw=([\d.]+)u\b")
 
 def probed(text, widened=()):
     """The balun netlist with the four drain probes, and the listed instances widened."""
-    lines = text.splitlines()
-    names = [line.split()[0].upper() if line.strip() and not line.startswith(("*", ".")) else None for line in lines]
-    for _, group in PROBES:
-        for name in group:
-            if names.count(name) != 1:
-                raise CheckError(f"{NETLIST} holds {names.count(name)} instances named {name}, not 1")
-    for name in widened:
-        if names.count(name) != 1:
-            raise CheckError(f"{NETLIST} holds {names.count(name)} instances named {name}, not 1")
+    lines = instance_lines(text, [name for _, group in PROBES for name in group] + list(widened))
 
-    drains = {}
+    replaced = {}
     for label, group in PROBES:
-        nets = {lines[names.index(name)].split()[1] for name in group}
+        nets = {lines[name].split()[1] for name in group}
         if len(nets) != 1:
             raise CheckError(f"{NETLIST} gives the probe group {', '.join(group)} the drains {', '.join(sorted(nets))}")
-        drains[label] = nets.pop()
+        drain = nets.pop()
+        for name in group:
+            words = lines[name].split()
+            words[1] = f"PROBE{label}"
+            replaced[name] = " ".join(words)
+        replaced[group[0]] += f"\nVPROBE{label} {drain} PROBE{label} 0"
 
-    edited = []
-    for line, name in zip(lines, names):
-        for label, group in PROBES:
-            if name in group:
-                words = line.split()
-                words[1] = f"PROBE{label}"
-                line = " ".join(words)
-        if name in widened:
-            widths = WIDTH.findall(line)
-            if len(widths) != 1:
-                raise CheckError(f"{NETLIST} gives {name} {len(widths)} widths, not 1")
-            line = WIDTH.sub(f"w={float(widths[0]) * WIDENING:g}u", line)
-        edited.append(line)
-        if name and any(name == group[0] for _, group in PROBES):
-            label = next(label for label, group in PROBES if name == group[0])
-            edited.append(f"VPROBE{label} {drains[label]} PROBE{label} 0")
-    return "\n".join(edited) + "\n"
+    for name in widened:
+        line = replaced.get(name, lines[name])
+        widths = WIDTH.findall(line)
+        if len(widths) != 1:
+            raise CheckError(f"{NETLIST} gives {name} {len(widths)} widths, not 1")
+        replaced[name] = WIDTH.sub(f"w={float(widths[0]) * WIDENING:g}u", line)
+    return edit(text, replaced, ())
 
 
 def probed_deck(text):
@@ -157,11 +144,6 @@ def read_currents(path):
     return frequencies, currents
 
 
-def simulated_phase_error(s):
-    """180 deg less |arg S21/S31| at each band point, as the sparam post script takes it."""
-    return 180 - np.degrees(abs(np.angle(s[:, 1, 0] / s[:, 2, 0])))
-
-
 def current_phase_error(currents):
     """The same from the drain currents, OUTN holding I1 and I2 and OUTP I3 and I4."""
     i1, i2, i3, i4 = currents.T
@@ -178,7 +160,7 @@ def analyse(folder, values):
 
     # The probes must carry the whole output current, so the phase error of
     # the currents equals that of the S-parameters.
-    simulated = simulated_phase_error(s)
+    simulated = sparam_check.phase_errors_deg(s)
     from_currents = current_phase_error(currents)
     apart = np.max(abs(simulated - from_currents))
     if apart > CONSISTENCY:

@@ -75,13 +75,25 @@ ATTEMPTS = [
 # One attempt
 # --------------------------------------------------------------------------
 
-def edit(text, replaced, dropped):
-    """The netlist with the attempt's instance lines replaced and dropped."""
+def instance_names(lines):
+    return [line.split()[0].upper() if line.strip() and not line.startswith(("*", ".")) else None for line in lines]
+
+
+def instance_lines(text, wanted):
+    """The one line of each wanted instance of the netlist."""
     lines = text.splitlines()
-    names = [line.split()[0].upper() if line.strip() and not line.startswith(("*", ".")) else None for line in lines]
-    for name in list(replaced) + list(dropped):
+    names = instance_names(lines)
+    for name in wanted:
         if names.count(name) != 1:
             raise CheckError(f"{NETLIST} holds {names.count(name)} instances named {name}, not 1")
+    return {name: lines[names.index(name)] for name in wanted}
+
+
+def edit(text, replaced, dropped):
+    """The netlist with the attempt's instance lines replaced and dropped."""
+    instance_lines(text, list(replaced) + list(dropped))
+    lines = text.splitlines()
+    names = instance_names(lines)
     kept = []
     for line, name in zip(lines, names):
         if name in dropped:

@@ -98,19 +98,24 @@ def check_network(frequencies, s, source):
                          f"{s21:.4e} and Re S31 is {s31:.4e}, where Re S21 must be positive and Re S31 negative")
 
 
+def phase_errors_deg(s):
+    """180 deg less |arg S21/S31| at each band point."""
+    return 180 - np.degrees(abs(np.angle(s[:, 1, 0] / s[:, 2, 0])))
+
+
 def figures(s, source):
     """The five band figures of one checked network."""
     with np.errstate(divide="ignore", invalid="ignore"):
         s11_db = 20 * np.log10(abs(s[:, 0, 0]))
         s21_db = 20 * np.log10(abs(s[:, 1, 0]))
         s31_db = 20 * np.log10(abs(s[:, 2, 0]))
-        phase_deg = np.degrees(abs(np.angle(s[:, 1, 0] / s[:, 2, 0])))
+        phase_error_deg = phase_errors_deg(s)
     results = {
         "s11_max_db":      float(np.max(s11_db)),
         "s21_min_db":      float(np.min(s21_db)),
         "s31_min_db":      float(np.min(s31_db)),
         "gain_error_db":   float(np.max(abs(s21_db - s31_db))),
-        "phase_error_deg": float(np.max(180 - phase_deg)),
+        "phase_error_deg": float(np.max(phase_error_deg)),
     }
     for name, value in results.items():
         if not math.isfinite(value):
