@@ -4,6 +4,7 @@
 # --------------------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -81,7 +82,7 @@ def run_folder(tmp_path, file_name, text):
     return folder
 
 
-def post_script(module, *arguments, folder=None):
+def post(module, *arguments, folder=None):
     """Runs a post script from the project's root, with SIGNOFF_DIR set only where folder is given."""
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     environment.pop("SIGNOFF_DIR", None)
@@ -89,3 +90,26 @@ def post_script(module, *arguments, folder=None):
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, "-m", module, *map(str, arguments)], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=120)
+
+
+def printed(run, names, form=None):
+    """The figures of a post script run that passed, in the order it printed them."""
+    assert run.returncode == 0 and run.stderr == "", run.stderr
+    figures = {}
+    for line in run.stdout.splitlines():
+        if form is not None:
+            assert re.fullmatch(form, line), line
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    assert list(figures) == list(names)
+    return figures
+
+
+def refused(run, message, folder=None, kept=()):
+    """The run failed with one error line naming message, printed no figure and left no file but kept."""
+    assert run.returncode == 1, run.stdout
+    assert run.stdout == ""
+    lines = run.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error:") and message in lines[0], run.stderr
+    if folder is not None:
+        assert {path.name for path in folder.iterdir()} <= set(kept)

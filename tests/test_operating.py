@@ -4,6 +4,7 @@
 # --------------------------------------------------------------------------
 
 import re
+from functools import partial
 
 import pytest
 
@@ -102,30 +103,9 @@ def run_folder(tmp_path, text):
     return conftest.run_folder(tmp_path, "op.txt", text)
 
 
-def post(*arguments, folder=None):
-    return conftest.post_script("sunweave.checks.op", *arguments, folder=folder)
-
-
-def printed(run):
-    """The figures of a run that passed, in the order the script prints them."""
-    assert run.returncode == 0 and run.stderr == "", run.stderr
-    figures = {}
-    for line in run.stdout.splitlines():
-        assert re.fullmatch(r"[a-z0-9_]+ = [-+]?\d\.\d{6}e[-+]\d\d", line), line
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    assert list(figures) == list(op.FIGURES)
-    return figures
-
-
-def refused(run, message, folder=None):
-    """The run failed with one error line naming message, printed no figure and left no file behind."""
-    assert run.returncode == 1, run.stdout
-    assert run.stdout == ""
-    lines = run.stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("error:") and message in lines[0], run.stderr
-    if folder is not None:
-        assert {path.name for path in folder.iterdir()} <= {"op.txt"}
+post    = partial(conftest.post, "sunweave.checks.op")
+printed = partial(conftest.printed, names=op.FIGURES, form=r"[a-z0-9_]+ = [-+]?\d\.\d{6}e[-+]\d\d")
+refused = partial(conftest.refused, kept={"op.txt"})
 
 
 # --------------------------------------------------------------------------

@@ -6,12 +6,14 @@
 import cmath
 import itertools
 import math
+from functools import partial
 
 import pytest
 
 from sunweave import phase
 
 import conftest
+from conftest import refused
 
 # Equation (3) by hand at G_A = 0.1, G_B = -0.05, alpha = 2 deg, beta = 3 deg.
 #   first factor    (G_A - G_B) / (2 + G_A + G_B) = 0.15 / 2.05 = 0.0731707317
@@ -58,15 +60,7 @@ def grid():
     return itertools.product(GRID_GAINS, GRID_GAINS, GRID_ANGLES_DEG, GRID_ANGLES_DEG)
 
 
-def cli(*arguments):
-    return conftest.post_script("sunweave.phase", *arguments)
-
-
-def refused(run, message):
-    assert run.returncode == 1, run.stdout
-    assert run.stdout == ""
-    lines = run.stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("error:") and message in lines[0], run.stderr
+cli     = partial(conftest.post, "sunweave.phase")
 
 
 # --------------------------------------------------------------------------

@@ -6,6 +6,7 @@
 import math
 import shutil
 import subprocess
+from functools import partial
 
 import numpy as np
 import pytest
@@ -13,7 +14,7 @@ import pytest
 from sunweave.checks import psrr
 
 import conftest
-from conftest import CASES
+from conftest import CASES, refused
 
 SWEEP = list(psrr.sweep())
 ROW   = SWEEP.index(min(SWEEP, key=lambda frequency: abs(frequency - 10e6)))
@@ -70,25 +71,8 @@ def run_folder(tmp_path, text, operating=OPERATING):
     return folder
 
 
-def post(*arguments, folder=None):
-    return conftest.post_script("sunweave.checks.psrr", *arguments, folder=folder)
-
-
-def printed(run):
-    assert run.returncode == 0 and run.stderr == "", run.stderr
-    figures = {}
-    for line in run.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    assert list(figures) == list(psrr.FIGURES)
-    return figures
-
-
-def refused(run, message):
-    assert run.returncode == 1, run.stdout
-    assert run.stdout == ""
-    lines = run.stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("error:") and message in lines[0], run.stderr
+post    = partial(conftest.post, "sunweave.checks.psrr")
+printed = partial(conftest.printed, names=psrr.FIGURES)
 
 
 # --------------------------------------------------------------------------

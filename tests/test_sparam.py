@@ -7,6 +7,7 @@ import math
 import re
 import shutil
 import subprocess
+from functools import partial
 
 import numpy as np
 import pytest
@@ -71,29 +72,9 @@ def run_folder(tmp_path, text):
     return conftest.run_folder(tmp_path, "sparam.txt", text)
 
 
-def post(*arguments, folder=None):
-    return conftest.post_script("sunweave.checks.sparam", *arguments, folder=folder)
-
-
-def printed(run):
-    """The figures of a run that passed, in the order the script prints them."""
-    assert run.returncode == 0 and run.stderr == "", run.stderr
-    figures = {}
-    for line in run.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    assert list(figures) == list(sparam.FIGURES)
-    return figures
-
-
-def refused(run, message, folder=None):
-    """The run failed with one error line naming message, printed no figure and left no output file."""
-    assert run.returncode == 1, run.stdout
-    assert run.stdout == ""
-    lines = run.stderr.strip().splitlines()
-    assert len(lines) == 1 and lines[0].startswith("error:") and message in lines[0], run.stderr
-    if folder is not None:
-        assert {path.name for path in folder.iterdir()} <= {"sparam.txt"}
+post    = partial(conftest.post, "sunweave.checks.sparam")
+printed = partial(conftest.printed, names=sparam.FIGURES)
+refused = partial(conftest.refused, kept={"sparam.txt"})
 
 
 def ngspice(tmp_path, deck):
