@@ -7,21 +7,24 @@
 # sizes of the design are edited here and balun.sch is written again with
 # `python3 balun/schematic.py > balun/balun.sch`.
 
+import itertools
 import sys
 
-ROW = 160
-COL = 200
-CAP = 640
+ROW_PITCH        = 160
+COLUMN_PITCH     = 200
+CAPACITOR_OFFSET = 640
 
-out = []
-wires = []
-texts = []
-count = [6]
+components = []
+wires      = []
+texts      = []
+
+# p1 to p6 are the port pins
+label_numbers = itertools.count(7)
 
 
-def lab(x, y, net, flip, rot=0):
-    count[0] += 1
-    out.append(f"C {{lab_pin.sym}} {x:g} {y:g} {rot} {flip} {{name=p{count[0]} sig_type=std_logic lab={net}}}")
+def label(x, y, net, flip):
+    number = next(label_numbers)
+    components.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 {flip} {{name=p{number} sig_type=std_logic lab={net}}}")
 
 
 def wire(x1, y1, x2, y2, net):
@@ -29,77 +32,77 @@ def wire(x1, y1, x2, y2, net):
 
 
 def mos(kind, name, x, y, d, g, s, b, w, l, ng):
-    out.append(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x:g} {y:g} 0 0 {{name={name}\nl={l}\nw={w}\nng={ng}\nm=1\n"
+    components.append(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x:g} {y:g} 0 0 {{name={name}\nl={l}\nw={w}\nng={ng}\nm=1\n"
                f"model=sg13_lv_{kind}\nspiceprefix=X\n}}")
     top, bottom = (d, s) if kind == "nmos" else (s, d)
     wire(x + 20, y - 30, x + 20, y - 50, top)
     wire(x + 20, y + 30, x + 20, y + 50, bottom)
     if b == s:
         wire(x + 20, y, x + 20, y + (30 if kind == "nmos" else -30), b)
-    lab(x + 20, y - 50, top, 1)
-    lab(x - 20, y, g, 0)
-    lab(x + 20, y + 50, bottom, 1)
+    label(x + 20, y - 50, top, 1)
+    label(x - 20, y, g, 0)
+    label(x + 20, y + 50, bottom, 1)
     if b != s:
-        lab(x + 20, y, b, 1)
+        label(x + 20, y, b, 1)
 
 
-def nmos(*a):
-    mos("nmos", *a)
+def nmos(*arguments):
+    mos("nmos", *arguments)
 
 
-def pmos(*a):
-    mos("pmos", *a)
+def pmos(*arguments):
+    mos("pmos", *arguments)
 
 
-def res(name, x, y, p, m, w, l):
-    out.append(f"C {{sg13g2_pr/rppd.sym}} {x:g} {y:g} 0 0 {{name={name}\nw={w}\nl={l}\nmodel=rppd\nbody=VSS\n"
+def resistor(name, x, y, p, m, w, l):
+    components.append(f"C {{sg13g2_pr/rppd.sym}} {x:g} {y:g} 0 0 {{name={name}\nw={w}\nl={l}\nmodel=rppd\nbody=VSS\n"
                f"b=0\nm=1\nspiceprefix=X\n}}")
     wire(x, y - 30, x, y - 50, p)
     wire(x, y + 30, x, y + 50, m)
-    lab(x, y - 50, p, 0)
-    lab(x, y + 50, m, 0)
+    label(x, y - 50, p, 0)
+    label(x, y + 50, m, 0)
 
 
-def cap(name, x, y, c0, c1, w, l, m):
+def capacitor(name, x, y, c0, c1, w, l, m):
     # flipped, so that the kit's capacitance text runs to the right
-    out.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x:g} {y:g} 0 1 {{name={name}\nmodel=cap_cmim\nw={w}\nl={l}\n"
+    components.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x:g} {y:g} 0 1 {{name={name}\nmodel=cap_cmim\nw={w}\nl={l}\n"
                f"m={m}\nspiceprefix=X\n}}")
     wire(x, y - 30, x, y - 50, c0)
     wire(x, y + 30, x, y + 50, c1)
-    lab(x, y - 50, c0, 1)
-    lab(x, y + 50, c1, 1)
+    label(x, y - 50, c0, 1)
+    label(x, y + 50, c1, 1)
 
 
 def pair(name, x, y, d1, d2, g1, g2, s, vss):
-    out.append(f"C {{cells/diff_pair/balun_pair.sym}} {x:g} {y:g} 0 0 {{name={name}}}")
+    components.append(f"C {{cells/diff_pair/balun_pair.sym}} {x:g} {y:g} 0 0 {{name={name}}}")
     wire(x - 20, y + 60, x - 20, y + 80, s)
     wire(x + 20, y + 60, x + 20, y + 100, vss)
-    lab(x + 80, y - 20, d1, 1)
-    lab(x + 80, y + 20, d2, 1)
-    lab(x - 80, y - 20, g1, 0)
-    lab(x - 80, y + 20, g2, 0)
-    lab(x - 20, y + 80, s, 0)
-    lab(x + 20, y + 100, vss, 1)
+    label(x + 80, y - 20, d1, 1)
+    label(x + 80, y + 20, d2, 1)
+    label(x - 80, y - 20, g1, 0)
+    label(x - 80, y + 20, g2, 0)
+    label(x - 20, y + 80, s, 0)
+    label(x + 20, y + 100, vss, 1)
 
 
 def tail(name, x, y, iref, c, base, vbp, vdd, vss):
-    out.append(f"C {{cells/emitter_array/emitter_tail.sym}} {x:g} {y:g} 0 0 {{name={name}}}")
+    components.append(f"C {{cells/emitter_array/emitter_tail.sym}} {x:g} {y:g} 0 0 {{name={name}}}")
     wire(x, y - 60, x, y - 80, vdd)
     wire(x, y + 60, x, y + 80, vss)
-    lab(x - 80, y - 20, iref, 0)
-    lab(x + 80, y - 20, c, 1)
-    lab(x + 80, y + 20, base, 1)
-    lab(x - 80, y + 20, vbp, 0)
-    lab(x, y - 80, vdd, 1)
-    lab(x, y + 80, vss, 1)
+    label(x - 80, y - 20, iref, 0)
+    label(x + 80, y - 20, c, 1)
+    label(x + 80, y + 20, base, 1)
+    label(x - 80, y + 20, vbp, 0)
+    label(x, y - 80, vdd, 1)
+    label(x, y + 80, vss, 1)
 
 
 def mirror(name, x, y, iref, output, vss):
-    out.append(f"C {{cells/cascode_mirror/balun_mirror.sym}} {x:g} {y:g} 0 0 {{name={name}}}")
+    components.append(f"C {{cells/cascode_mirror/balun_mirror.sym}} {x:g} {y:g} 0 0 {{name={name}}}")
     wire(x, y + 60, x, y + 80, vss)
-    lab(x - 80, y - 20, iref, 0)
-    lab(x + 80, y - 20, output, 1)
-    lab(x, y + 80, vss, 1)
+    label(x - 80, y - 20, iref, 0)
+    label(x + 80, y - 20, output, 1)
+    label(x, y + 80, vss, 1)
 
 
 def title(text, x, y):
@@ -112,68 +115,68 @@ def note(text, x, y):
 
 def group(text, x, y):
     title(text, x - 60, y - 120)
-    return lambda col, row: (x + col * COL, y + row * ROW)
+    return lambda column, row: (x + column * COLUMN_PITCH, y + row * ROW_PITCH)
 
 
 # ports
-out.append("C {ipin.sym} -560 -2400 0 0 {name=p1 lab=RFIN}")
-out.append("C {opin.sym} -480 -2360 0 0 {name=p2 lab=OUTP}")
-out.append("C {opin.sym} -480 -2320 0 0 {name=p3 lab=OUTN}")
-out.append("C {ipin.sym} -560 -2280 0 0 {name=p4 lab=IBIAS}")
-out.append("C {iopin.sym} -480 -2240 0 0 {name=p5 lab=VDD}")
-out.append("C {iopin.sym} -480 -2200 0 0 {name=p6 lab=VSS}")
+components.append("C {ipin.sym} -560 -2400 0 0 {name=p1 lab=RFIN}")
+components.append("C {opin.sym} -480 -2360 0 0 {name=p2 lab=OUTP}")
+components.append("C {opin.sym} -480 -2320 0 0 {name=p3 lab=OUTN}")
+components.append("C {ipin.sym} -560 -2280 0 0 {name=p4 lab=IBIAS}")
+components.append("C {iopin.sym} -480 -2240 0 0 {name=p5 lab=VDD}")
+components.append("C {iopin.sym} -480 -2200 0 0 {name=p6 lab=VSS}")
 title("ports", -620, -2520)
 note("Each rppd body is tied to VSS by its body attribute.", -620, -2120)
 
 # input stage
 at = group("input stage", 0, -2400)
-cap("CIN", *at(0, 3), "RFIN", "S1", "22.305u", "22.305u", 20)
+capacitor("CIN", *at(0, 3), "RFIN", "S1", "22.305u", "22.305u", 20)
 nmos("M1", *at(0, 1), "N1", "VB1", "S1", "VSS", "210u", "0.13u", 42)
 nmos("M2", *at(0, 2), "S1", "GM2", "VSS", "VSS", "182u", "0.5u", 26)
-res("RL1", *at(0.1, 0), "VDD", "N1", "4u", "4.815u")
-cap("CB1", *at(CAP / COL, 3), "VB1", "VSS", "22.59u", "22.59u", 13)
-res("RM2", *at(1.5, 2), "GB", "GM2", "0.5u", "145.69u")
-cap("CM2", *at(CAP / COL, 2), "GM2", "VSS", "25.765u", "25.765u", 2)
+resistor("RL1", *at(0.1, 0), "VDD", "N1", "4u", "4.815u")
+capacitor("CB1", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 3), "VB1", "VSS", "22.59u", "22.59u", 13)
+resistor("RM2", *at(1.5, 2), "GB", "GM2", "0.5u", "145.69u")
+capacitor("CM2", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 2), "GM2", "VSS", "25.765u", "25.765u", 2)
 note("RM2 and CM2 filter the M2 gate line against supply ripple.", *at(-0.3, 3.8))
 
 # balun 1
 at = group("balun 1", 1300, -2400)
-cap("CC1", *at(0, 3), "N1", "G3", "25.765u", "25.765u", 4)
-res("RB3", *at(0, 0), "G3", "VB2", "1u", "7.47u")
-res("RB4", *at(1, 0), "G4", "VB2", "1u", "7.47u")
-cap("CB4", *at(CAP / COL, 3), "G4", "VDD", "25.765u", "25.765u", 4)
+capacitor("CC1", *at(0, 3), "N1", "G3", "25.765u", "25.765u", 4)
+resistor("RB3", *at(0, 0), "G3", "VB2", "1u", "7.47u")
+resistor("RB4", *at(1, 0), "G4", "VB2", "1u", "7.47u")
+capacitor("CB4", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 3), "G4", "VDD", "25.765u", "25.765u", 4)
 pair("XPAIR", *at(2.5, 1.5), "D3", "D4", "G3", "G4", "T", "VSS")
-res("RLB3", *at(3, 0), "VDD", "D3", "4u", "8.205u")
-res("RLB4", *at(4, 0), "VDD", "D4", "4u", "8.205u")
+resistor("RLB3", *at(3, 0), "VDD", "D3", "4u", "8.205u")
+resistor("RLB4", *at(4, 0), "VDD", "D4", "4u", "8.205u")
 
 # tail
 at = group("tail", 2800, -2400)
 tail("XTAIL", *at(0.5, 1), "QREF", "T", "BASE", "GP", "VDD", "VSS")
-cap("CBASE", *at(0, 3), "BASE", "VSS", "25.765u", "25.765u", 2)
+capacitor("CBASE", *at(0, 3), "BASE", "VSS", "25.765u", "25.765u", 2)
 
 # balun 2
 at = group("balun 2", 0, -1560)
-cap("CCA", *at(0, 4), "D3", "S7", "25.765u", "25.765u", 4)
+capacitor("CCA", *at(0, 4), "D3", "S7", "25.765u", "25.765u", 4)
 nmos("M7", *at(0, 0), "DN", "VB3", "S7", "VSS", "67.2u", "0.13u", 8)
 nmos("M7S", *at(0, 1), "S7", "GB", "VSS", "VSS", "35u", "0.5u", 5)
-cap("CCB", *at(CAP / COL, 4), "D3", "G6", "25.765u", "25.765u", 4)
-res("RB6", *at(2, 1), "G6", "VCS", "1u", "19.075u")
-for i, suffix in enumerate("ABCD"):
-    nmos(f"M6{suffix}", *at(i, 2), "DP", "G6", "VSS", "VSS", "34u", "0.13u", 17)
-cap("CCC", *at(2 * CAP / COL, 4), "D4", "S9", "25.765u", "25.765u", 4)
+capacitor("CCB", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 4), "D3", "G6", "25.765u", "25.765u", 4)
+resistor("RB6", *at(2, 1), "G6", "VCS", "1u", "19.075u")
+for column, suffix in enumerate("ABCD"):
+    nmos(f"M6{suffix}", *at(column, 2), "DP", "G6", "VSS", "VSS", "34u", "0.13u", 17)
+capacitor("CCC", *at(2 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "D4", "S9", "25.765u", "25.765u", 4)
 nmos("M9", *at(1, 0), "DP", "VB3", "S9", "VSS", "67.2u", "0.13u", 8)
 nmos("M9S", *at(1, 1), "S9", "GB", "VSS", "VSS", "35u", "0.5u", 5)
-cap("CCD", *at(3 * CAP / COL, 4), "D4", "G8", "25.765u", "25.765u", 4)
-res("RB8", *at(3, 1), "G8", "VCS", "1u", "19.075u")
-for i, suffix in enumerate("ABCD"):
-    nmos(f"M8{suffix}", *at(i, 3), "DN", "G8", "VSS", "VSS", "34u", "0.13u", 17)
+capacitor("CCD", *at(3 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "D4", "G8", "25.765u", "25.765u", 4)
+resistor("RB8", *at(3, 1), "G8", "VCS", "1u", "19.075u")
+for column, suffix in enumerate("ABCD"):
+    nmos(f"M8{suffix}", *at(column, 3), "DN", "G8", "VSS", "VSS", "34u", "0.13u", 17)
 
 # outputs
 at = group("outputs", 2600, -1560)
-res("RLP", *at(0, 0), "VDD", "DP", "4u", "6.57u")
-res("RLN", *at(1, 0), "VDD", "DN", "4u", "6.57u")
-cap("COP", *at(0, 1.5), "DP", "OUTP", "22.59u", "22.59u", 13)
-cap("CON", *at(0, 2.5), "DN", "OUTN", "22.59u", "22.59u", 13)
+resistor("RLP", *at(0, 0), "VDD", "DP", "4u", "6.57u")
+resistor("RLN", *at(1, 0), "VDD", "DN", "4u", "6.57u")
+capacitor("COP", *at(0, 1.5), "DP", "OUTP", "22.59u", "22.59u", 13)
+capacitor("CON", *at(0, 2.5), "DN", "OUTN", "22.59u", "22.59u", 13)
 note("OUTP (net DP through COP) collects M9 and M6.", *at(-0.3, 3.2))
 note("OUTN (net DN through CON) collects M7 and M8.", at(-0.3, 3.2)[0], at(-0.3, 3.2)[1] + 20)
 
@@ -189,31 +192,31 @@ nmos("MB0", *at(3.5, 1), "GB", "GB", "VSS", "VSS", "7u", "0.5u", 1)
 at = group("VB1 replica", 1100, -560)
 pmos("MPR1", *at(0, 0), "VB1", "GP", "VDD", "VDD", "6.4u", "0.5u", 2)
 nmos("M1R", *at(0, 1), "VB1", "VB1", "S1R", "VSS", "1.31u", "0.13u", 1)
-res("RS1", *at(0.1, 2), "S1R", "VSS", "0.5u", "72.71u")
+resistor("RS1", *at(0.1, 2), "S1R", "VSS", "0.5u", "72.71u")
 
 # VB2 replica
 at = group("VB2 replica", 1500, -560)
 pmos("MPR2", *at(0, 0), "VB2", "GP", "VDD", "VDD", "6.4u", "0.5u", 2)
 nmos("M3R", *at(0, 1), "VB2", "VB2", "TR", "VSS", "1.6u", "0.13u", 1)
 nmos("MTD", *at(0, 2), "TR", "TR", "TRD", "VSS", "2u", "1u", 1)
-res("RS2", *at(0.1, 3), "TRD", "VSS", "0.5u", "38.65u")
-cap("CB2", *at(0.1, 4), "VB2", "VSS", "25.765u", "25.765u", 1)
+resistor("RS2", *at(0.1, 3), "TRD", "VSS", "0.5u", "38.65u")
+capacitor("CB2", *at(0.1, 4), "VB2", "VSS", "25.765u", "25.765u", 1)
 
 # VB3 replica
 at = group("VB3 replica", 2000, -560)
 pmos("MPR3", *at(0, 0), "VB3", "GP", "VDD", "VDD", "6.4u", "0.5u", 2)
 nmos("M7R", *at(0, 1), "VB3", "VB3", "S7R", "VSS", "2.21u", "0.13u", 1)
-res("RS3", *at(0.1, 2), "S7R", "VSS", "0.5u", "72.71u")
-cap("CB3", *at(0.1, 3), "VB3", "VSS", "25.765u", "25.765u", 5)
+resistor("RS3", *at(0.1, 2), "S7R", "VSS", "0.5u", "72.71u")
+capacitor("CB3", *at(0.1, 3), "VB3", "VSS", "25.765u", "25.765u", 5)
 
 # M6 and M8 replica
 at = group("M6 and M8 replica", 2600, -560)
 pmos("MPR6", *at(0, 0), "D6R", "GP", "VDD", "VDD", "28.8u", "0.5u", 8)
-for i in range(4):
-    nmos(f"M6R{i + 1}", *at(i, 1), "D6R", "VCS", "VSS", "VSS", "2u", "0.13u", 1)
-res("RS6", *at(1.1, 0), "D6R", "VCS", "0.5u", "145.69u")
+for column in range(4):
+    nmos(f"M6R{column + 1}", *at(column, 1), "D6R", "VCS", "VSS", "VSS", "2u", "0.13u", 1)
+resistor("RS6", *at(1.1, 0), "D6R", "VCS", "0.5u", "145.69u")
 nmos("M6S", *at(4, 1), "VCS", "GB", "VSS", "VSS", "0.56u", "0.5u", 1)
-cap("CVCS", *at(0.1, 2), "VCS", "VSS", "25.765u", "25.765u", 1)
+capacitor("CVCS", *at(0.1, 2), "VCS", "VSS", "25.765u", "25.765u", 1)
 note("The replica holds its drain D6R at the output level.", *at(-0.3, 2.6))
 
 header = """v {xschem version=3.4.7 file_version=1.2
@@ -229,4 +232,4 @@ V {}
 S {}
 E {}"""
 
-sys.stdout.write("\n".join([header] + texts + wires + out) + "\n")
+sys.stdout.write("\n".join([header] + texts + wires + components) + "\n")

@@ -32,8 +32,8 @@ C {lab_pin.sym} 760 -250 0 0 {name=p8 sig_type=std_logic lab=OUTN}
 C {gnd.sym} 760 -190 0 0 {name=l4 lab=GND}
 C {lab_pin.sym} 820 -430 0 0 {name=p9 sig_type=std_logic lab=VDD}
 C {gnd.sym} 820 -370 0 0 {name=l5 lab=GND}
-C {lab_pin.sym} 240 -110 0 0 {name=p10 sig_type=std_logic lab=IBIASS}
-C {lab_pin.sym} 240 -90 0 0 {name=p11 sig_type=std_logic lab=IBIASS}
+C {lab_pin.sym} 240 -110 0 0 {name=p10 sig_type=std_logic lab=IBIAS_SOURCE}
+C {lab_pin.sym} 240 -90 0 0 {name=p11 sig_type=std_logic lab=IBIAS_SOURCE}
 C {lab_pin.sym} 240 -30 0 0 {name=p12 sig_type=std_logic lab=IBIAS}
 C {gnd.sym} 240 -170 2 0 {name=l6 lab=GND}
 C {code_shown.sym} -560 -500 0 0 {name=MODELS only_toplevel=true
