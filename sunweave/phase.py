@@ -138,8 +138,12 @@ def output_phasors(gain_a, gain_b, alpha_deg, beta_deg):
     return plus, minus
 
 
-def phasor_phase_error_deg(gain_a, gain_b, alpha_deg, beta_deg):
-    """|angle V+ - angle V-| - 180 in deg from the phasor sum, the difference taken in (-180, 180]."""
+def phasor_phase_excess_deg(gain_a, gain_b, alpha_deg, beta_deg):
+    """|angle V+ - angle V-| - 180 in deg from the phasor sum, the difference taken in (-180, 180].
+
+    This is the paper's first form, and the negative of the sparam bench's
+    phase_error_deg, which is 180 deg less |arg S21/S31|.
+    """
     plus, minus = output_phasors(gain_a, gain_b, alpha_deg, beta_deg)
     return abs(wrapped_deg(math.degrees(cmath.phase(plus / minus)))) - 180
 
@@ -273,8 +277,8 @@ def main(argv=None):
     try:
         arguments = parser.parse_args(argv)
         inputs = (arguments.gain_a, arguments.gain_b, arguments.alpha, arguments.beta)
-        results = {"phase_error_deg":        phase_error_deg(*inputs),
-                   "phasor_phase_error_deg": phasor_phase_error_deg(*inputs)}
+        results = {"phase_error_deg":         phase_error_deg(*inputs),
+                   "phasor_phase_excess_deg": phasor_phase_excess_deg(*inputs)}
     except PhaseInputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -8,9 +8,11 @@ import itertools
 import math
 from functools import partial
 
+import numpy as np
 import pytest
 
 from sunweave import phase
+from sunweave.checks import sparam
 
 import conftest
 from conftest import refused
@@ -69,7 +71,7 @@ cli     = partial(conftest.post, "sunweave.phase")
 
 def test_hand_case_gives_the_hand_figure():
     assert phase.phase_error_deg(*HAND_INPUTS) == pytest.approx(HAND_PHASE_ERROR_DEG, abs=HAND_TOLERANCE_DEG)
-    assert phase.phasor_phase_error_deg(*HAND_INPUTS) == pytest.approx(HAND_PHASE_ERROR_DEG, abs=HAND_TOLERANCE_DEG)
+    assert phase.phasor_phase_excess_deg(*HAND_INPUTS) == pytest.approx(HAND_PHASE_ERROR_DEG, abs=HAND_TOLERANCE_DEG)
     assert phase.phasor_phase_error_signed_deg(*HAND_INPUTS) == pytest.approx(HAND_PHASE_ERROR_DEG,
                                                                               abs=HAND_TOLERANCE_DEG)
 
@@ -89,12 +91,12 @@ def test_currents_follow_equation_2():
 # less the angle of V+ less 180 deg, which is positive when V- leads V+ by
 # more than 180 deg and negative when by less. The paper's first form,
 # |angle V+ - angle V-| - 180 deg with the difference in (-180, 180], cannot
-# be positive, so phasor_phase_error_deg is minus the magnitude of the figure.
+# be positive, so phasor_phase_excess_deg is minus the magnitude of the figure.
 def test_equation_3_matches_the_phasor_sum_over_the_grid():
     largest = 0.0
     for gain_a, gain_b, alpha, beta in grid():
         equation = phase.phase_error_deg(gain_a, gain_b, alpha, beta)
-        paper = phase.phasor_phase_error_deg(gain_a, gain_b, alpha, beta)
+        paper = phase.phasor_phase_excess_deg(gain_a, gain_b, alpha, beta)
         signed = phase.phasor_phase_error_signed_deg(gain_a, gain_b, alpha, beta)
         case = (gain_a, gain_b, alpha, beta)
         assert abs(equation) == pytest.approx(abs(paper), abs=GRID_TOLERANCE_DEG), case
@@ -102,6 +104,14 @@ def test_equation_3_matches_the_phasor_sum_over_the_grid():
         assert signed == pytest.approx(equation, abs=GRID_TOLERANCE_DEG), case
         largest = max(largest, abs(equation))
     assert largest > 5.0
+
+
+def test_phasor_excess_is_the_negative_of_the_bench_figure():
+    for case in grid():
+        plus, minus = phase.output_phasors(*case)
+        s = np.zeros((1, 3, 3), complex)
+        s[0, 1, 0], s[0, 2, 0] = plus, minus
+        assert phase.phasor_phase_excess_deg(*case) == pytest.approx(-sparam.phase_errors_deg(s)[0], abs=1e-9), case
 
 
 def test_grid_holds_both_signs():
@@ -112,13 +122,13 @@ def test_grid_holds_both_signs():
 def test_no_gain_error_gives_no_phase_error():
     for alpha, beta in itertools.product(GRID_ANGLES_DEG, GRID_ANGLES_DEG):
         assert phase.phase_error_deg(0.0, 0.0, alpha, beta) == 0.0
-        assert phase.phasor_phase_error_deg(0.0, 0.0, alpha, beta) == pytest.approx(0.0, abs=1e-12)
+        assert phase.phasor_phase_excess_deg(0.0, 0.0, alpha, beta) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_no_phase_error_gives_no_output_phase_error():
     for gain_a, gain_b in itertools.product(GRID_GAINS, GRID_GAINS):
         assert phase.phase_error_deg(gain_a, gain_b, 0.0, 0.0) == 0.0
-        assert phase.phasor_phase_error_deg(gain_a, gain_b, 0.0, 0.0) == pytest.approx(0.0, abs=1e-12)
+        assert phase.phasor_phase_excess_deg(gain_a, gain_b, 0.0, 0.0) == pytest.approx(0.0, abs=1e-12)
 
 
 # Swapping G_A with G_B turns the sign of the first factor and keeps the
@@ -144,7 +154,7 @@ def test_equal_gain_errors_see_only_the_angle_difference():
 def test_swapped_hand_case_is_positive_and_the_paper_form_is_not():
     swapped = (-0.05, 0.1, 3.0, 2.0)
     assert phase.phase_error_deg(*swapped) == pytest.approx(-HAND_PHASE_ERROR_DEG, abs=HAND_TOLERANCE_DEG)
-    assert phase.phasor_phase_error_deg(*swapped) == pytest.approx(HAND_PHASE_ERROR_DEG, abs=HAND_TOLERANCE_DEG)
+    assert phase.phasor_phase_excess_deg(*swapped) == pytest.approx(HAND_PHASE_ERROR_DEG, abs=HAND_TOLERANCE_DEG)
 
 
 # --------------------------------------------------------------------------
@@ -281,8 +291,8 @@ PHASE_REFUSED = [
     (phase.phase_error_deg,               ("0.1", 0.0, 2.0, 3.0),   "gain_a must be a real number, not '0.1'"),
     (phase.phase_error_deg,               (0.1, 0.0, 90.0, 90.0),   "alpha_deg + beta_deg is 180 deg"),
     (phase.phase_error_deg,               (0.1, 0.0, -100.0, 85.0), "beta_deg - alpha_deg is 185 deg"),
-    (phase.phasor_phase_error_deg,        (-1.0, 0.0, 2.0, 3.0),    "gain_a must be above -1, not -1"),
-    (phase.phasor_phase_error_deg,        (0.0, 0.0, 0.0, 180.0),   "V+ cancels at gain_a 0"),
+    (phase.phasor_phase_excess_deg,        (-1.0, 0.0, 2.0, 3.0),    "gain_a must be above -1, not -1"),
+    (phase.phasor_phase_excess_deg,        (0.0, 0.0, 0.0, 180.0),   "V+ cancels at gain_a 0"),
     (phase.phasor_phase_error_signed_deg, (0.1, 0.0, None, 3.0),    "alpha_deg is missing (None)"),
 ]
 
@@ -341,7 +351,7 @@ def test_command_line_prints_both_figures():
     for line in run.stdout.splitlines():
         name, value = line.split(" = ")
         figures[name] = float(value)
-    assert list(figures) == ["phase_error_deg", "phasor_phase_error_deg"]
+    assert list(figures) == ["phase_error_deg", "phasor_phase_excess_deg"]
     for value in figures.values():
         assert value == pytest.approx(HAND_PHASE_ERROR_DEG, abs=1e-6)
 
