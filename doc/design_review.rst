@@ -10,8 +10,7 @@ Sunweave design review table
 
 This table follows each finding of the Design review of the architecture and
 each case of the second review of the plan to its fix and to the test or run
-that covers it. The project has done steps 1 to 5 of the order of work
-(Sunweave architecture, section 11) on the schematic. The library skeleton, diff_pair, guard_ring,
+that covers it. The library skeleton, diff_pair, guard_ring,
 cascode_mirror, emitter_array, resistor_string and cap_bank exist, with the
 pair, mirror, emitters, string, bank and tail demo benches judged by
 ``signoff run signoff/primitives.toml``, which ends SIGNOFF OPEN because
@@ -19,8 +18,8 @@ signoff's LVS refuses the two guard ring cells. The balun schematic with its
 real bias chain is judged on its sparam, op and psrr benches by ``signoff run
 signoff/balun.toml``, which ends SIGNOFF OPEN because the layout is not drawn
 yet. The phase correction code and study and the tail sweep stand beside
-them. A row whose test belongs to a later step names that step and is marked
-as not yet covered.
+them. A row whose test needs a part that is not built yet names that part and
+is marked as not yet covered.
 
 Six runs give the balun figures below, each from the repository's root
 after ``make all``. They are listed below.
@@ -33,8 +32,9 @@ C    ``PYTHONPATH=. python3 studies/crossings.py``, the study Balun       aeabdc
      crossings
 F    ``PYTHONPATH=. python3 studies/phase_correction.py --jobs 3``, the   508f767
      study Phase correction
-P    ``PYTHONPATH=. python3 studies/psrr.py --jobs 2``, the attempts of   ccd8cdc
-     the study Balun supply rejection
+P    ``PYTHONPATH=. python3 studies/psrr.py --jobs 2``, the attempts of   fa6a30e
+     the study Balun supply rejection, its script as committed in
+     fa6a30e on copies of ccd8cdc
 S    ``PYTHONPATH=. python3 studies/sizing.py --jobs 2``, the four        5aa2da0
      attempts of the study Balun sizing
 T    ``PYTHONPATH=. python3 studies/tail_sweep.py --jobs 2``, the study   0e3178d
@@ -44,9 +44,12 @@ T    ``PYTHONPATH=. python3 studies/tail_sweep.py --jobs 2``, the study   0e3178
 The balun of commits aeabdca, ccd8cdc, 080cacb, 508f767 and 0e3178d is one
 design, with the M2 gate filter RM2 and CM2. Run S came before the filter.
 
-Every figure below is given with the run that made it. The first-cut deck is
-the pre-layout feasibility deck with ideal biases and ideal passives that the
-Sunweave architecture quotes in section 2.3.
+Every figure of the balun's schematic below is given with the run of this
+table that made it. The first-cut deck is the pre-layout feasibility deck with
+ideal biases and ideal passives that the Sunweave architecture quotes in
+section 2.3, and its figures are quoted from the architecture and the Design
+review of the architecture, with no run kept here. The scratch runs of
+section 2.2 are not kept either, and that section says so.
 
 
 1  Findings of the design review
@@ -73,12 +76,12 @@ in its order, with the severity it gives them.
      - An emitter ratio of 8, replicas of 10 uA or less, the M6 and M8
        replica drain held at the output DC level, and the current budget of
        Sunweave architecture, section 2.1.
-     - Step 4, op bench with the real bias chain. In run B the schematic
+     - The op bench with the real bias chain. In run B the schematic
        drew 5.30 mA at fast, at most 5.58 mA over 30 samples at fast and
        5.66 mA over 30 samples at ff, 85 C, 1.26 V. Run S attempt 2, with
        one replica finger, reached 5.80 mA. In the crossings run C the
-       most was 5.370 mA, at ff with R and C low. Step 6 repeats the rows
-       after extraction.
+       most was 5.370 mA, at ff with R and C low. The same rows judge the
+       extracted netlist once the layout is drawn.
      - schematic and crossings covered, extraction not yet covered
    * - 2
      - At the slow corner with rppd and cap_cmim 10 % low, the first-cut deck
@@ -88,10 +91,10 @@ in its order, with the severity it gives them.
      - The locked corners set R and C against the transistors, low at slow
        and high at fast. The couplers are 3 pF and RL1 is 330 ohm, which gave
        -2.0 dB in the scaled first-cut run at the target current.
-     - Step 4, sparam bench at slow on the schematic. In run B S21 and S31
+     - The sparam bench at slow on the schematic. In run B S21 and S31
        were 0.32 and 0.26 dB at slow, and the worst of 30 samples -0.46 dB.
        The first-cut sizing with the real bias chain gave -2.57 dB there
-       (run S, attempt 1). Step 6, the same after extraction.
+       (run S, attempt 1). The same bench after extraction.
      - schematic covered, extraction not yet covered
    * - 3
      - At ff, 85 C and 1.14 V with rppd high, the first-cut deck held M3 at a
@@ -101,15 +104,15 @@ in its order, with the severity it gives them.
      - VB2 tracks to hold the tail node near 0.36 V, and VB1 and VB3 come
        from tracking replicas. The op bench prints Vds less Vdsat for every
        stacked device and Vce for Q5.
-     - Step 4, the project row headroom_hot_low at ff, 85 C, 1.14 V, where
+     - The project row headroom_hot_low at ff, 85 C, 1.14 V, where
        M3 keeps 9.3 mV above Vdsat in run B, and tail_vce_hot_low, where
        Q5 keeps 0.440 V of Vce over 30 samples. With VB2 from its replica
        the tail's Vce stays between 0.440 and 0.508 V over the 90 samples
        of tail_vce at tt, slow and fast. The crossings run C on the
        schematic holds M3 above Vdsat at all eight crossings, by 9.3 mV at
        ff, 85 C, 1.14 V with R high and by 105.1 mV there with R low, and
-       meets every balun row. Step 6 repeats it after layout (pending row
-       sunweave:crossings).
+       meets every balun row. The crossings run after extraction waits for
+       the layout (pending row sunweave:crossings).
      - schematic and crossings covered, extraction not yet covered
    * - 4
      - A diode replica of about 1 kohm at the M1 gate with no bypass gave an
@@ -118,7 +121,7 @@ in its order, with the severity it gives them.
      - high
      - CB1 of 10 pF from VB1 to VSS, which brought S11 back to -15.1 dB in
        the same run.
-     - Step 4, sparam bench with the real bias chain at all corners. With
+     - The sparam bench with the real bias chain at all corners. With
        CB1 on the VB1 replica, run B gave an S11 of -12.5 dB at slow, the
        worst corner, and -11.8 dB at ff, 85 C, 1.14 V.
      - schematic covered, extraction not yet covered
@@ -130,9 +133,9 @@ in its order, with the severity it gives them.
      - medium
      - Plain long-channel sinks for M7S and M9S. The cascoded mirror is used
        only in the bias distribution, where drains sit near 0.6 V.
-     - Step 2, mirror demo bench, signed off after extraction at tt, slow
-       and fast with the output cascode 0.090 V above Vdsat at slow. Step 4,
-       op bench.
+     - The mirror demo bench, signed off after extraction at tt, slow and
+       fast with the output cascode 0.090 V above Vdsat at slow, and the
+       balun's op bench.
      - mirror part, op bench and crossings covered; in the crossings run C
        M7S and M9S keep 123.2 mV above Vdsat at ss, -40 C, 1.14 V and
        81.3 mV at slow, their least
@@ -143,7 +146,7 @@ in its order, with the severity it gives them.
      - medium
      - Base-current compensation in the emitter array, drawn as the pmos
        follower of case 2 in section 2.
-     - Step 2, emitters demo bench at every corner. After extraction the
+     - The emitters demo bench at every corner. After extraction the
        compensated ratio error of the 4:32 demo was 0.060, 0.119 and
        0.008 % at tt, slow and fast, against 1.12, 2.76 and 0.33 %
        uncompensated, in ``signoff run signoff/primitives.toml``.
@@ -157,7 +160,7 @@ in its order, with the severity it gives them.
        from the four drain currents probed in the block, and a comparison at
        the imbalanced point (M8 widened by half) that must agree within
        10 %.
-     - Step 5. sunweave/phase.py holds equations 3 to 5 with signed alpha
+     - sunweave/phase.py holds equations 3 to 5 with signed alpha
        and beta and tests/test_phase.py checks it against the phasor sum of
        equation 2. In the study Phase correction (run F) the four drain
        currents probed in the balun give G_B near +1.03 and alpha and beta
@@ -173,7 +176,7 @@ in its order, with the severity it gives them.
      - medium
      - Post scripts print magnitudes and require the 11 band points, and
        the op bench fails unless the supply current is positive.
-     - Step 4, tests/test_sparam.py and tests/test_operating.py. The
+     - tests/test_sparam.py and tests/test_operating.py. The
        sparam post script refuses a band of 10 points, a band shifted off
        0.95 to 1.45 GHz, a negative Re S21 at 1.2 GHz, swapped outputs, a
        NaN and a garbled bench or Touchstone file, and finds the worst
@@ -190,7 +193,7 @@ in its order, with the severity it gives them.
        two-tone window started from the operating point, the PSRR bench on
        the sample deck, fault copies that rebuild only what their patch
        touches, and "c" parasitics unless a row needs "rc".
-     - Step 9, CI run timed under ``taskset -c 0,1``.
+     - The CI run timed under ``taskset -c 0,1``.
      - not yet covered
    * - 10
      - The first-cut noise run gave 8.2 to 8.9 dB before layout against the
@@ -199,14 +202,14 @@ in its order, with the severity it gives them.
      - medium
      - None. The row is not eased. It is measured and printed as unmet with
        its best figure until a design reaches it.
-     - Step 8, noise bench at three corners.
+     - The noise bench at three corners.
      - not yet covered
    * - 11
      - The MIM capacitors come to 37,300 um2 with CB1 and the larger
        couplers, so a 60,000 um2 box needs about 73 % fill.
      - medium
      - The floorplan places the capacitor banks around the core.
-     - Step 6, area row from the balun layout.
+     - The area row, from the balun layout.
      - not yet covered
    * - 12
      - With the tail emitters halved the first-cut deck gave 5.66 mA,
@@ -216,7 +219,7 @@ in its order, with the severity it gives them.
      - No design change, because the design is never weakened to catch a
        fault. Each named row is its own fault entry, and an entry that is
        not caught stays in as a listed miss with its figures.
-     - Step 7, faults check.
+     - The faults check.
      - not yet covered
 
 
@@ -251,8 +254,7 @@ section 1.
      - OUTP collects M9 and M6, and OUTN collects M7 and M8. The sparam post
        script fails unless Re S21 is positive and Re S31 negative at
        1.2 GHz.
-     - Step 4. The sparam post script checks the polarity on every run of
-       run B, at each corner and sample, tests/test_sparam.py refuses
+     - The sparam post script checks the polarity on every run of run B, at each corner and sample, tests/test_sparam.py refuses
        swapped outputs, and tests/test_balun_schematic.py checks that the
        drains of M9 and M6 meet on OUTP's side.
      - covered on the schematic
@@ -267,7 +269,7 @@ section 1.
        current source from VDD, its gate on the QREF collector and its drain
        on VSS. The QREF collector then sits below its base, near the Q5
        collector, and the pmos mirror feeding it gains about 0.6 V of Vds.
-     - Step 2, emitters demo bench, also run at the ss, -40 C, 1.14 V
+     - The emitters demo bench, also run at the ss, -40 C, 1.14 V
        crossing by the project row emitter_ratio_cold_low, with Vds less
        Vdsat printed for the pmos current source. After extraction that
        row gave 0.097 % for the 4:32 demo with the source 0.098 V above its
@@ -286,15 +288,16 @@ section 1.
        architecture, section 2.1. The kit's channel-length mismatch of M6
        and M8 themselves stays, and the 30-sample sparam run prints the gain
        figures of each sample.
-     - Step 4. The gain rows are sampled at slow and at the hot low
+     - The gain rows are sampled at slow and at the hot low
        crossing. The replica is four single fingers of the 2 um finger
        width of M6 and M8, each its own instance, at 36 uA in all. In run S
        one replica finger spread the M6 and M8 current by 12.6 % over 30
        samples at fast, and four by 6.8 %, which brought the worst supply
        sample from 5.80 to 5.65 mA. M6 and M8 in four instances each left
        6.8 %. The worst gain sample at slow was -0.95 dB before the M2
-       gate filter (run S, attempt 4) and is -0.46 dB in run B. Step 6
-       repeats it after extraction (pending row sunweave:gain_samples_slow).
+       gate filter (run S, attempt 4) and is -0.46 dB in run B. The run
+       after extraction waits for the layout (pending row
+       sunweave:gain_samples_slow).
      - schematic covered, extraction not yet covered
 
 The pmos follower scheme also puts the QREF collector close to the Q5
@@ -448,29 +451,32 @@ section 1.
        array counted in instances. The demo array is 4:32 at 97 mV of
        degeneration, with 0.52 V of tail Vce at ss, -40 C, 1.14 V. The
        balun tail stays 1:8 at 50 mV as emitter_tail, whose sigma of
-       4.55 % the balun's sampled rows judge. Its floor is 0.479 V at the
-       hot low crossing, and its collector node needs a base line bypass
-       of about 2 pF to stay near 40 fF at 1.45 GHz.
-     - Step 3, emitter_match in ``signoff run signoff/primitives.toml``
+       4.55 % the balun's sampled rows judge. The floor of its collector
+       node at tt and at the hot low crossing is given once, in the study
+       Emitter array arrangements and the balun tail, sections 4.1 and
+       4.3. Its collector node needs a base line bypass of about 2 pF to
+       stay near 40 fF at 1.45 GHz.
+     - emitter_match in ``signoff run signoff/primitives.toml``
        (1.02 %), the tail_ratio row of emitter_tail, and the study
        Emitter array arrangements and the balun tail (``python3
-       studies/tail_array.py``). Step 4, the op bench's tail Vce, held to
+       studies/tail_array.py``). The balun op bench's tail Vce, held to
        0.4 V in every sample by the project rows tail_vce and
        tail_vce_hot_low, at least 0.440 V in run B, and the 2 pF CBASE on
        the tail's base line in the balun schematic.
      - covered on the schematic
    * - 14
      - S21 moves about 0.055 dB per % of tail current, the M6 and M8
-       replica's spread moves both outputs by about 0.3 dB, and layout cost
-       the first cut up to 1.4 dB, so a schematic that only just meets 1 dB
+       replica's spread moves both outputs by about 0.3 dB, and 25 to 100 fF
+       of estimated wiring on each node cost the first cut up to 1.4 dB, so a
+       schematic that only just meets 1 dB
        would land near -3.7 dB in its worst extracted sample.
      - high
      - The schematic's worst sample must reach -1.3 dB at slow and at the
        hot low crossing, and the gain rows are sampled there.
-     - Step 4, gain_p_mismatch, gain_n_mismatch, gain_p_hot_low and
+     - gain_p_mismatch, gain_n_mismatch, gain_p_hot_low and
        gain_n_hot_low on the schematic. In run B the worst samples were
-       -0.46 dB at slow and 1.39 dB at ff, 85 C, 1.14 V. Step 6 after
-       extraction.
+       -0.46 dB at slow and 1.39 dB at ff, 85 C, 1.14 V. The same rows
+       after extraction wait for the layout.
      - schematic covered, extraction not yet covered
    * - 15
      - The first cut gave -3.1 dB (S21) and -3.4 dB (S31) at ff, 85 C,
@@ -479,7 +485,7 @@ section 1.
      - high
      - The locked rows gain_p_hot_low, gain_n_hot_low and s11_hot_low at
        that crossing, sized against from the start.
-     - Step 4, those rows on the schematic. Run B gave 1.39 and 1.47 dB
+     - Those rows on the schematic. Run B gave 1.39 and 1.47 dB
        over 30 samples and an S11 of -11.8 dB. The first-cut sizing with
        the real chain fell to -15.1 dB there (run S, attempt 1), with its
        stacks out of saturation.
@@ -488,9 +494,10 @@ section 1.
      - A network of resistors cannot invert, so the resistive hand-check
        three-port has a positive S31 and fails the polarity check.
      - medium
-     - Port 3 is driven from a source of gain -1 on the centre node through
-       50 ohm, with 100 ohm from that node to VSS, giving S11 1/11, S21 5/11
-       and S31 -5/11.
+     - Port 1 reaches a centre node through 10 ohm, with 100 ohm from that
+       node to VSS and a 50 ohm arm from it to port 2. Port 3 is driven
+       through a 50 ohm arm from a source of gain -1 on the centre node,
+       giving S11 1/11, S21 5/11 and S31 -5/11.
      - tests/test_sparam.py runs that three-port through ngspice and the
        sparam post script, and compares -20.83, -6.85 and -6.85 dB within
        0.01 dB. The resistive three-port, whose third port also loads the
@@ -502,7 +509,7 @@ section 1.
      - medium
      - The loads scale with 1/I_tail, every step prints its headroom, and a
        step with under 50 mV of margin is reported as out of headroom.
-     - Step 5, the study Balun 1 tail current sweep (run T). With the loads
+     - The study Balun 1 tail current sweep (run T). With the loads
        scaled M3 and M4 keep at least 104.4 mV above Vdsat at every step
        from 0.5 to 3 mA at tt, slow and fast, and the tail Vce's floor sets
        the edge of headroom instead. Both errors fall as the current rises,
@@ -572,10 +579,11 @@ are listed below in the form of section 1.
        the M2 gate line is filtered by RM2 (74 kohm) and CM2 (2 pF) with its
        corner near 1 MHz. Without the filter the sink moved by 29.8 to
        33.8 %/V and psrr_db was 27.1 dB at fast (run P, attempt 1).
-     - Step 4, the psrr bench. In run B psrr_db was 42.3 dB or more over 30
+     - The psrr bench. In run B psrr_db was 42.3 dB or more over 30
        samples at tt and 37.8 dB at fast, against 25 dB, with the sink at
        7.8 to 9.4 %/V (run P). The hand check of the M2 sink path gives
        41.19 dB against 44.24 dB at tt, within its factor of 2. The stretch
        row psrr_sweep misses 25 dB with 10.5 dB near 100 MHz at fast
-       (pending row sunweave:psrr_sweep). Step 6 after extraction.
+       (pending row sunweave:psrr_sweep). The psrr bench after extraction
+       waits for the layout.
      - schematic covered, extraction not yet covered

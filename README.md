@@ -252,9 +252,11 @@ The demo mirror meets its matching row, mirror_match, with the sizing that
 the Mirror matching study chose, and the 4:32 demo array meets emitter_match
 with the arrangement that the study Emitter array arrangements and the balun
 tail chose. The tail_ratio row is the project's own, and applies the
-specification's 2 % of emitter_ratio to emitter_tail with its collectors at
-0.469 V. The tail's sigma of 4.55 % is not held by a primitive row, because
-the balun's sampled rows judge it.
+specification's 2 % of emitter_ratio to emitter_tail with its collectors
+held at the tail window's floor at tt, which the study Emitter array
+arrangements and the balun tail gives in section 4.1. The tail's sigma of
+4.55 % is not held by a primitive row, because the balun's sampled rows judge
+it.
 
 The bank bench measures each group's capacitance from the current into the
 source that holds MINUS, so strays to the substrate and to the other group
@@ -388,7 +390,7 @@ Four hand checks run on every pass of these scripts, in the unit tests or in
 
 | check | compares | tolerance |
 |-------|----------|-----------|
-| tests/test_sparam.py, ideal three-port | the post script's figures of a 10 ohm arm with 100 ohm to VSS and port 3 driven from a gain of -1, against S11 = 1/11, S21 = 5/11 and S31 = -5/11, that is -20.83, -6.85 and -6.85 dB with no gain or phase error | 0.01 dB, 0.01 deg |
+| tests/test_sparam.py, ideal three-port | the post script's figures of a three-port whose port 1 reaches a centre node through 10 ohm, with 100 ohm from that node to VSS, a 50 ohm arm from it to port 2 and a 50 ohm arm to port 3 from a gain of -1 on it, against S11 = 1/11, S21 = 5/11 and S31 = -5/11, that is -20.83, -6.85 and -6.85 dB with no gain or phase error | 0.01 dB, 0.01 deg |
 | sunweave.checks.op, every op run | supply_ma against IBIAS plus the 27 branch currents that leave VDD (M1, M6, M8, M7, M9, the eight pmos sources and the eight tail collectors) | 1 % |
 | tests/test_psrr.py, resistive divider | the psrr post script's figures of a divider that halves the supply to OUTP and, with a capacitor at 100 MHz across its upper arm, to OUTN, against 32.05 dB at 10 MHz, 13.01 dB at 100 MHz as the least point, and 83.33 %/V for a 12 kohm sink on 1.2 V | 1e-4 dB |
 | `python3 -m sunweave.checks.psrr_path` | psrr_db at tt, 44.24 dB, against the M2 sink ripple carried through RL1, the couplers, the pair, M6 and M8 and the output DC blocks, 41.19 dB, with the kit's typical R and C at the drawn sizes | a factor of 2 in voltage |

@@ -2,9 +2,8 @@
 
 ## 1 Scope
 
-Ripple on the supply from the neighbouring logic is the failure that the
-users' re-spins keep finding. Ripple in the M2 sink current flows through M1
-and RL1 into the M3 gate only, so it reaches the outputs as a differential
+The balun's supply rejection is set by the M2 sink. Ripple in the M2 sink
+current flows through M1 and RL1 into the M3 gate only, so it reaches the outputs as a differential
 signal that symmetry cannot reject (Design review of the architecture,
 finding 21). This study records the psrr bench, the figures of the balun
 schematic at each corner, the attempts made on the M2 gate line and the hand
@@ -94,8 +93,8 @@ The same run gave the figures below for the samples and the gain.
 
 Without the filter the balun meets 25 dB at fast with only 2.1 dB to spare
 on the schematic, before any layout coupling. The filter cuts the M2 sink
-sensitivity about fourfold and lifts psrr_db by 10.3 to 11.9 dB at every
-corner. What remains of the sensitivity is mostly M2's gds times the ripple
+sensitivity by a factor of 3.6 to 3.8 and lifts psrr_db by 10.3 to 10.7 dB
+at every corner (attempt 3 against attempt 1). What remains of the sensitivity is mostly M2's gds times the ripple
 on its drain, which the filter cannot reach. Attempt 2 gains another 1.2 dB
 for four times the capacitor area, so attempt 3 is committed, with its
 corner near 1 MHz.
@@ -121,7 +120,7 @@ of supply ripple at 10 MHz.
 | step | ripple |
 |------|--------|
 | M2 sink current | 111.2 uA |
-| M1 drain | 35.4 mV |
+| M1 drain, the sink's share | 35.4 mV |
 | M3 gate less M4 gate | 15.8 mV |
 | M3 drain less M4 drain | 83.0 mV |
 | M6 gate less M8 gate | 64.8 mV |
@@ -146,22 +145,24 @@ of the hand values, and 83.33 %/V for a 12 kohm sink on 1.2 V.
 
 The stretch row psrr_sweep holds the least figure over 1 to 100 MHz to the
 specification's 25 dB, and misses it with 10.5 dB at fast near 100 MHz
-(pending row sunweave:psrr_sweep). The filter lifted that figure by 4.4 to
+(pending row sunweave:psrr_sweep). The filter lifted that figure by 3.2 to
 5.8 dB only, against 10 dB or more at 10 MHz, so a second path dominates
 at the top of the sweep. One candidate is the pair of gate couplers. The M4
 gate's coupler CB4 returns to VDD, while the M3 gate's coupler CC1 returns
 to the M1 drain, which follows the supply less closely as its capacitance
-shunts RL1. These runs do not separate that path, and no fix is chosen yet. Every figure here is from the schematic, and
-the extracted runs wait for the layout.
+shunts RL1. These runs do not separate that path, and no fix is chosen yet.
+Every figure here is from the schematic, and the extracted runs wait for the
+layout.
 
 ## 7 Runs
 
 The runs behind the figures are listed below. Each started from the
-repository's root after `make all`. Run P ran the studies/psrr.py of the
-commit that adds this document on copies of commit ccd8cdc, whose balun is
-that of commit 080cacb.
+repository's root after `make all`. Run P ran studies/psrr.py as committed
+in fa6a30e, the commit that adds this document, on copies of commit ccd8cdc,
+whose balun is that of commit 080cacb. The studies/psrr.py of ccd8cdc differs
+from the one that made run P.
 
 | run | command | commit |
 |-----|---------|--------|
-| P   | `PYTHONPATH=. python3 studies/psrr.py --jobs 2`, which copies the committed project for each attempt into build/study/psrr, edits its balun netlist, points the bench's M2 gate probe at the attempt's gate net and runs `signoff sim signoff/balun.toml` on the psrr and sparam benches | ccd8cdc |
+| P   | `PYTHONPATH=. python3 studies/psrr.py --jobs 2`, which copies the committed project for each attempt into build/study/psrr, edits its balun netlist, points the bench's M2 gate probe at the attempt's gate net and runs `signoff sim signoff/balun.toml` on the psrr and sparam benches | script of fa6a30e, copies of ccd8cdc |
 | R   | `signoff run signoff/balun.toml`, then `make build/reports/psrr_check.txt` | 080cacb |

@@ -135,7 +135,7 @@ brings the node to 40 fF after extraction.
 
 The held figure was set beside a calculation from the junction terms of the
 kit's VBIC model for one unit at the tt operating point of the schematic
-(collector 0.469 V, base 0.855 V). The collector-substrate junction cjcp
+(collector at the tt floor of section 4.1, base 0.855 V). The collector-substrate junction cjcp
 gives 1.28 fF and the base-collector terms cjc, cjep and cbco give 0.441,
 1.03 and 0.590 fF, 3.34 fF a unit. Eight units give 26.7 fF against the 27.9
 fF held on the schematic. The extracted netlist adds 21.4 fF of wiring on
@@ -151,7 +151,7 @@ ports, and the committed netlist equals the typed one.
 
 An nmos sink of the same current is nine sg13_lv_nmos units of 8/1 um in two
 fingers, one diode-connected unit fed with 3.2 times IBIAS and eight outputs
-with their drains at 0.469 V. It is a schematic bench of kit devices only,
+with their drains at the tt floor of section 4.1. It is a schematic bench of kit devices only,
 which signoff does not run, so benches/sink_run.py runs it with plain
 ngspice, one thread and the sample number as the seed. The results of run D
 are listed below.

@@ -230,7 +230,7 @@ tail current than the committed one would therefore lose headroom there.
 ## 5 Open points
 
 The architecture asks for the same sweep on the extracted netlist, which
-waits for the balun layout (step 6).
+waits for the balun layout.
 
 The sweep runs no mismatch samples, so the phase_error, gain_error,
 tail_vce and tail_vce_hot_low rows, which are sampled, are not judged, and
