@@ -3,12 +3,12 @@
 ## 1 Scope
 
 The balun's supply rejection is set by the M2 sink. Ripple in the M2 sink
-current flows through M1 and RL1 into the M3 gate only, so it reaches the outputs as a differential
-signal that symmetry cannot reject (Design review of the architecture,
-finding 21). This study records the psrr bench, the figures of the balun
-schematic at each corner, the attempts made on the M2 gate line and the hand
-estimate of the dominant path. Every figure is from the schematic. The runs
-are listed in section 7.
+current flows through M1 and RL1 into the M3 gate only, so it reaches the
+outputs as a differential signal that symmetry cannot reject (Design review
+of the architecture, finding 21). This study records the psrr bench, the
+figures of the balun schematic at each corner, the attempts made on the M2
+gate line and the hand estimate of the dominant path. Every figure is from
+the schematic. The runs are listed in section 7.
 
 ## 2 Bench
 

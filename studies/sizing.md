@@ -2,19 +2,18 @@
 
 ## 1 Scope
 
-The balun must close on two rows that bind against each other, supply
-current at the fast corner and gain at the slow corner (Sunweave
-architecture, section 2.1). In the architecture's first-cut run, 25 to
-100 fF of estimated wiring on each signal node took S21 at slow from -3.40
-to -4.8 dB (Sunweave architecture, section 2.3). No layout was drawn. In
-run S the worst of 30 samples at slow lies 0.97 to 1.12 dB below the lower of
-S21 and S31 at that corner (section 2). The schematic is therefore sized to
-two targets that leave room for both. The worst sample of S21 and
-S31 must reach -1.3 dB or better at slow and at ff, 85 C, 1.14 V, and the
-supply current must stay under 5.7 mA in every sample at fast and at ff,
-85 C, 1.26 V. This study records the attempts made on the schematic with the
-real bias chain, and the spread that remains in the M6 and M8 bias. The runs
-are listed in section 6.
+The balun must close on two rows that bind against each other, supply current
+at the fast corner and gain at the slow corner (Sunweave architecture,
+section 2.1). In the architecture's first-cut run, 25 to 100 fF of estimated
+wiring on each signal node took S21 at slow from -3.40 to -4.8 dB (Sunweave
+architecture, section 2.3). No layout was drawn. In run S the worst of 30
+samples at slow lies 0.97 to 1.12 dB below the lower of S21 and S31 at that
+corner (section 2). The schematic is therefore sized to two targets that
+leave room for both. The worst sample of S21 and S31 must reach -1.3 dB or
+better at slow and at ff, 85 C, 1.14 V, and the supply current must stay
+under 5.7 mA in every sample at fast and at ff, 85 C, 1.26 V. This study
+records the attempts made on the schematic with the real bias chain, and the
+spread that remains in the M6 and M8 bias. The runs are listed in section 6.
 
 ## 2 Attempts
 
