@@ -11,7 +11,7 @@ from sunweave.checks.figures import CheckError
 
 from conftest import ROOT
 
-SPEC = importlib.util.spec_from_file_location("sink_run", ROOT / "benches" / "sink_run.py")
+SPEC = importlib.util.spec_from_file_location("sink_run", ROOT / "studies" / "sink_run.py")
 sink_run = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(sink_run)
 
