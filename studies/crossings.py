@@ -12,9 +12,8 @@ from pathlib import Path
 from sunweave.checks.figures import WORD, CheckError
 from sunweave.checks.op import HEADROOM
 from sunweave.checks.sparam import FIGURES as SPARAM_FIGURES
-from tail_array import run
+from sunweave.study import ROOT, printed_figures, run
 
-ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = "studies/crossings.toml"
 LIMITS  = ("signoff/balun.limits.toml", "signoff/balun.toml")
 BENCHES = ("sparam", "op")
@@ -113,32 +112,6 @@ def where(corner, temperature, supply):
     if supply is not None:
         text += f" vdd={float(supply)}"
     return text
-
-
-def printed_figures(text, bench, place, names):
-    """The named figures of the one line that signoff sim printed for a bench at a place."""
-    heads = [line.partition(": ") for line in text.splitlines() if line.startswith(f"{bench} ")]
-    bodies = [body for head, colon, body in heads if colon and head == f"{bench} {place}"]
-    if len(bodies) != 1:
-        raise CheckError(f"signoff sim printed {len(bodies)} {bench} lines at {place}, not 1")
-
-    figures = {}
-    for item in bodies[0].split(","):
-        name, equals, word = item.strip().partition("=")
-        if not equals or not name:
-            raise CheckError(f"signoff sim printed {item.strip()!r} on the {bench} line at {place}, "
-                             f"which is no 'name=number' pair")
-        if name in figures:
-            raise CheckError(f"signoff sim printed {name} twice on the {bench} line at {place}")
-        if not WORD.fullmatch(word):
-            raise CheckError(f"signoff sim printed {name} as {word!r} on the {bench} line at {place}, "
-                             f"which is no number")
-        figures[name] = float(word)
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise CheckError(f"signoff sim printed no {', '.join(missing)} on the {bench} line at {place}")
-    return {name: figures[name] for name in names}
 
 # --------------------------------------------------------------------------
 # Worst cases and judgement

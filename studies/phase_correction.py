@@ -15,10 +15,7 @@ from sunweave.checks import psrr_path
 from sunweave.checks import sparam as sparam_check
 from sunweave.checks.figures import CheckError, read_log_figures, read_wrdata
 from sunweave.kit import Kit, KitError
-from sizing import NETLIST, copy_attempt, edit, instance_lines, run_attempts
-from tail_array import run
-
-ROOT = Path(__file__).resolve().parent.parent
+from sunweave.study import NETLIST, ROOT, copy_attempt, edit, instance_lines, run, run_attempts
 
 # --------------------------------------------------------------------------
 # Probes, points and limits

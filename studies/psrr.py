@@ -7,13 +7,11 @@ import re
 import sys
 
 from sunweave.checks.figures import CheckError
-from sizing import copy_attempt, run_attempts
-from tail_array import run
+from sunweave.study import NUMBER, copy_attempt, printed_figures, run, run_attempts
 
 CORNERS = ("tt", "slow", "fast")
 FIGURES = ("psrr_db", "psrr_p_db", "psrr_n_db", "sink_sensitivity_pct_per_v", "psrr_sweep_min_db",
            "psrr_sweep_worst_mhz")
-NUMBER  = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 # --------------------------------------------------------------------------
 # Attempts
@@ -39,23 +37,6 @@ DECK  = "build/benches/psrr.spice"
 # Printed figures
 # --------------------------------------------------------------------------
 
-def corner_figures(text, bench, corner, names):
-    """The figures that signoff sim printed for one bench at one corner without samples."""
-    lines = re.findall(rf"^{bench} {corner}: (.*)$", text, re.MULTILINE)
-    if len(lines) != 1:
-        raise CheckError(f"signoff sim printed {len(lines)} lines for {bench} at {corner}, not 1")
-    figures = {}
-    for pair in lines[0].split(", "):
-        match = re.fullmatch(rf"(\w+)=({NUMBER})", pair)
-        if not match:
-            raise CheckError(f"signoff sim printed {pair!r} for {bench} at {corner}, which is no figure")
-        figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise CheckError(f"signoff sim printed no {missing[0]} for {bench} at {corner}")
-    return figures
-
-
 def sample_range(text, bench, corner, name):
     """(least, greatest) of one figure over the samples that signoff sim ran at a corner."""
     lines = re.findall(rf"^{bench} {corner} mismatch: (.*)$", text, re.MULTILINE)
@@ -77,7 +58,7 @@ def slow_gain(text):
 
 def worst_s11(text):
     """Greatest S11 over the three corners."""
-    return max(corner_figures(text, "sparam", corner, ("s11_max_db",))["s11_max_db"] for corner in CORNERS)
+    return max(printed_figures(text, "sparam", corner, ("s11_max_db",))["s11_max_db"] for corner in CORNERS)
 
 
 # --------------------------------------------------------------------------
@@ -103,7 +84,7 @@ def measure(label, about, replaced, dropped, gate, work):
     sparam = run("signoff sim signoff/balun.toml sparam --schematic --out build/signoff/balun.sim.sparam", folder,
                  accepted=(0, 1))
     result = {"attempt": label, "about": about,
-              "corners": {corner: corner_figures(psrr, "psrr", corner, FIGURES) for corner in CORNERS},
+              "corners": {corner: printed_figures(psrr, "psrr", corner, FIGURES) for corner in CORNERS},
               "psrr_samples_db": sample_range(psrr, "psrr", "tt", "psrr_db")}
     result["gain_slow_samples_db"] = slow_gain(sparam)
     result["s11_db"] = worst_s11(sparam)

@@ -3,18 +3,13 @@
 # Balun sizing attempts over corners and mismatch
 # --------------------------------------------------------------------------
 
-import argparse
 import csv
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from sunweave.checks.figures import CheckError
-from tail_array import run
+from sunweave.study import copy_attempt, run, run_attempts
 
-ROOT    = Path(__file__).resolve().parent.parent
-NETLIST = "balun/balun.spice"
 SPEC    = "build/signoff/balun.sim.{bench}/spec"
 SPREAD  = re.compile(r"^op fast mismatch: .*\bcommon_source_ma=([-+.\deE]+)\.\.([-+.\deE]+)\(sigma ([-+.\deE]+)\)",
                      re.MULTILINE)
@@ -75,33 +70,6 @@ ATTEMPTS = [
 # One attempt
 # --------------------------------------------------------------------------
 
-def instance_names(lines):
-    return [line.split()[0].upper() if line.strip() and not line.startswith(("*", ".")) else None for line in lines]
-
-
-def instance_lines(text, wanted):
-    """The one line of each wanted instance of the netlist."""
-    lines = text.splitlines()
-    names = instance_names(lines)
-    for name in wanted:
-        if names.count(name) != 1:
-            raise CheckError(f"{NETLIST} holds {names.count(name)} instances named {name}, not 1")
-    return {name: lines[names.index(name)] for name in wanted}
-
-
-def edit(text, replaced, dropped):
-    """The netlist with the attempt's instance lines replaced and dropped."""
-    instance_lines(text, list(replaced) + list(dropped))
-    lines = text.splitlines()
-    names = instance_names(lines)
-    kept = []
-    for line, name in zip(lines, names):
-        if name in dropped:
-            continue
-        kept.append(replaced.get(name, line))
-    return "\n".join(kept) + "\n"
-
-
 def table_values(folder, bench, keep, about):
     """The numbers that signoff wrote for one bench, of the table rows that keep accepts."""
     path = folder / SPEC.format(bench=bench) / "values.csv"
@@ -144,17 +112,6 @@ def spread(text):
     return 100 * sigma / ((low + high) / 2)
 
 
-def copy_attempt(label, replaced, dropped, benches, work):
-    """A copy of the committed project with the attempt's netlist and the benches built; returns its folder."""
-    folder = work / f"attempt_{label}"
-    folder.mkdir(parents=True)
-    run(f"git -C {ROOT} archive HEAD | tar -x -C {folder}", folder)
-    netlist = folder / NETLIST
-    netlist.write_text(edit(netlist.read_text(), replaced, dropped))
-    run("make -s " + " ".join(f"build/benches/{bench}.spice" for bench in benches), folder)
-    return folder
-
-
 def measure(label, about, replaced, dropped, work):
     folder = copy_attempt(label, replaced, dropped, ("sparam", "op"), work)
 
@@ -195,31 +152,6 @@ def table(results):
                      f"| {row['supply_tt_ma']:.2f}, {row['supply_fast_ma']:.2f} mA | {row['supply_worst_ma']:.2f} mA "
                      f"| {row['source_spread_pct']:.1f} % | {row['headroom_v']:+.3f} V | {row['tail_vce_v']:.3f} V |")
     return "\n".join(lines)
-
-
-def run_attempts(argv, prog, description, attempts, measure, title):
-    """Measures each attempt in a copy of its own and prints the title and their list; returns the results or None."""
-    parser = argparse.ArgumentParser(prog=prog, description=description)
-    parser.add_argument("--work", default=str(ROOT / "build" / "study" / prog), help="folder for the copies")
-    parser.add_argument("--jobs", type=int, default=1, help="attempts run side by side")
-    arguments = parser.parse_args(argv)
-    work = Path(arguments.work)
-    if work.exists():
-        print(f"error: {work} exists; remove it first, so that no result of an earlier commit is read", file=sys.stderr)
-        return None
-    try:
-        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            results = list(pool.map(lambda attempt: measure(*attempt, work), attempts))
-    except (CheckError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return None
-    commit = run("git rev-parse --short HEAD", ROOT).strip()
-    print(f"{title} of commit {commit}, on the schematic")
-    print()
-    for row in results:
-        print(f"{row['attempt']}: {row['about']}")
-    print()
-    return results
 
 
 def main(argv=None):

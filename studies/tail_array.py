@@ -6,7 +6,6 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,8 +15,8 @@ import klayout.db as db
 from sunweave.checks import mismatch
 from sunweave.checks.figures import CheckError, read_demo, read_log_figures
 from sunweave.kit import Kit
+from sunweave.study import ROOT, run
 
-ROOT  = Path(__file__).resolve().parent.parent
 DEMO  = "cells/emitter_array/demo.toml"
 GDS   = "build/gds/emitter_array.gds"
 SPEC  = "build/signoff/primitives.sim.emitters/spec"
@@ -44,14 +43,6 @@ ARRANGEMENTS = [
 # --------------------------------------------------------------------------
 # One arrangement
 # --------------------------------------------------------------------------
-
-def run(command, folder, accepted=(0,)):
-    result = subprocess.run(command, cwd=folder, shell=True, capture_output=True, text=True)
-    if result.returncode not in accepted:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-1:]
-        raise CheckError(f"{command.split()[0]} failed in {folder}: {tail[0] if tail else 'no output'}")
-    return result.stdout
-
 
 def set_units(demo, references, resistor_w, resistor_l):
     """Replaces the reference count and the emitter resistor size of a demo file."""

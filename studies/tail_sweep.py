@@ -9,11 +9,8 @@ from pathlib import Path
 
 from sunweave.checks.figures import CheckError
 from sunweave.checks.op import OP_FILE, TAIL_OUTPUTS, collector_current, read_op
-from psrr import corner_figures
-from sizing import copy_attempt, run_attempts
-from tail_array import run
+from sunweave.study import ROOT, copy_attempt, printed_figures, run, run_attempts
 
-ROOT    = Path(__file__).resolve().parent.parent
 PLOT    = ROOT / "studies" / "tail_sweep.svg"
 SCRIPT  = "studies/tail_sweep.py"
 CORNERS = ("tt", "slow", "fast")
@@ -96,8 +93,7 @@ def in_headroom(figures):
 
 def operating_figures(printed, folder, corner, place, run_folder):
     """The op figures, tail current and margin of one step at one place of a run at a corner."""
-    op = corner_figures(printed, "op", place, OP)
-    figures = {name: op[name] for name in OP}
+    figures = printed_figures(printed, "op", place, OP)
     path = Path(folder) / OUT.format(corner=corner) / "spec" / "op" / run_folder / OP_FILE
     figures["tail_ma"] = tail_current_ma(path)
     figures["margin_v"] = margin(figures)
@@ -106,8 +102,8 @@ def operating_figures(printed, folder, corner, place, run_folder):
 
 def read_corner(printed, folder, corner):
     """The figures of one step at one corner, from what signoff sim printed and from op.txt."""
-    sparam = corner_figures(printed, "sparam", corner, SPARAM)
-    figures = {name: sparam[name] for name in SPARAM} | operating_figures(printed, folder, corner, corner, corner)
+    sparam = printed_figures(printed, "sparam", corner, SPARAM)
+    figures = sparam | operating_figures(printed, folder, corner, corner, corner)
     figures["missed"] = MISSED.findall(printed)
     return figures
 

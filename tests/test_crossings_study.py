@@ -4,15 +4,14 @@
 # --------------------------------------------------------------------------
 
 import importlib.util
-import sys
 
 import pytest
 
 from sunweave.checks.figures import CheckError
+from sunweave.study import printed_figures
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "studies"))
 SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "studies" / "crossings.py")
 crossings = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(crossings)
@@ -23,7 +22,6 @@ OP     = ("supply_ma=4.1349, branch_sum_ma=4.1349, common_source_ma=1.1417, head
           "headroom_m9_v=0.46774, headroom_m7s_v=0.12318, headroom_m9s_v=0.12318, headroom_m6_v=0.72371, "
           "headroom_m8_v=0.72371, headroom_mirror_out_v=0.014887, headroom_mirror_cascode_v=0.3138, "
           "headroom_mpq_v=0.59624, headroom_min_v=0.014887, tail_vce_v=0.43308, qref_vce_v=0.37731")
-TWIN   = OP.replace("supply_ma=4.1349", "supply_ma=4.9999")
 COLD   = "slow temp=-40.0"
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -34,7 +32,7 @@ def printed(*lines):
 
 def figures():
     text = printed(f"sparam {COLD}: {SPARAM}", f"op {COLD}: {OP}")
-    return {bench: crossings.printed_figures(text, bench, COLD, crossings.PRINTED[bench])
+    return {bench: printed_figures(text, bench, COLD, crossings.PRINTED[bench])
             for bench in crossings.BENCHES}
 
 
@@ -59,42 +57,10 @@ def test_where_is_written_as_signoff_prints_it(corner, temperature, supply, plac
     assert crossings.where(corner, temperature, supply) == place
 
 
-@pytest.mark.parametrize("order", ["asked first", "twin first"])
-def test_the_asked_line_is_taken_when_its_supply_twin_is_printed(order):
-    lines = [f"op {COLD}: {OP}", f"op {COLD} vdd=1.14: {TWIN}"]
-    text = printed(*(lines if order == "asked first" else lines[::-1]))
-    assert crossings.printed_figures(text, "op", COLD, crossings.OP_FIGURES)["supply_ma"] == 4.1349
-    assert crossings.printed_figures(text, "op", f"{COLD} vdd=1.14", crossings.OP_FIGURES)["supply_ma"] == 4.9999
-
-
 def test_every_figure_of_both_benches_is_read():
     read = figures()
     assert set(read["sparam"]) == set(crossings.SPARAM_FIGURES) and read["sparam"]["s31_min_db"] == 2.522
     assert len(read["op"]) == 17 and read["op"]["headroom_m7s_v"] == 0.12318 and "branch_sum_ma" not in read["op"]
-
-
-def test_missing_figure_is_refused():
-    text = printed(f"op {COLD}: {OP.replace('headroom_m9s_v=0.12318, ', '')}")
-    with pytest.raises(CheckError, match="printed no headroom_m9s_v on the op line at slow temp=-40.0"):
-        crossings.printed_figures(text, "op", COLD, crossings.OP_FIGURES)
-
-
-@pytest.mark.parametrize("line, message",
-                         [(f"op {COLD}: {OP.replace('=0.43308', '=0.43x08')}", "tail_vce_v as '0.43x08'.*no number"),
-                          (f"op {COLD}: {OP.replace('tail_vce_v=', 'tail_vce_v ')}", "no 'name=number' pair"),
-                          (f"op {COLD}: {OP.replace('=0.43308', '=')}", "tail_vce_v as ''.*no number"),
-                          (f"op {COLD}: {OP}, supply_ma=4.2", "printed supply_ma twice"),
-                          (f"op {COLD} {OP}", "printed 0 op lines at slow temp=-40.0, not 1"),
-                          (f"op {COLD}: {OP}\nop {COLD}: {OP}", "printed 2 op lines")],
-                         ids=["letter", "no equals", "no value", "twice", "no colon", "doubled line"])
-def test_garbled_line_is_refused(line, message):
-    with pytest.raises(CheckError, match=message):
-        crossings.printed_figures(printed(line), "op", COLD, crossings.OP_FIGURES)
-
-
-def test_missing_crossing_line_is_refused():
-    with pytest.raises(CheckError, match="printed 0 sparam lines at slow temp=-40.0"):
-        crossings.printed_figures(printed(f"op {COLD}: {OP}"), "sparam", COLD, crossings.SPARAM_FIGURES)
 
 # --------------------------------------------------------------------------
 # Worst cases
@@ -232,9 +198,3 @@ def test_garbled_signoff_value_is_refused(tmp_path, hot_rows):
 def test_an_existing_work_folder_is_refused(tmp_path, capsys):
     assert crossings.main(["--work", str(tmp_path)]) == 2
     assert capsys.readouterr().err.startswith("error: ")
-
-
-def test_signoff_exit_other_than_0_or_1_is_refused(tmp_path):
-    assert crossings.run("exit 1", tmp_path, accepted=(0, 1)) == ""
-    with pytest.raises(CheckError, match="echo failed in .*: crashed"):
-        crossings.run("echo crashed; exit 2", tmp_path, accepted=(0, 1))

@@ -4,7 +4,6 @@
 # --------------------------------------------------------------------------
 
 import importlib.util
-import sys
 
 import numpy as np
 import pytest
@@ -14,7 +13,6 @@ from sunweave.checks.figures import CheckError
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "studies"))
 SPEC = importlib.util.spec_from_file_location("phase_correction", ROOT / "studies" / "phase_correction.py")
 study = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(study)

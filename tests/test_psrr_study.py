@@ -4,20 +4,17 @@
 # --------------------------------------------------------------------------
 
 import importlib.util
-import sys
 
 import pytest
 
 from sunweave.checks.figures import CheckError
+from sunweave.study import NETLIST, edit, printed_figures
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "studies"))
 SPEC = importlib.util.spec_from_file_location("psrr_study", ROOT / "studies" / "psrr.py")
 study = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(study)
-
-from sizing import NETLIST, edit
 
 PSRR = """psrr tt mismatch: psrr_db=42.288..46.256(sigma 0.9), psrr_p_db=24.1..24.7(sigma 0.1)
 psrr tt: psrr_db=44.244, psrr_p_db=24.4, psrr_n_db=23.839, sink_sensitivity_pct_per_v=8.6147, psrr_sweep_min_db=13.627, psrr_sweep_worst_mhz=100
@@ -40,23 +37,8 @@ def sparam_text(s21_low, s31_low, s11_tt, s11_slow, s11_fast):
 # --------------------------------------------------------------------------
 
 def test_corner_figures_are_read():
-    figures = study.corner_figures(PSRR, "psrr", "slow", study.FIGURES)
+    figures = printed_figures(PSRR, "psrr", "slow", study.FIGURES)
     assert figures["psrr_db"] == 51.258 and figures["psrr_sweep_worst_mhz"] == 100
-
-
-def test_corner_without_its_line_is_refused():
-    with pytest.raises(CheckError, match="printed 0 lines for psrr at fast, not 1"):
-        study.corner_figures(PSRR, "psrr", "fast", study.FIGURES)
-
-
-def test_missing_figure_is_refused():
-    with pytest.raises(CheckError, match="printed no psrr_n_db for psrr at tt"):
-        study.corner_figures(PSRR.replace("psrr_n_db=23.839, ", ""), "psrr", "tt", study.FIGURES)
-
-
-def test_garbled_figure_is_refused():
-    with pytest.raises(CheckError, match="'psrr_db=44.2x4' for psrr at tt, which is no figure"):
-        study.corner_figures(PSRR.replace("psrr_db=44.244", "psrr_db=44.2x4"), "psrr", "tt", study.FIGURES)
 
 
 def test_sample_range_is_read():

@@ -1,29 +1,21 @@
 # --------------------------------------------------------------------------
 # test_sizing_study.py
-# Netlist edits and readers of the balun sizing study
+# Attempts and readers of the balun sizing study
 # --------------------------------------------------------------------------
 
 import importlib.util
-import sys
 
 import pytest
 
 from sunweave.checks.figures import CheckError
+from sunweave.study import NETLIST, edit
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "studies"))
 SPEC = importlib.util.spec_from_file_location("sizing", ROOT / "studies" / "sizing.py")
 sizing = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(sizing)
 
-NETLIST = """* balun.spice
-.subckt balun RFIN OUTP OUTN IBIAS VDD VSS
-XM6A DP G6 VSS VSS sg13_lv_nmos w=34u l=0.13u ng=17 m=1
-XM6B DP G6 VSS VSS sg13_lv_nmos w=34u l=0.13u ng=17 m=1
-XRLP VDD DP VSS rppd w=4u l=6.57u m=1 b=0
-.ends
-"""
 HEADER = "row,where,value,unit,netlist\n"
 
 
@@ -35,30 +27,13 @@ def table(tmp_path, bench, body):
 
 
 # --------------------------------------------------------------------------
-# Netlist edits
+# Attempts
 # --------------------------------------------------------------------------
 
-def test_edit_replaces_and_drops_instances():
-    edited = sizing.edit(NETLIST, {"XM6A": "XM6A DP G6 VSS VSS sg13_lv_nmos w=68u l=0.13u ng=34 m=1"}, ("XM6B",))
-    assert "w=68u" in edited and "XM6B" not in edited and "XRLP" in edited and edited.endswith(".ends\n")
-
-
-@pytest.mark.parametrize("replaced, dropped", [({"XM6C": "XM6C DP G6 VSS VSS sg13_lv_nmos"}, ()), ({}, ("XM6C",))],
-                         ids=["replaced", "dropped"])
-def test_edit_of_a_missing_instance_is_refused(replaced, dropped):
-    with pytest.raises(CheckError, match="holds 0 instances named XM6C, not 1"):
-        sizing.edit(NETLIST, replaced, dropped)
-
-
-def test_edit_of_a_doubled_instance_is_refused():
-    with pytest.raises(CheckError, match="holds 2 instances named XM6A, not 1"):
-        sizing.edit(NETLIST + "XM6A DP G6 VSS VSS sg13_lv_nmos\n", {}, ("XM6A",))
-
-
 def test_every_attempt_edits_the_committed_netlist():
-    text = (ROOT / sizing.NETLIST).read_text()
+    text = (ROOT / NETLIST).read_text()
     for _, _, replaced, dropped in sizing.ATTEMPTS:
-        sizing.edit(text, replaced, dropped)
+        edit(text, replaced, dropped)
 
 # --------------------------------------------------------------------------
 # Readers

@@ -5,20 +5,17 @@
 
 import importlib.util
 import shutil
-import sys
 
 import pytest
 
 from sunweave.checks.figures import CheckError
+from sunweave.study import NETLIST, edit
 
 from conftest import CASES, ROOT
 
-sys.path.insert(0, str(ROOT / "studies"))
 SPEC = importlib.util.spec_from_file_location("tail_sweep", ROOT / "studies" / "tail_sweep.py")
 study = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(study)
-
-from sizing import NETLIST, edit
 
 # Eight collector currents of 0.1655 to 0.1663 mA in op_tt.txt
 TAIL_TT_MA = 1.3275
@@ -184,7 +181,7 @@ def test_corner_without_op_file_is_refused(tmp_path):
 
 
 def test_corner_with_a_missing_figure_is_refused(tmp_path):
-    with pytest.raises(CheckError, match="printed no headroom_m4_v for op at tt"):
+    with pytest.raises(CheckError, match="printed no headroom_m4_v on the op line at tt"):
         study.read_corner(PRINTED.replace("headroom_m4_v=0.1575, ", ""), run_folder(tmp_path, CASES / "op_tt.txt"),
                           "tt")
 
@@ -200,5 +197,5 @@ def test_hot_low_crossing_is_read_from_the_run_at_fast(tmp_path):
 
 def test_hot_low_crossing_without_its_line_is_refused(tmp_path):
     folder = run_folder(tmp_path, CASES / "op_tt.txt", "fast", study.HOT_LOW_FOLDER)
-    with pytest.raises(CheckError, match="printed 0 lines for op at fast temp=85 vdd=1.14, not 1"):
+    with pytest.raises(CheckError, match="printed 0 op lines at fast temp=85 vdd=1.14, not 1"):
         study.read_hot_low(PRINTED, folder)

@@ -1,0 +1,139 @@
+# --------------------------------------------------------------------------
+# test_study.py
+# Shared steps of the balun studies
+# --------------------------------------------------------------------------
+
+import pytest
+
+from sunweave import study
+from sunweave.checks.figures import CheckError
+
+NETLIST = """* balun.spice
+.subckt balun RFIN OUTP OUTN IBIAS VDD VSS
+XM6A DP G6 VSS VSS sg13_lv_nmos w=34u l=0.13u ng=17 m=1
+XM6B DP G6 VSS VSS sg13_lv_nmos w=34u l=0.13u ng=17 m=1
+XRLP VDD DP VSS rppd w=4u l=6.57u m=1 b=0
+.ends
+"""
+
+# Lines as signoff sim prints them for the crossings study
+SPARAM = "s11_max_db=-13.621, s21_min_db=2.5764, s31_min_db=2.522, gain_error_db=0.054395, phase_error_deg=1.1141"
+OP     = ("supply_ma=4.1349, branch_sum_ma=4.1349, common_source_ma=1.1417, headroom_m1_v=0.45964, "
+          "headroom_m2_v=0.11874, headroom_m3_v=0.25465, headroom_m4_v=0.25465, headroom_m7_v=0.46774, "
+          "headroom_m9_v=0.46774, headroom_m7s_v=0.12318, headroom_m9s_v=0.12318, headroom_m6_v=0.72371, "
+          "headroom_m8_v=0.72371, headroom_mirror_out_v=0.014887, headroom_mirror_cascode_v=0.3138, "
+          "headroom_mpq_v=0.59624, headroom_min_v=0.014887, tail_vce_v=0.43308, qref_vce_v=0.37731")
+TWIN   = OP.replace("supply_ma=4.1349", "supply_ma=4.9999")
+COLD   = "slow temp=-40.0"
+
+SPARAM_FIGURES = tuple(pair.partition("=")[0] for pair in SPARAM.split(", "))
+OP_FIGURES     = tuple(pair.partition("=")[0] for pair in OP.split(", "))
+
+# Lines as signoff sim prints them for the supply rejection study
+PSRR = """psrr tt mismatch: psrr_db=42.288..46.256(sigma 0.9), psrr_p_db=24.1..24.7(sigma 0.1)
+psrr tt: psrr_db=44.244, psrr_p_db=24.4, psrr_n_db=23.839, sink_sensitivity_pct_per_v=8.6147, psrr_sweep_min_db=13.627, psrr_sweep_worst_mhz=100
+psrr slow: psrr_db=51.258, psrr_p_db=26.958, psrr_n_db=26.594, sink_sensitivity_pct_per_v=9.4468, psrr_sweep_min_db=17.16, psrr_sweep_worst_mhz=100
+row psrr, met on the schematic: 42.28808 dB (at least 25) at tt sample 12; 30 values from 42.288 to 46.256
+"""
+PSRR_FIGURES = ("psrr_db", "psrr_p_db", "psrr_n_db", "sink_sensitivity_pct_per_v", "psrr_sweep_min_db",
+                "psrr_sweep_worst_mhz")
+
+
+def printed(*lines):
+    return "\n".join(lines) + "\nrow gain_p, met on the schematic: 2.576382 dB (at least -3) at slow temp=-40.0\n"
+
+
+# --------------------------------------------------------------------------
+# Commands
+# --------------------------------------------------------------------------
+
+def test_signoff_exit_other_than_0_or_1_is_refused(tmp_path):
+    assert study.run("exit 1", tmp_path, accepted=(0, 1)) == ""
+    with pytest.raises(CheckError, match="echo failed in .*: crashed"):
+        study.run("echo crashed; exit 2", tmp_path, accepted=(0, 1))
+
+
+def test_an_existing_work_folder_is_refused(tmp_path, capsys):
+    assert study.run_attempts(["--work", str(tmp_path)], "sizing", "", [], None, "") is None
+    assert capsys.readouterr().err.startswith(f"error: {tmp_path} exists")
+
+# --------------------------------------------------------------------------
+# Netlist edits
+# --------------------------------------------------------------------------
+
+def test_edit_replaces_and_drops_instances():
+    edited = study.edit(NETLIST, {"XM6A": "XM6A DP G6 VSS VSS sg13_lv_nmos w=68u l=0.13u ng=34 m=1"}, ("XM6B",))
+    assert "w=68u" in edited and "XM6B" not in edited and "XRLP" in edited and edited.endswith(".ends\n")
+
+
+@pytest.mark.parametrize("replaced, dropped", [({"XM6C": "XM6C DP G6 VSS VSS sg13_lv_nmos"}, ()), ({}, ("XM6C",))],
+                         ids=["replaced", "dropped"])
+def test_edit_of_a_missing_instance_is_refused(replaced, dropped):
+    with pytest.raises(CheckError, match="holds 0 instances named XM6C, not 1"):
+        study.edit(NETLIST, replaced, dropped)
+
+
+def test_edit_of_a_doubled_instance_is_refused():
+    with pytest.raises(CheckError, match="holds 2 instances named XM6A, not 1"):
+        study.edit(NETLIST + "XM6A DP G6 VSS VSS sg13_lv_nmos\n", {}, ("XM6A",))
+
+# --------------------------------------------------------------------------
+# Printed figures
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", ["asked first", "twin first"])
+def test_the_asked_line_is_taken_when_its_supply_twin_is_printed(order):
+    lines = [f"op {COLD}: {OP}", f"op {COLD} vdd=1.14: {TWIN}"]
+    text = printed(*(lines if order == "asked first" else lines[::-1]))
+    assert study.printed_figures(text, "op", COLD, OP_FIGURES)["supply_ma"] == 4.1349
+    assert study.printed_figures(text, "op", f"{COLD} vdd=1.14", OP_FIGURES)["supply_ma"] == 4.9999
+
+
+def test_only_the_named_figures_are_returned():
+    read = study.printed_figures(printed(f"op {COLD}: {OP}"), "op", COLD, ("tail_vce_v", "supply_ma"))
+    assert read == {"tail_vce_v": 0.43308, "supply_ma": 4.1349}
+
+
+def test_missing_figure_is_refused():
+    text = printed(f"op {COLD}: {OP.replace('headroom_m9s_v=0.12318, ', '')}")
+    with pytest.raises(CheckError, match="printed no headroom_m9s_v on the op line at slow temp=-40.0"):
+        study.printed_figures(text, "op", COLD, OP_FIGURES)
+
+
+@pytest.mark.parametrize("line, message",
+                         [(f"op {COLD}: {OP.replace('=0.43308', '=0.43x08')}", "tail_vce_v as '0.43x08'.*no number"),
+                          (f"op {COLD}: {OP.replace('tail_vce_v=', 'tail_vce_v ')}", "no 'name=number' pair"),
+                          (f"op {COLD}: {OP.replace('=0.43308', '=')}", "tail_vce_v as ''.*no number"),
+                          (f"op {COLD}: {OP}, supply_ma=4.2", "printed supply_ma twice"),
+                          (f"op {COLD} {OP}", "printed 0 op lines at slow temp=-40.0, not 1"),
+                          (f"op {COLD}: {OP}\nop {COLD}: {OP}", "printed 2 op lines"),
+                          (f"op {COLD}: {OP.replace(', qref_vce_v', ',qref_vce_v')}",
+                           "tail_vce_v as '0.43308,qref_vce_v=0.37731'.*no number"),
+                          (f"op {COLD}: {OP.replace('tail_vce_v=', 'tail vce_v=')}", "no 'name=number' pair"),
+                          (f"op {COLD}: {OP.replace('=0.43308', '=.43308')}", "tail_vce_v as '.43308'.*no number"),
+                          (f"op {COLD}: {OP.replace('=0.43308', '=nan')}", "tail_vce_v as 'nan'.*no number")],
+                         ids=["letter", "no equals", "no value", "twice", "no colon", "doubled line", "no space",
+                              "spaced name", "no leading digit", "not a number"])
+def test_garbled_line_is_refused(line, message):
+    with pytest.raises(CheckError, match=message):
+        study.printed_figures(printed(line), "op", COLD, OP_FIGURES)
+
+
+def test_missing_crossing_line_is_refused():
+    with pytest.raises(CheckError, match="printed 0 sparam lines at slow temp=-40.0"):
+        study.printed_figures(printed(f"op {COLD}: {OP}"), "sparam", COLD, SPARAM_FIGURES)
+
+
+def test_psrr_corner_without_its_line_is_refused():
+    with pytest.raises(CheckError, match="printed 0 psrr lines at fast, not 1"):
+        study.printed_figures(PSRR, "psrr", "fast", PSRR_FIGURES)
+
+
+def test_psrr_missing_figure_is_refused():
+    with pytest.raises(CheckError, match="printed no psrr_n_db on the psrr line at tt"):
+        study.printed_figures(PSRR.replace("psrr_n_db=23.839, ", ""), "psrr", "tt", PSRR_FIGURES)
+
+
+def test_psrr_garbled_figure_is_refused():
+    with pytest.raises(CheckError, match="printed psrr_db as '44.2x4' on the psrr line at tt, which is no number"):
+        study.printed_figures(PSRR.replace("psrr_db=44.244", "psrr_db=44.2x4"), "psrr", "tt", PSRR_FIGURES)
