@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from sunweave.checks import mismatch, string
+from sunweave.checks import mismatch
 from sunweave.kit import KIT_NAME, pdk_root
+from sunweave.models import R3_CMC, RES_CORNERS, RES_MISMATCH, RES_MODELS
 
 from conftest import CASES
 
@@ -22,8 +23,7 @@ MODELS         = ("libs.tech", "ngspice", "models")
 MOS_PARAMETERS = "libs.tech/ngspice/models/" + mismatch.MOS_PARAMETERS
 MOS_MODELS     = "libs.tech/ngspice/models/" + mismatch.MOS_MODELS
 HBT_MODELS     = "libs.tech/ngspice/models/" + mismatch.HBT_MODELS
-KIT_FILES      = (MOS_PARAMETERS, MOS_MODELS, HBT_MODELS, string.RES_CORNERS, string.RES_MODELS,
-                  string.RES_MISMATCH, string.R3_CMC)
+KIT_FILES      = (MOS_PARAMETERS, MOS_MODELS, HBT_MODELS, RES_CORNERS, RES_MODELS, RES_MISMATCH, R3_CMC)
 
 # The kit's own values, which the hand cases below take as well
 KIT_MOS = {"delvto": 0.0039, "factuo": 0.005, "dw": 4e-9, "dl": 2e-9, "area_factor": 1e12}
@@ -339,10 +339,10 @@ def test_copied_kit_gives_the_same_result(tmp_path, capsys):
     (MOS_MODELS, "sg13g2_lv_nmos_factuo_mm/sqrt(m*l*w*1e12)", "sg13g2_lv_nmos_factuo_mm/sqrt(m*l*w*1e6)",
      "2 area factors"),
     (MOS_MODELS, "agauss(l, sg13g2_lv_nmos_dl_mm,", "agauss(l, 2*sg13g2_lv_nmos_dl_mm,", "gives l of sg13_lv_nmos as"),
-    (string.RES_MISMATCH, "+smm_rsh=1.5", "+smm_rsh=x1.5", "gives smm_rsh as 'x1.5'"),
+    (RES_MISMATCH, "+smm_rsh=1.5", "+smm_rsh=x1.5", "gives smm_rsh as 'x1.5'"),
     (MOS_MODELS, None, None, "cannot be read"),
     (HBT_MODELS, None, None, "cannot be read"),
-    (string.R3_CMC, None, None, "cannot be read"),
+    (R3_CMC, None, None, "cannot be read"),
 ])
 def test_bad_kit_file_fails(tmp_path, capsys, relative, old, new, message):
     failed_with(capsys, run(spec_folder(tmp_path), models=kit_copy(tmp_path, relative, old, new)), message)

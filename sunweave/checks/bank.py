@@ -4,24 +4,17 @@
 # --------------------------------------------------------------------------
 
 import argparse
-import ast
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 from sunweave.checks.band import BAND, judge
 from sunweave.checks.figures import CheckError, read_log_figures, read_report_figure
+from sunweave.models import read_area_capacitance, read_core_model, read_mismatch
 
 BENCH         = "bank"
 REPORT_FIGURE = "spec.bank_match"
-
-CORNER_LIBRARY   = "cornerCAP.lib"
-MODEL_LIBRARY    = "capacitors_mod.lib"
-MISMATCH_LIBRARY = "capacitors_mod_mismatch.lib"
-SUBCIRCUIT       = "cap_cmim"
-CORE_MODEL       = "cmim_core"
 
 # The locked corners run cap_cmim typical at tt, best case at slow and
 # worst case at fast.
@@ -34,110 +27,6 @@ CORNERS = {"tt": "cap_typ", "slow": "cap_bcs", "fast": "cap_wcs"}
 TOLERANCE = 0.05
 
 UM = 1e-6
-
-# --------------------------------------------------------------------------
-# Kit model files
-# --------------------------------------------------------------------------
-
-def _read(path, what):
-    try:
-        return Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise CheckError(f"{what} {path} cannot be read: {error.strerror}") from None
-
-
-def _arithmetic(text, name, path):
-    """A model value written as a number or as arithmetic of numbers."""
-    def value(node):
-        if isinstance(node, ast.Expression):
-            return value(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
-            return float(node.value)
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
-            return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
-        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
-            left, right = value(node.left), value(node.right)
-            operations = {ast.Add: left.__add__, ast.Sub: left.__sub__, ast.Mult: left.__mul__,
-                          ast.Div: left.__truediv__}
-            return operations[type(node.op)](right)
-        raise ValueError
-
-    try:
-        result = value(ast.parse(text.strip().strip("'\""), mode="eval"))
-    except (SyntaxError, ValueError, ZeroDivisionError):
-        raise CheckError(f"kit model file {path} gives {name} as {text!r}, which is no arithmetic of numbers") from None
-    if not (math.isfinite(result) and result > 0):
-        raise CheckError(f"kit model file {path} gives {name} as {result}, which is not positive")
-    return result
-
-
-def _block(text, start, end, path, what):
-    found = re.findall(rf"^\s*{start}\b.*?^\s*{end}\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if len(found) != 1:
-        raise CheckError(f"kit model file {path} has {len(found)} {what}, not 1")
-    return found[0]
-
-
-def _parameter(block, name, path):
-    found = re.findall(rf"^\s*\.param\s+{name}\s*=\s*(.+?)\s*$", block, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise CheckError(f"kit model file {path} sets {name} {len(found)} times where it is read, not once")
-    return found[0]
-
-
-def read_area_capacitance(models, section):
-    """cap_carea of one section of cornerCAP.lib, in F per um2 of the model's l and w."""
-    path = Path(models) / CORNER_LIBRARY
-    block = _block(_read(path, "kit model file"), rf"\.lib\s+{section}", rf"\.endl\s+{section}", path,
-                   f"sections {section}")
-    return _arithmetic(_parameter(block, "cap_carea", path), f"cap_carea of {section}", path)
-
-
-def read_core_model(models):
-    """(edge capacitance in F per um of the model's l and w, sf) of the typical cap_cmim."""
-    path = Path(models) / MODEL_LIBRARY
-    text = _read(path, "kit model file")
-    found = re.findall(rf"^\s*\.model\s+{CORE_MODEL}\s+C\s*\((.*)\)\s*$", text, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise CheckError(f"kit model file {path} has {len(found)} models {CORE_MODEL}, not 1")
-    values = {key.upper(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", found[0])}
-    if values.get("CJ", "").lower() != "cap_carea":
-        raise CheckError(f"kit model {CORE_MODEL} in {path} takes CJ from {values.get('CJ')!r}, not cap_carea")
-    if "CJSW" not in values:
-        raise CheckError(f"kit model {CORE_MODEL} in {path} has no CJSW")
-    edge = _arithmetic(values["CJSW"], "CJSW", path)
-
-    # The subcircuit hands the core l/sf and w/sf, so CJ is per sf squared.
-    block = _block(text, rf"\.subckt\s+{SUBCIRCUIT}\s", rf"\.ends\s+{SUBCIRCUIT}", path, f"subcircuits {SUBCIRCUIT}")
-    cores = re.findall(rf"^\s*C\w*\s+\S+\s+\S+\s+{CORE_MODEL}\s+(.*)$", block, re.MULTILINE | re.IGNORECASE)
-    if not cores or any(not re.search(r"\bl\s*=\s*l/sf\s+w\s*=\s*w/sf\b", line) for line in cores):
-        raise CheckError(f"subcircuit {SUBCIRCUIT} in {path} does not hand {CORE_MODEL} l/sf and w/sf")
-    scale = _arithmetic(_parameter(block, "sf", path), "sf", path)
-    return edge, scale
-
-
-def read_mismatch(models):
-    """(relative sigma of one um2 of unit, area factor of l w) from the mismatch library."""
-    path = Path(models) / MISMATCH_LIBRARY
-    text = _read(path, "kit model file")
-    block = _block(text, rf"\.subckt\s+{SUBCIRCUIT}\s", rf"\.ends\s+{SUBCIRCUIT}", path, f"subcircuits {SUBCIRCUIT}")
-    if _parameter(block, "mm_ok", path).strip() != "1":
-        raise CheckError(f"kit model file {path} switches the mismatch of {SUBCIRCUIT} off")
-    switch = r"\(\s*mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\s*\)"
-    match = re.fullmatch(rf"'agauss\(\s*(\S+?)\s*,\s*(\S+?)\s*,\s*{switch}\s*\)'",
-                         _parameter(block, "cap_carea_mm", path).strip())
-    if not match:
-        raise CheckError(f"kit model file {path} gives cap_carea_mm in a form other than agauss(1, sigma, switch)")
-    if _arithmetic(match.group(1), "the agauss mean of cap_carea_mm", path) != 1:
-        raise CheckError(f"kit model file {path} gives cap_carea_mm a mean other than 1")
-    sigma = _arithmetic(match.group(2), "the agauss sigma of cap_carea_mm", path)
-    factors = re.findall(r"scale\s*=\s*'\(1\+\(cap_carea_mm-1\)/sqrt\(l\*w\*(\S+?)\)\)'", block)
-    cores = re.findall(rf"^\s*C\w*\s+\S+\s+\S+\s+{CORE_MODEL}\b", block, re.MULTILINE | re.IGNORECASE)
-    if not factors or len(factors) != len(cores) or len(set(factors)) != 1:
-        raise CheckError(f"kit model file {path} scales cap_carea_mm in a form other than "
-                         "1 + (cap_carea_mm - 1) / sqrt(l w factor)")
-    return sigma, _arithmetic(factors[0], "the area factor of the mismatch scale", path)
-
 
 # --------------------------------------------------------------------------
 # Project inputs

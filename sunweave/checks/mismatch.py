@@ -15,6 +15,7 @@ from sunweave.checks.band import BAND, judge
 from sunweave.checks.figures import (CheckError, read_demo, read_log_figures, read_log_text, read_report_figure,
                               read_subcircuit_text)
 from sunweave.checks.pair import read_parameter
+from sunweave.models import RES_CORNERS, read_model, read_sheet_resistance
 
 KIT_MODELS = ("libs.tech", "ngspice", "models")
 
@@ -134,8 +135,8 @@ def kit_folder(models):
 def resistor_sigma_pct(models, w_um, l_um, temperature):
     """Relative sigma of one rppd resistor of the kit, heads included, in %."""
     kit = kit_folder(models)
-    model = string.read_model(kit)
-    rsh = string.read_sheet_resistance(kit / string.RES_CORNERS, RES_TYPICAL)
+    model = read_model(kit)
+    rsh = read_sheet_resistance(kit / RES_CORNERS, RES_TYPICAL)
     segment = {"segment_w": w_um, "segment_l": l_um, "parallel": 1}
     return string.segment_sigma_pct(model, rsh, segment, temperature)
 

@@ -12,6 +12,7 @@ from pathlib import Path
 from sunweave.checks import bank, psrr
 from sunweave.checks import string as string_check
 from sunweave.checks.figures import CheckError, read_log_figures
+from sunweave.models import RES_CORNERS, read_area_capacitance, read_core_model, read_model, read_sheet_resistance
 
 # --------------------------------------------------------------------------
 # Design and limits
@@ -90,8 +91,8 @@ def passives(netlist, kit):
     kit = Path(kit)
     instances = read_instances(netlist)
 
-    model = string_check.read_model(kit)
-    sheet = string_check.read_sheet_resistance(kit / string_check.RES_CORNERS, RES_SECTION)
+    model = read_model(kit)
+    sheet = read_sheet_resistance(kit / RES_CORNERS, RES_SECTION)
     values = {}
     for name in RESISTORS:
         words = instance(instances, name, netlist)
@@ -100,8 +101,8 @@ def passives(netlist, kit):
         values[name] = (body + heads) / count(words, netlist)
 
     models = kit / "libs.tech/ngspice/models"
-    area = bank.read_area_capacitance(models, CAP_SECTION)
-    edge, scale = bank.read_core_model(models)
+    area = read_area_capacitance(models, CAP_SECTION)
+    edge, scale = read_core_model(models)
     for name in CAPACITORS:
         words = instance(instances, name, netlist)
         values[name] = bank.group_capacitance_ff(count(words, netlist), size_um(words, "w", netlist),

@@ -11,20 +11,17 @@ import tomllib
 from pathlib import Path
 
 from sunweave.checks.band import BAND, judge
-from sunweave.checks.figures import CheckError, read_kit_file, read_log_figures, read_log_text, read_report_figure
-from sunweave.checks.figures import read_demo as read_demo_values, read_subcircuit_text
+from sunweave.checks.figures import CheckError, read_log_figures, read_log_text, read_report_figure
+from sunweave.checks.figures import read_demo as read_demo_values
+from sunweave.models import RES_CORNERS, read_model, read_sheet_resistance
+
+# test_resistor_string.py still names these model files through this module.
+from sunweave.models import R3_CMC, RES_MISMATCH, RES_MODELS
 
 BENCH       = "string"
 CORNERS     = ("tt", "slow", "fast")
 TYPICAL     = "tt"
 MATCH_ROW   = "spec.string_match"
-SUBCIRCUIT  = "rppd"
-MODEL       = "res_rppd"
-
-RES_CORNERS  = "libs.tech/ngspice/models/cornerRES.lib"
-RES_MODELS   = "libs.tech/ngspice/models/resistors_mod.lib"
-RES_MISMATCH = "libs.tech/ngspice/models/resistors_mod_mismatch.lib"
-R3_CMC       = "libs.tech/verilog-a/r3_cmc/r3_cmc.va"
 
 # A tap off by a factor of 2 or taken from another section misses its
 # share by at least 1/(2n) of the supply, 12.5 % for the demo's four
@@ -40,7 +37,6 @@ DEMO_COUNTS = ("segments", "taps", "parallel")
 DEMO_SIZES  = ("segment_w", "segment_l")
 
 TEMPERATURE = re.compile(r"^Doing analysis at TEMP = ([-+]?\d+\.?\d*)", re.MULTILINE)
-ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
 
 
 # --------------------------------------------------------------------------
@@ -93,114 +89,6 @@ def read_log(path, taps):
     if len(temperatures) != 1:
         raise CheckError(f"bench log {path} names {len(temperatures)} analysis temperatures, not 1")
     values["temperature"] = float(temperatures.pop())
-    return values
-
-
-# --------------------------------------------------------------------------
-# Kit model files
-# --------------------------------------------------------------------------
-
-def _number(path, name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise CheckError(f"kit model file {path} gives {name} as {text!r}, which is no number") from None
-    if not math.isfinite(value):
-        raise CheckError(f"kit model file {path} gives {name} as {text}, which is not finite")
-    return value
-
-
-def read_sheet_resistance(path, section):
-    """rsh_rppd of one section of the kit's cornerRES.lib."""
-    text = read_kit_file(path)
-    blocks = re.findall(rf"^\.lib\s+{section}\s*$(.*?)^\.endl\s+{section}\s*$", text,
-                        re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if len(blocks) != 1:
-        raise CheckError(f"kit model file {path} has {len(blocks)} sections {section}, not 1")
-    found = re.findall(r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)\s*$", blocks[0], re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise CheckError(f"section {section} of {path} has {len(found)} lines for rsh_rppd, not 1")
-    value = _number(path, "rsh_rppd", found[0])
-    if not value > 0:
-        raise CheckError(f"section {section} of {path} gives rsh_rppd as {value}, which is not positive")
-    return value
-
-
-def _statement(lines, start):
-    """One spice statement with its continuation lines, comments dropped."""
-    text = [lines[start].split(";")[0]]
-    for line in lines[start + 1:]:
-        if not line.startswith("+"):
-            break
-        text.append(line[1:].split(";")[0])
-    return " ".join(text)
-
-
-def read_subcircuit(path):
-    """The .param and .model assignments of the kit's rppd subcircuit."""
-    lines = read_subcircuit_text(path, SUBCIRCUIT).splitlines()
-    parameters, model = {}, {}
-    for index, line in enumerate(lines):
-        if re.match(r"\.param\s", line, re.IGNORECASE):
-            parameters.update((name.lower(), value) for name, value in ASSIGNMENT.findall(_statement(lines, index)))
-        elif re.match(rf"\.model\s+{MODEL}\s", line, re.IGNORECASE):
-            model.update((name.lower(), value) for name, value in ASSIGNMENT.findall(_statement(lines, index)))
-    if not model:
-        raise CheckError(f"subcircuit {SUBCIRCUIT} in {path} has no model {MODEL}")
-    return parameters, model
-
-
-def read_defaults(path):
-    """Default values of the r3_cmc model parameters, from its Verilog-A."""
-    text = read_kit_file(path)
-    found = re.findall(r"^`MP[RI]\w\w\(\s*(\w+)\s*,\s*([-+.\w]+)\s*,", text, re.MULTILINE)
-    if not found:
-        raise CheckError(f"kit Verilog-A file {path} declares no model parameters")
-    return {name.lower(): value for name, value in found}
-
-
-def _model_value(path, model, defaults, name):
-    """A model card value, or the r3_cmc default where the card gives none."""
-    if name in model:
-        return _number(path, name, model[name])
-    if name in defaults:
-        return _number(path, name, defaults[name])
-    raise CheckError(f"model {MODEL} in {path} has no parameter {name}, and r3_cmc no default for it")
-
-
-def read_model(kit):
-    """Every rppd value that the estimates need, in um, ohm and %."""
-    kit = Path(kit)
-    models, mismatch_models = kit / RES_MODELS, kit / RES_MISMATCH
-    defaults = read_defaults(kit / R3_CMC)
-    parameters, model = read_subcircuit(models)
-    _, mismatch = read_subcircuit(mismatch_models)
-
-    # The subcircuit widens w before it hands it to r3_cmc as W, and the
-    # model card's xw widens it once more. The runs agree with both offsets.
-    offset = re.fullmatch(r"w\+(\S+)", parameters.get("weff", ""))
-    if not offset:
-        raise CheckError(f"subcircuit {SUBCIRCUIT} in {models} gives weff as {parameters.get('weff')!r}, "
-                         "not w plus an offset")
-    if "rzspec" not in parameters:
-        raise CheckError(f"subcircuit {SUBCIRCUIT} in {models} has no parameter rzspec")
-    values = {
-        "width_offset": _number(models, "weff", offset.group(1)) * 1e6,
-        "head":         _number(models, "rzspec", parameters["rzspec"]) * 1e6,
-        "xw":           _model_value(models, model, defaults, "xw"),
-        "tnom":         _model_value(models, model, defaults, "tnom"),
-        "mismatch_geometry": _model_value(models, model, defaults, "sw_mmgeo"),
-    }
-    for name in ("tc1", "tc2", "tc1rc", "tc2rc"):
-        values[name] = _model_value(models, model, defaults, name)
-    for name in ("smm_rsh", "smm_w", "smm_l"):
-        values[name] = _model_value(mismatch_models, mismatch, defaults, name)
-        if not values[name] > 0:
-            raise CheckError(f"model {MODEL} in {mismatch_models} gives {name} as {values[name]}, "
-                             "which is not positive")
-    if values["mismatch_geometry"] != 0:
-        raise CheckError(f"model {MODEL} sets sw_mmgeo to {values['mismatch_geometry']:g}: the estimate "
-                         "takes the drawn geometry of sw_mmgeo = 0")
     return values
 
 
