@@ -305,7 +305,7 @@ matching study records the sizings tried for the demo mirror. The study
 Emitter array arrangements and the balun tail records the arrangements tried
 for the demo array, the balun tail with its collector node capacitance, and
 an nmos sink of the same current. `python3 studies/tail_array.py` makes its
-figures after extraction, and `python3 benches/sink_run.py` runs the sink
+figures after extraction, and `python3 studies/sink_run.py` runs the sink
 bench, which signoff does not run because it holds no cell of the library.
 The study Balun sizing records the attempts made on the balun schematic, and
 `PYTHONPATH=. python3 studies/sizing.py` makes its figures with `signoff sim`.

@@ -151,9 +151,9 @@ ports, and the committed netlist equals the typed one.
 
 An nmos sink of the same current is nine sg13_lv_nmos units of 8/1 um in two
 fingers, one diode-connected unit fed with 3.2 times IBIAS and eight outputs
-with their drains at the tt floor of section 4.1. It is a schematic bench of kit devices only,
-which signoff does not run, so benches/sink_run.py runs it with plain
-ngspice, one thread and the sample number as the seed. The results of run D
+with their drains at the tt floor of section 4.1. It is a schematic bench of
+kit devices only, which signoff does not run, so studies/sink_run.py runs it
+with plain ngspice, one thread and the sample number as the seed. The results of run D
 are listed below.
 
 | figure                                   | tt       | slow     | fast     |
@@ -191,7 +191,8 @@ which is why the estimate lies low where the degeneration is small.
 ## 7 Runs
 
 The runs behind the figures are listed below. Each started from the
-repository's root at commit b04f598, after `make all`.
+repository's root at commit b04f598, after `make all`. Run D ran the sink
+script from benches/, where it lay at that commit.
 
 | run | command |
 |-----|---------|
