@@ -189,7 +189,7 @@ def check(folder, netlist, pair_netlist, kit):
 
     lines = [f"psrr path hand check, {folder}, at {FREQUENCY_HZ / 1e6:g} MHz, per volt of supply ripple",
              f"  M2 sink ripple                 {steps['sink_ripple_a'] * 1e6:10.3f} uA",
-             f"  M1 drain ripple                {steps['n1_ripple_v'] * 1e3:10.3f} mV",
+             f"  M1 drain, sink's share         {steps['n1_ripple_v'] * 1e3:10.3f} mV",
              f"  M3 gate less M4 gate           {steps['gate_difference_v'] * 1e3:10.3f} mV",
              f"  M3 drain less M4 drain         {steps['drain_difference_v'] * 1e3:10.3f} mV",
              f"  M6 gate less M8 gate           {steps['source_gate_difference_v'] * 1e3:10.3f} mV",
