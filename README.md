@@ -274,7 +274,8 @@ fails outside a factor of 1.5 of its estimate, and the tolerances of the
 voltage, current and capacitance comparisons are given in the table.
 `make test` writes them to build/reports/. The hand checks and the bench
 post scripts are modules of the package sunweave.checks, each named after
-the bench or figure that it checks.
+the bench or figure that it checks. They read the kit's rppd and cap_cmim
+model files through sunweave.models, beside the kit layer sunweave.kit.
 
 | check                     | compares                                   | estimate from |
 |---------------------------|--------------------------------------------|---------------|
@@ -316,11 +317,12 @@ crossings of the Sunweave architecture, section 5, with R and C crossed in
 studies/crossings.toml (`PYTHONPATH=. python3 studies/crossings.py`). Every
 crossing meets the balun rows there. The study Phase correction sets
 equation 3 of "Current-Steered Active Balun with Phase Correction" against
-the sparam bench, with the
-parameters extracted from the drain currents of M7, M8, M9 and M6 probed in
+the sparam bench, with the parameters extracted from the drain currents of M7, M8, M9 and M6 probed in
 a copy of the balun (`PYTHONPATH=. python3 studies/phase_correction.py`).
 The module sunweave.phase holds equations 2 to 5 of that paper and the
-extraction. The study Balun 1 tail current sweep steps the tail from 0.5 to
+extraction. The studies share one module, sunweave.study, for copying the
+project, editing its balun netlist, running the attempts and reading what
+`signoff sim` printed, and no study imports another. The study Balun 1 tail current sweep steps the tail from 0.5 to
 3 mA with the loads scaled (`PYTHONPATH=. python3 studies/tail_sweep.py`),
 and draws studies/tail_sweep.svg with matplotlib, which
 `pip install ".[plot]"` adds.
