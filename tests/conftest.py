@@ -3,6 +3,7 @@
 # Shared fixtures for the Sunweave unit tests
 # --------------------------------------------------------------------------
 
+import json
 import os
 import shutil
 import subprocess
@@ -17,6 +18,7 @@ from sunweave.kit import KLAYOUT_FOLDER, Kit
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+BATCH = ROOT / "tests" / "layout_batch.py"
 
 
 @pytest.fixture(scope="session")
@@ -42,6 +44,45 @@ def klayout(script, variables, klayout_path=True, cwd=ROOT):
         return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True, timeout=300)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
+
+
+def klayout_batch(cases):
+    """Runs layout scripts in one klayout process; returns each case's run as klayout() would."""
+    # Each case runs in fresh globals, and its status and output come back
+    # as a record of its own. A case that must show the real process exit
+    # still goes through klayout().
+    folder = Path(tempfile.mkdtemp(prefix="klayout-batch-"))
+    try:
+        listed = [{"script": str(script), "variables": {key: str(value) for key, value in variables.items()},
+                   "record": str(folder / f"{index}.json")}
+                  for index, (script, variables) in enumerate(cases.values())]
+        job = folder / "job.json"
+        job.write_text(json.dumps(listed))
+        run = klayout(BATCH, {"job": job})
+        assert run.returncode == 0 and run.stdout == "" and run.stderr == "", \
+            f"layout batch failed with status {run.returncode}: {run.stdout}{run.stderr}"
+        runs = {}
+        for key, entry in zip(cases, listed):
+            record = json.loads(Path(entry["record"]).read_text())
+            runs[key] = subprocess.CompletedProcess(entry["script"], record["returncode"], record["stdout"],
+                                                    record["stderr"])
+        return runs
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def klayout_group(folder, cases):
+    """Draws each case's demo in one klayout run, into a folder of its own; returns run and output by case."""
+    # The kit's PCell library keeps one layout for the whole process, so a
+    # run that draws two cells writes the second one's device cells with
+    # their layers in another order. A group that draws holds one cell.
+    outputs = {}
+    for index, (key, (script, demo, name)) in enumerate(cases.items()):
+        (folder / str(index)).mkdir()
+        outputs[key] = folder / str(index) / name
+    runs = klayout_batch({key: (script, {"demo": demo, "output": outputs[key]})
+                          for key, (script, demo, _) in cases.items()})
+    return {key: (runs[key], outputs[key]) for key in cases}
 
 
 def type_netlist(script, demo, output):
