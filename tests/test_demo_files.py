@@ -5,7 +5,7 @@
 
 import pytest
 
-from conftest import ROOT, failed_cleanly, klayout, type_netlist
+from conftest import ROOT, failed_cleanly, klayout, klayout_group, type_netlist
 
 CASES = ROOT / "tests" / "cases"
 CELLS = ROOT / "cells"
@@ -67,15 +67,32 @@ BAD_CASES = [(cell, case, message) for cell, cases in BAD_FILES.items() for case
 BAD_CASES += [(cell, "missing.toml", "are missing") for cell in BAD_FILES]
 COMMITTED = [(path.parent.name, path) for path in sorted(CELLS.glob("*/*.toml"))]
 
+# The first case of each primitive runs as a klayout process of its own, so
+# that the real exit status and stderr are checked. The others share one
+# klayout run, which draws nothing.
+OWN_PROCESS = {(cell, cases[0][0]) for cell, cases in BAD_FILES.items()}
+
 
 # --------------------------------------------------------------------------
 # Refused files
 # --------------------------------------------------------------------------
 
+@pytest.fixture(scope="module")
+def bad_file_runs(tmp_path_factory):
+    cases = {(cell, case): (CELLS / cell / "layout.py", CASES / case, f"{cell}.gds")
+             for cell, case, _ in BAD_CASES if (cell, case) not in OWN_PROCESS}
+    group = klayout_group(tmp_path_factory.mktemp("bad_files"), cases)
+    return {key: (run, output.parent) for key, (run, output) in group.items()}
+
+
 @pytest.mark.parametrize("cell, case, message", BAD_CASES)
-def test_bad_file_draws_no_layout(tmp_path, cell, case, message):
-    run = klayout(CELLS / cell / "layout.py", {"demo": CASES / case, "output": tmp_path / f"{cell}.gds"})
-    failed_cleanly(run, message, tmp_path)
+def test_bad_file_draws_no_layout(tmp_path, bad_file_runs, cell, case, message):
+    if (cell, case) in OWN_PROCESS:
+        run = klayout(CELLS / cell / "layout.py", {"demo": CASES / case, "output": tmp_path / f"{cell}.gds"})
+        folder = tmp_path
+    else:
+        run, folder = bad_file_runs[cell, case]
+    failed_cleanly(run, message, folder)
     assert case in run.stderr
 
 
