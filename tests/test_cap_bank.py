@@ -15,13 +15,14 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import PatternError, grid_centroid, grid_pattern
 from sunweave.primitives import cap_bank
 
-from conftest import CASES, ROOT, klayout
+from conftest import CASES, ROOT, klayout_group
 
 CELL    = ROOT / "cells" / "cap_bank"
 SCRIPT  = CELL / "layout.py"
 DEMO    = CELL / "demo.toml"
 DEMO_3P = CELL / "bank_3p.toml"
 LOGS    = CASES / "bank_logs"
+DRAWN   = [DEMO, CASES / "bank_groups_4_1.toml", CASES / "bank_groups_3.toml", DEMO_3P]
 GRID    = 0.005
 
 DEMO_VALUES = dict(unit_w=10, unit_l=10, groups={"A": 1, "B": 4})
@@ -222,9 +223,14 @@ def test_3p_bank_is_3_pf(kit):
 # Drawn layout
 # --------------------------------------------------------------------------
 
-def draw(tmp_path, demo_file):
-    output = tmp_path / "bank.gds"
-    run = klayout(SCRIPT, {"demo": demo_file, "output": output})
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    cases = {demo_file: (SCRIPT, demo_file, "bank.gds") for demo_file in DRAWN}
+    return klayout_group(tmp_path_factory.mktemp("bank"), cases)
+
+
+def draw(layouts, demo_file):
+    run, output = layouts[demo_file]
     assert run.returncode == 0, run.stderr
     layout = db.Layout()
     layout.read(str(output))
@@ -279,8 +285,8 @@ def unit_wiring(layout, top, grid):
     (CASES / "bank_groups_4_1.toml", {"A": 4, "B": 1}),
     (CASES / "bank_groups_3.toml", {"A": 2, "B": 4, "C": 3}),
 ])
-def test_every_unit_has_the_same_stubs(tmp_path, case, counts):
-    layout, top = draw(tmp_path, case)
+def test_every_unit_has_the_same_stubs(layouts, case, counts):
+    layout, top = draw(layouts, case)
     assert labels(layout, top) == {**{name: 126 for name in counts}, "MINUS": 67, "VSS": 8}
     grid = grid_pattern(counts, 1)
     wiring = unit_wiring(layout, top, grid)
@@ -296,15 +302,15 @@ def test_every_unit_has_the_same_stubs(tmp_path, case, counts):
     assert len({bottom for _, bottom in landings.values()}) == 2
 
 
-def test_3p_bank_has_its_ports(tmp_path):
-    layout, top = draw(tmp_path, DEMO_3P)
+def test_3p_bank_has_its_ports(layouts):
+    layout, top = draw(layouts, DEMO_3P)
     assert labels(layout, top) == {"PLUS": 126, "MINUS": 67, "VSS": 8}
     assert len(list(region(layout, top, MIM).each())) == 4
 
 
 @pytest.mark.parametrize("demo, buses", [(DEMO, 4 * 5), (DEMO_3P, 1 * 2)])
-def test_shield_buses_only_where_groups_are_matched(tmp_path, demo, buses):
-    layout, top = draw(tmp_path, demo)
+def test_shield_buses_only_where_groups_are_matched(layouts, demo, buses):
+    layout, top = draw(layouts, demo)
     assert region(layout, top, TOPMETAL2).count() == buses
 
 

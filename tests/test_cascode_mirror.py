@@ -13,7 +13,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import centroid
 from sunweave.primitives import cascode_mirror
 
-from conftest import CASES, ROOT, klayout
+from conftest import CASES, ROOT, klayout_group
 
 SCRIPT    = ROOT / "cells" / "cascode_mirror" / "layout.py"
 DEMO      = ROOT / "cells" / "cascode_mirror" / "demo.toml"
@@ -131,13 +131,21 @@ def link_centroids(layout, top):
     return {kind: sum(xs) / len(xs) for kind, xs in places.items() if xs}
 
 
-@pytest.mark.parametrize("case, references, outputs", [
+DRAWN = [
     ("mirror_ratio4_ref1.toml", 1, 4),
     ("mirror_ratio3_ref2.toml", 2, 6),
-])
-def test_drawn_centroids_coincide(tmp_path, case, references, outputs):
-    output = tmp_path / "mirror.gds"
-    run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
+]
+
+
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    cases = {case: (SCRIPT, CASES / case, "mirror.gds") for case, _, _ in DRAWN}
+    return klayout_group(tmp_path_factory.mktemp("mirror"), cases)
+
+
+@pytest.mark.parametrize("case, references, outputs", DRAWN)
+def test_drawn_centroids_coincide(layouts, case, references, outputs):
+    run, output = layouts[case]
     assert run.returncode == 0, run.stderr
     layout = db.Layout()
     layout.read(str(output))

@@ -10,7 +10,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import PatternError
 from sunweave.primitives import diff_pair
 
-from conftest import CASES, ROOT, klayout, port_cuts
+from conftest import CASES, ROOT, klayout_group, port_cuts
 
 SCRIPT = ROOT / "cells" / "diff_pair" / "layout.py"
 
@@ -69,10 +69,18 @@ def test_netlist_has_every_unit(kit):
 # Drawn layout
 # --------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case", ["pair_fingers_8_16.toml", "pair_fingers_16_8.toml"])
-def test_drawn_centroids_coincide(tmp_path, case):
-    output = tmp_path / "pair.gds"
-    run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
+DRAWN = ["pair_fingers_8_16.toml", "pair_fingers_16_8.toml"]
+
+
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    cases = {case: (SCRIPT, CASES / case, "pair.gds") for case in DRAWN}
+    return klayout_group(tmp_path_factory.mktemp("pair"), cases)
+
+
+@pytest.mark.parametrize("case", DRAWN)
+def test_drawn_centroids_coincide(layouts, case):
+    run, output = layouts[case]
     assert run.returncode == 0, run.stderr
     layout = db.Layout()
     layout.read(str(output))

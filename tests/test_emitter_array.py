@@ -14,7 +14,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import centroid, row_pattern
 from sunweave.primitives import emitter_array
 
-from conftest import CASES, ROOT, klayout, port_cuts
+from conftest import CASES, ROOT, klayout_group, port_cuts
 
 SCRIPT = ROOT / "cells" / "emitter_array" / "layout.py"
 DEMO   = ROOT / "cells" / "emitter_array" / "demo.toml"
@@ -110,14 +110,22 @@ def test_netlist_numbers_several_references(kit):
 # Drawn layout
 # --------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case, ratio", [
+DRAWN = [
     ("emitters_ratio2_ref1.toml", 2),
     ("emitters_ratio6_ref1.toml", 6),
     ("emitters_ratio4_ref2.toml", 4),
-])
-def test_drawn_centroids_coincide(tmp_path, case, ratio):
-    output = tmp_path / "emitters.gds"
-    run = klayout(SCRIPT, {"demo": CASES / case, "output": output})
+]
+
+
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    cases = {case: (SCRIPT, CASES / case, "emitters.gds") for case, _ in DRAWN}
+    return klayout_group(tmp_path_factory.mktemp("emitters"), cases)
+
+
+@pytest.mark.parametrize("case, ratio", DRAWN)
+def test_drawn_centroids_coincide(layouts, case, ratio):
+    run, output = layouts[case]
     assert run.returncode == 0, run.stderr
     layout = db.Layout()
     layout.read(str(output))

@@ -15,7 +15,7 @@ from sunweave.checks import string as string_check
 from sunweave.parameters import ParameterError
 from sunweave.primitives import resistor_string
 
-from conftest import CASES, ROOT, klayout
+from conftest import CASES, ROOT, klayout_group
 
 SCRIPT    = ROOT / "cells" / "resistor_string" / "layout.py"
 DEMO      = ROOT / "cells" / "resistor_string" / "demo.toml"
@@ -23,6 +23,7 @@ COMMITTED = ROOT / "cells" / "resistor_string" / "resistor_string.spice"
 BENCH     = ROOT / "benches" / "string.sch"
 LIMITS    = ROOT / "signoff" / "primitives.limits.toml"
 LOGS      = CASES / "string_logs"
+DRAWN     = [DEMO, CASES / "string_parallel.toml"]
 
 DEMO_VALUES = dict(segment_w=2, segment_l=8, segments=8, taps=4)
 
@@ -133,9 +134,14 @@ def test_committed_netlist_is_the_demo(kit):
 # Drawn layout
 # --------------------------------------------------------------------------
 
-def drawn(tmp_path, case):
-    output = tmp_path / "string.gds"
-    run = klayout(SCRIPT, {"demo": case, "output": output})
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    cases = {case: (SCRIPT, case, "string.gds") for case in DRAWN}
+    return klayout_group(tmp_path_factory.mktemp("string"), cases)
+
+
+def drawn(layouts, case):
+    run, output = layouts[case]
     assert run.returncode == 0, run.stderr
     layout = db.Layout()
     layout.read(str(output))
@@ -164,8 +170,8 @@ def labels(layout, top, layer):
     (DEMO, 4, 8, 1, 1),
     (CASES / "string_parallel.toml", 3, 6, 2, 2),
 ])
-def test_drawn_string_has_its_ports_and_joints(tmp_path, case, taps, segments, parallel, dummies):
-    layout, top = drawn(tmp_path, case)
+def test_drawn_string_has_its_ports_and_joints(layouts, case, taps, segments, parallel, dummies):
+    layout, top = drawn(layouts, case)
     metal2 = db.Region(top.begin_shapes_rec(layout.layer(*METAL2))).merged()
     found = heads(layout, top)
     assert len(found) == segments * parallel + 2 * dummies
@@ -198,8 +204,8 @@ def test_drawn_string_has_its_ports_and_joints(tmp_path, case, taps, segments, p
     assert inner == sorted(inner)
 
 
-def test_every_segment_has_the_same_head_pattern(tmp_path):
-    layout, top = drawn(tmp_path, DEMO)
+def test_every_segment_has_the_same_head_pattern(layouts):
+    layout, top = drawn(layouts, DEMO)
     layers = {name: db.Region(top.begin_shapes_rec(layout.layer(*layer)))
               for name, layer in (("Metal1", METAL1), ("Via1", VIA1), ("Metal2", METAL2), ("Cont", CONT))}
     patterns = []
