@@ -8,7 +8,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, failed_cleanly, klayout, port_cuts, type_netlist
+from conftest import ROOT, failed_cleanly, klayout, klayout_group, port_cuts, type_netlist
 
 CELL      = ROOT / "cells" / "emitter_array"
 SCRIPT    = CELL / "layout.py"
@@ -16,6 +16,13 @@ NETLISTER = CELL / "netlist.py"
 TAIL      = CELL / "tail.toml"
 COMMITTED = CELL / "emitter_tail.spice"
 GRID      = 0.005
+
+# Parameter lines that make the tail fail: key, value, message
+WRONG = [
+    ("ratio",      7,       "cannot share one centroid"),
+    ("resistor_l", 2.142,   "off the 5 nm grid"),
+    ("resistor_w", '"two"', "must be a length"),
+]
 
 
 def tail_values():
@@ -74,6 +81,8 @@ def test_committed_netlist_is_the_typed_one(tmp_path):
 # Drawn layout
 # --------------------------------------------------------------------------
 
+# The tail runs as a klayout process of its own, so that one drawn case
+# shows the real exit status. The wrong tails share one klayout run.
 def test_tail_builds(tmp_path):
     output = tmp_path / "emitter_tail.gds"
     run = klayout(SCRIPT, {"demo": TAIL, "output": output})
@@ -88,17 +97,20 @@ def test_tail_builds(tmp_path):
     assert tail_cuts == 8 * reference_cuts
 
 
-@pytest.mark.parametrize("key, value, message", [
-    ("ratio", 7, "cannot share one centroid"),
-    ("resistor_l", 2.142, "off the 5 nm grid"),
-    ("resistor_w", '"two"', "must be a length"),
-])
-def test_wrong_parameter_fails_cleanly(tmp_path, key, value, message):
-    copy = wrong_copy(tmp_path / "parameters", key, value)
-    output = tmp_path / "output"
-    output.mkdir()
+@pytest.fixture(scope="module")
+def wrong_layouts(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("parameters")
+    copies = {key: wrong_copy(folder / key, key, value) for key, value, _ in WRONG}
+    cases = {key: (SCRIPT, copy, "emitter_tail.gds") for key, copy in copies.items()}
+    runs = klayout_group(tmp_path_factory.mktemp("output"), cases)
+    return {key: (copies[key], *runs[key]) for key in copies}
 
-    layout = klayout(SCRIPT, {"demo": copy, "output": output / "emitter_tail.gds"})
+
+@pytest.mark.parametrize("key, value, message", WRONG)
+def test_wrong_parameter_fails_cleanly(wrong_layouts, key, value, message):
+    copy, layout, drawn = wrong_layouts[key]
+    output = drawn.parent
+
     failed_cleanly(layout, message, output)
 
     netlist = type_netlist(NETLISTER, copy, output / "emitter_tail.spice")
