@@ -18,7 +18,6 @@ from sunweave.kit import KLAYOUT_FOLDER, Kit
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-BATCH = ROOT / "tests" / "layout_batch.py"
 
 
 @pytest.fixture(scope="session")
@@ -58,7 +57,7 @@ def klayout_batch(cases):
                   for index, (script, variables) in enumerate(cases.values())]
         job = folder / "job.json"
         job.write_text(json.dumps(listed))
-        run = klayout(BATCH, {"job": job})
+        run = klayout(ROOT / "tests" / "layout_batch.py", {"job": job})
         assert run.returncode == 0 and run.stdout == "" and run.stderr == "", \
             f"layout batch failed with status {run.returncode}: {run.stdout}{run.stderr}"
         runs = {}
