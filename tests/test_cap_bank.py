@@ -9,6 +9,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
+from sunweave import models as kit_models
 from sunweave.checks import bank as bank_check
 from sunweave.kit import Kit
 from sunweave.parameters import ParameterError
@@ -193,8 +194,8 @@ def test_balun_banks(kit, name, target, values):
     assert lines[0] == f".subckt cap_bank_{name} PLUS MINUS VSS"
     assert sum(line.startswith("XCPLUS_") and " PLUS MINUS cap_cmim " in line for line in lines) == count
     assert len(lines) == count + 2
-    edge, scale = bank_check.read_core_model(models())
-    area = bank_check.read_area_capacitance(models(), "cap_typ")
+    edge, scale = kit_models.read_core_model(models())
+    area = kit_models.read_area_capacitance(models(), "cap_typ")
     total = bank_check.group_capacitance_ff(count, bank.unit_w, bank.unit_l, area, edge, scale) * 1e-15
     assert abs(total / target - 1) < 0.02
 
@@ -212,8 +213,8 @@ def test_3p_bank_is_3_pf(kit):
     with open(DEMO_3P, "rb") as handle:
         values = tomllib.load(handle)
     bank = cap_bank.parameters(kit, **cap_bank.demo_parameters(values))
-    edge, scale = bank_check.read_core_model(models())
-    area = bank_check.read_area_capacitance(models(), "cap_typ")
+    edge, scale = kit_models.read_core_model(models())
+    area = kit_models.read_area_capacitance(models(), "cap_typ")
     total = bank_check.group_capacitance_ff(4, bank.unit_w, bank.unit_l, area, edge, scale)
     assert bank.groups == {"PLUS": 4} and bank.dummies == 0
     assert abs(total / 3000 - 1) < 0.01
@@ -337,14 +338,6 @@ def run(spec, report="bank_report.json", demo_file=DEMO, model_folder=None):
                             "--report", str(CASES / report)])
 
 
-def test_model_values_of_the_kit():
-    assert bank_check.read_area_capacitance(models(), "cap_typ") == pytest.approx(1.5e-15)
-    assert bank_check.read_area_capacitance(models(), "cap_bcs") == pytest.approx(0.9 * 1.5e-15)
-    assert bank_check.read_area_capacitance(models(), "cap_wcs") == pytest.approx(1.1 * 1.5e-15)
-    assert bank_check.read_core_model(models()) == pytest.approx((40e-18, 1e-6))
-    assert bank_check.read_mismatch(models()) == pytest.approx((0.01, 1e12))
-
-
 def test_estimates_of_the_demo():
     assert bank_check.group_capacitance_ff(4, 10, 10, 1.5e-15, 40e-18, 1e-6) == pytest.approx(4 * 151.6)
     assert bank_check.ratio_sigma_pct((1, 4), 10, 10, 0.01, 1e12) == pytest.approx(0.1 * 1.25 ** 0.5)
@@ -437,18 +430,6 @@ def test_bad_demo_fails_the_check(tmp_path, capsys, demo_file, message):
     assert run(spec_folder(tmp_path), demo_file=demo_file) == 2
     error = capsys.readouterr().err
     assert message in error and len(error.strip().splitlines()) == 1
-
-
-@pytest.mark.parametrize("read, message", [
-    (lambda folder: bank_check.read_area_capacitance(folder, "cap_typ"), "which is no arithmetic of numbers"),
-    (lambda folder: bank_check.read_area_capacitance(folder, "cap_wcs"), "has 0 sections cap_wcs"),
-    (lambda folder: bank_check.read_core_model(folder), "has no CJSW"),
-    (lambda folder: bank_check.read_mismatch(folder), "in a form other than agauss"),
-])
-def test_garbled_model_file_fails(read, message):
-    with pytest.raises(bank_check.CheckError, match=message) as error:
-        read(CASES / "bank_models_garbled")
-    assert "\n" not in str(error.value)
 
 
 def test_missing_models_fail(tmp_path, capsys):

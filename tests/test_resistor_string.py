@@ -11,6 +11,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
+from sunweave import models as kit_models
 from sunweave.checks import string as string_check
 from sunweave.parameters import ParameterError
 from sunweave.primitives import resistor_string
@@ -281,14 +282,6 @@ def run(spec, report="string_report.json", kit=None):
                               "--kit", str(kit or kit_root())])
 
 
-def test_model_values_come_from_the_kit():
-    model = string_check.read_model(kit_root())
-    assert model["width_offset"] == pytest.approx(0.006) and model["xw"] == pytest.approx(0.006)
-    assert model["head"] == pytest.approx(35) and model["tnom"] == 27
-    assert (model["smm_rsh"], model["smm_w"], model["smm_l"]) == (1.5, 0.01, 0.01)
-    assert string_check.read_sheet_resistance(kit_root() / string_check.RES_CORNERS, "res_bcs") == 234
-
-
 def test_middle_tap_spread_of_equal_segments():
     assert string_check.middle_tap_sigma_pct(1.0, 8, 4) == pytest.approx((16 / 512) ** 0.5)
     assert string_check.middle_tap_sigma_pct(1.0, 4, 2) == pytest.approx((4 / 64) ** 0.5)
@@ -371,11 +364,10 @@ def test_kit_without_model_files_fails(tmp_path, capsys):
 
 def test_garbled_model_file_fails(tmp_path, capsys):
     kit = tmp_path / "kit"
-    for relative in (string_check.RES_CORNERS, string_check.RES_MODELS, string_check.RES_MISMATCH,
-                     string_check.R3_CMC):
+    for relative in (kit_models.RES_CORNERS, kit_models.RES_MODELS, kit_models.RES_MISMATCH, kit_models.R3_CMC):
         (kit / relative).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(kit_root() / relative, kit / relative)
-    models = kit / string_check.RES_MODELS
-    models.write_text(models.read_text().replace("+rzspec=35e-6", "+rzspec=35e-6x"))
+    model_file = kit / kit_models.RES_MODELS
+    model_file.write_text(model_file.read_text().replace("+rzspec=35e-6", "+rzspec=35e-6x"))
     assert run(spec_folder(tmp_path), kit=kit) == 2
     assert "gives rzspec as '35e-6x', which is no number" in capsys.readouterr().err

@@ -15,9 +15,6 @@ from sunweave.checks.figures import CheckError, read_log_figures, read_log_text,
 from sunweave.checks.figures import read_demo as read_demo_values
 from sunweave.models import RES_CORNERS, read_model, read_sheet_resistance
 
-# test_resistor_string.py still names these model files through this module.
-from sunweave.models import R3_CMC, RES_MISMATCH, RES_MODELS
-
 BENCH       = "string"
 CORNERS     = ("tt", "slow", "fast")
 TYPICAL     = "tt"
