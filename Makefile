@@ -8,6 +8,7 @@ KLAYOUT  ?= klayout
 XSCHEM   ?= xschem
 SIGNOFF  ?= signoff
 KIT      ?= ihp-sg13g2
+WORKERS  ?= $(shell nproc)
 
 export PYTHONPATH         := $(CURDIR)
 export KLAYOUT_PYTHONPATH := $(CURDIR)
@@ -148,8 +149,10 @@ test: unit signoff reports
 
 reports: $(REPORTS)
 
+# Each test file runs whole on one worker, so that a group of layout cases
+# that one klayout run builds is built once.
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(WORKERS) --dist loadfile tests
 
 signoff: all
 	$(SIGNOFF) run signoff/primitives.toml
