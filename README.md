@@ -415,4 +415,9 @@ freshly typed netlists over the committed ones in cells/, and sign-off fails
 while a committed netlist differs from the one its script types out.
 `make reports` alone runs the checks of the package sunweave.checks on the
 files of the last sign-off run and writes one report each to build/reports/.
+`make unit` runs the unit tests alone, with one pytest-xdist worker a core
+(WORKERS, by default the count that nproc gives) and each test file whole on
+one worker, so that a group of layout cases built in one klayout run is built
+once. At commit 27d06ce the 959 tests took 59 s with `taskset -c 0,1 make
+unit` and 45 s on 8 cores.
 .ci/run installs the Python packages and runs `make test` from a clean clone.
