@@ -85,6 +85,14 @@ def klayout_group(folder, cases):
     return {key: (runs[key], outputs[key]) for key in cases}
 
 
+def read_drawn(run, output):
+    """The layout and top cell that a run drew; the run must have passed."""
+    assert run.returncode == 0, run.stderr
+    layout = db.Layout()
+    layout.read(str(output))
+    return layout, layout.top_cell()
+
+
 def type_netlist(script, demo, output):
     """Runs a netlist script on one demo file; returns the finished process."""
     return subprocess.run([sys.executable, str(script), str(demo), str(output)], cwd=ROOT,

@@ -16,7 +16,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import PatternError, grid_centroid, grid_pattern
 from sunweave.primitives import cap_bank
 
-from conftest import CASES, ROOT, klayout_group
+from conftest import CASES, ROOT, klayout_group, read_drawn
 
 CELL    = ROOT / "cells" / "cap_bank"
 SCRIPT  = CELL / "layout.py"
@@ -231,11 +231,7 @@ def layouts(tmp_path_factory):
 
 
 def draw(layouts, demo_file):
-    run, output = layouts[demo_file]
-    assert run.returncode == 0, run.stderr
-    layout = db.Layout()
-    layout.read(str(output))
-    return layout, layout.top_cell()
+    return read_drawn(*layouts[demo_file])
 
 
 def region(layout, top, layer):

@@ -13,7 +13,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import centroid
 from sunweave.primitives import cascode_mirror
 
-from conftest import CASES, ROOT, klayout_group
+from conftest import CASES, ROOT, klayout_group, read_drawn
 
 SCRIPT    = ROOT / "cells" / "cascode_mirror" / "layout.py"
 DEMO      = ROOT / "cells" / "cascode_mirror" / "demo.toml"
@@ -145,11 +145,7 @@ def layouts(tmp_path_factory):
 
 @pytest.mark.parametrize("case, references, outputs", DRAWN)
 def test_drawn_centroids_coincide(layouts, case, references, outputs):
-    run, output = layouts[case]
-    assert run.returncode == 0, run.stderr
-    layout = db.Layout()
-    layout.read(str(output))
-    top = layout.top_cell()
+    layout, top = read_drawn(*layouts[case])
     labels = [shape.text.string for shape in top.shapes(layout.layer(10, 25)).each()]
     assert sum(label.startswith("SR") for label in labels) == references
     assert sum(label.startswith("SO") for label in labels) == outputs

@@ -10,20 +10,18 @@ import pytest
 from sunweave.checks.figures import CheckError
 from sunweave.study import printed_figures
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "studies" / "crossings.py")
 crossings = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(crossings)
 
-SPARAM = "s11_max_db=-13.621, s21_min_db=2.5764, s31_min_db=2.522, gain_error_db=0.054395, phase_error_deg=1.1141"
-OP     = ("supply_ma=4.1349, branch_sum_ma=4.1349, common_source_ma=1.1417, headroom_m1_v=0.45964, "
-          "headroom_m2_v=0.11874, headroom_m3_v=0.25465, headroom_m4_v=0.25465, headroom_m7_v=0.46774, "
-          "headroom_m9_v=0.46774, headroom_m7s_v=0.12318, headroom_m9s_v=0.12318, headroom_m6_v=0.72371, "
-          "headroom_m8_v=0.72371, headroom_mirror_out_v=0.014887, headroom_mirror_cascode_v=0.3138, "
-          "headroom_mpq_v=0.59624, headroom_min_v=0.014887, tail_vce_v=0.43308, qref_vce_v=0.37731")
-COLD   = "slow temp=-40.0"
-HEADER = "row,where,value,unit,netlist\n"
+# Lines in the form that signoff sim prints at the cold low crossing
+PRINTED = dict(line.split(": ", 1) for line in (CASES / "signoff_sim_slow_cold.txt").read_text().splitlines())
+SPARAM  = PRINTED["sparam slow temp=-40.0"]
+OP      = PRINTED["op slow temp=-40.0"]
+COLD    = "slow temp=-40.0"
+HEADER  = "row,where,value,unit,netlist\n"
 
 
 def printed(*lines):

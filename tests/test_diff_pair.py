@@ -3,14 +3,13 @@
 # diff_pair parameters, netlist and drawn centroids
 # --------------------------------------------------------------------------
 
-import klayout.db as db
 import pytest
 
 from sunweave.parameters import ParameterError
 from sunweave.pattern import PatternError
 from sunweave.primitives import diff_pair
 
-from conftest import CASES, ROOT, klayout_group, port_cuts
+from conftest import CASES, ROOT, klayout_group, port_cuts, read_drawn
 
 SCRIPT = ROOT / "cells" / "diff_pair" / "layout.py"
 
@@ -80,10 +79,6 @@ def layouts(tmp_path_factory):
 
 @pytest.mark.parametrize("case", DRAWN)
 def test_drawn_centroids_coincide(layouts, case):
-    run, output = layouts[case]
-    assert run.returncode == 0, run.stderr
-    layout = db.Layout()
-    layout.read(str(output))
-    top = layout.top_cell()
+    layout, top = read_drawn(*layouts[case])
     for first, second in (("D1", "D2"), ("G1", "G2")):
         assert abs(port_cuts(layout, top, first, 10, 19)[0] - port_cuts(layout, top, second, 10, 19)[0]) <= 0.005

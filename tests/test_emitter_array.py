@@ -5,7 +5,6 @@
 
 import shutil
 
-import klayout.db as db
 import pytest
 
 from sunweave.checks import emitters
@@ -14,7 +13,7 @@ from sunweave.parameters import ParameterError
 from sunweave.pattern import centroid, row_pattern
 from sunweave.primitives import emitter_array
 
-from conftest import CASES, ROOT, klayout_group, port_cuts
+from conftest import CASES, ROOT, klayout_group, port_cuts, read_drawn
 
 SCRIPT = ROOT / "cells" / "emitter_array" / "layout.py"
 DEMO   = ROOT / "cells" / "emitter_array" / "demo.toml"
@@ -125,11 +124,7 @@ def layouts(tmp_path_factory):
 
 @pytest.mark.parametrize("case, ratio", DRAWN)
 def test_drawn_centroids_coincide(layouts, case, ratio):
-    run, output = layouts[case]
-    assert run.returncode == 0, run.stderr
-    layout = db.Layout()
-    layout.read(str(output))
-    top = layout.top_cell()
+    layout, top = read_drawn(*layouts[case])
     reference, reference_cuts = port_cuts(layout, top, "IREF", 30, 29)
     tail, tail_cuts = port_cuts(layout, top, "C", 30, 29)
     assert abs(reference - tail) <= GRID

@@ -5,10 +5,9 @@
 
 import tomllib
 
-import klayout.db as db
 import pytest
 
-from conftest import ROOT, failed_cleanly, klayout, klayout_group, port_cuts, type_netlist
+from conftest import ROOT, failed_cleanly, klayout, klayout_group, port_cuts, read_drawn, type_netlist
 
 CELL      = ROOT / "cells" / "emitter_array"
 SCRIPT    = CELL / "layout.py"
@@ -86,10 +85,7 @@ def test_committed_netlist_is_the_typed_one(tmp_path):
 def test_tail_builds(tmp_path):
     output = tmp_path / "emitter_tail.gds"
     run = klayout(SCRIPT, {"demo": TAIL, "output": output})
-    assert run.returncode == 0, run.stderr
-    layout = db.Layout()
-    layout.read(str(output))
-    top = layout.top_cell()
+    layout, top = read_drawn(run, output)
     assert top.name == "emitter_tail"
     reference, reference_cuts = port_cuts(layout, top, "IREF", 30, 29)
     tail, tail_cuts = port_cuts(layout, top, "C", 30, 29)

@@ -16,7 +16,7 @@ from sunweave.checks import string as string_check
 from sunweave.parameters import ParameterError
 from sunweave.primitives import resistor_string
 
-from conftest import CASES, ROOT, klayout_group
+from conftest import CASES, ROOT, klayout_group, read_drawn
 
 SCRIPT    = ROOT / "cells" / "resistor_string" / "layout.py"
 DEMO      = ROOT / "cells" / "resistor_string" / "demo.toml"
@@ -142,11 +142,7 @@ def layouts(tmp_path_factory):
 
 
 def drawn(layouts, case):
-    run, output = layouts[case]
-    assert run.returncode == 0, run.stderr
-    layout = db.Layout()
-    layout.read(str(output))
-    return layout, layout.top_cell()
+    return read_drawn(*layouts[case])
 
 
 def heads(layout, top):

@@ -8,6 +8,8 @@ import pytest
 from sunweave import study
 from sunweave.checks.figures import CheckError
 
+from conftest import CASES
+
 NETLIST = """* balun.spice
 .subckt balun RFIN OUTP OUTN IBIAS VDD VSS
 XM6A DP G6 VSS VSS sg13_lv_nmos w=34u l=0.13u ng=17 m=1
@@ -16,15 +18,12 @@ XRLP VDD DP VSS rppd w=4u l=6.57u m=1 b=0
 .ends
 """
 
-# Lines as signoff sim prints them for the crossings study
-SPARAM = "s11_max_db=-13.621, s21_min_db=2.5764, s31_min_db=2.522, gain_error_db=0.054395, phase_error_deg=1.1141"
-OP     = ("supply_ma=4.1349, branch_sum_ma=4.1349, common_source_ma=1.1417, headroom_m1_v=0.45964, "
-          "headroom_m2_v=0.11874, headroom_m3_v=0.25465, headroom_m4_v=0.25465, headroom_m7_v=0.46774, "
-          "headroom_m9_v=0.46774, headroom_m7s_v=0.12318, headroom_m9s_v=0.12318, headroom_m6_v=0.72371, "
-          "headroom_m8_v=0.72371, headroom_mirror_out_v=0.014887, headroom_mirror_cascode_v=0.3138, "
-          "headroom_mpq_v=0.59624, headroom_min_v=0.014887, tail_vce_v=0.43308, qref_vce_v=0.37731")
-TWIN   = OP.replace("supply_ma=4.1349", "supply_ma=4.9999")
-COLD   = "slow temp=-40.0"
+# Lines in the form that signoff sim prints at the cold low crossing
+PRINTED = dict(line.split(": ", 1) for line in (CASES / "signoff_sim_slow_cold.txt").read_text().splitlines())
+SPARAM  = PRINTED["sparam slow temp=-40.0"]
+OP      = PRINTED["op slow temp=-40.0"]
+TWIN    = OP.replace("supply_ma=4.1349", "supply_ma=4.9999")
+COLD    = "slow temp=-40.0"
 
 SPARAM_FIGURES = tuple(pair.partition("=")[0] for pair in SPARAM.split(", "))
 OP_FIGURES     = tuple(pair.partition("=")[0] for pair in OP.split(", "))
