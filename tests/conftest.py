@@ -130,6 +130,17 @@ def run_folder(tmp_path, file_name, text):
     return folder
 
 
+def wrdata_text(rows, frequencies, digits=10):
+    """The lines that ngspice's wrdata writes for complex vectors, one row of values a frequency."""
+    lines = []
+    for frequency, row in zip(frequencies, rows):
+        words = []
+        for value in row:
+            words += [frequency, value.real, value.imag]
+        lines.append("".join(f"{word: .{digits}e} " for word in words))
+    return "\n".join(lines) + "\n"
+
+
 def post(module, *arguments, folder=None):
     """Runs a post script from the project's root, with SIGNOFF_DIR set only where folder is given."""
     environment = dict(os.environ, PYTHONPATH=str(ROOT))

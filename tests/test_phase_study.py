@@ -11,7 +11,7 @@ import pytest
 from sunweave.checks import sparam as sparam_check
 from sunweave.checks.figures import CheckError
 
-from conftest import ROOT
+from conftest import ROOT, wrdata_text
 
 SPEC = importlib.util.spec_from_file_location("phase_correction", ROOT / "studies" / "phase_correction.py")
 study = importlib.util.module_from_spec(SPEC)
@@ -76,13 +76,7 @@ def test_deck_without_its_sweep_line_is_refused():
 # --------------------------------------------------------------------------
 
 def currents_text(currents, frequencies=BAND):
-    lines = []
-    for frequency, row in zip(frequencies, currents):
-        words = []
-        for value in row:
-            words += [frequency, value.real, value.imag]
-        lines.append(" ".join(f"{word:.10e}" for word in words))
-    return "\n".join(lines) + "\n"
+    return wrdata_text(currents, frequencies)
 
 
 def balanced_currents(points=len(BAND)):

@@ -52,13 +52,7 @@ def sweep_values(difference=lambda frequency: 0.01, points=SWEEP):
 
 
 def wrdata_text(values, frequencies=SWEEP):
-    lines = []
-    for frequency, row in zip(frequencies, values):
-        words = []
-        for value in row:
-            words += [frequency, value.real, value.imag]
-        lines.append("".join(f"{word: .10e} " for word in words))
-    return "\n".join(lines) + "\n"
+    return conftest.wrdata_text(values, frequencies)
 
 
 OPERATING = "sink_current = 1.290000e-03\nsink_gm = 1.470000e-02\nsink_gds = 7.650000e-04\n"

@@ -59,13 +59,8 @@ def network(points=len(BAND)):
 
 def wrdata_text(s, frequencies=BAND):
     """The lines that the bench's wrdata writes for one network."""
-    lines = []
-    for frequency, matrix in zip(frequencies, s):
-        values = []
-        for row, column in ORDER:
-            values += [frequency, matrix[row, column].real, matrix[row, column].imag]
-        lines.append("".join(f"{value: .8e} " for value in values))
-    return "\n".join(lines) + "\n"
+    rows = [[matrix[row, column] for row, column in ORDER] for matrix in s]
+    return conftest.wrdata_text(rows, frequencies, digits=8)
 
 
 def run_folder(tmp_path, text):
