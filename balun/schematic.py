@@ -130,7 +130,7 @@ note("Each rppd body is tied to VSS by its body attribute.", -620, -2120)
 
 # input stage
 at = group("input stage", 0, -2400)
-capacitor("CIN", *at(0, 3), "RFIN", "S1", "22.305u", "22.305u", 20)
+capacitor("CIN", *at(0, 3), "RFIN", "S1", "70.655u", "70.655u", 2)
 nmos("M1", *at(0, 1), "N1", "VB1", "S1", "VSS", "210u", "0.13u", 42)
 nmos("M2", *at(0, 2), "S1", "GM2", "VSS", "VSS", "182u", "0.5u", 26)
 resistor("RL1", *at(0.1, 0), "VDD", "N1", "4u", "4.815u")
@@ -141,7 +141,7 @@ note("RM2 and CM2 filter the M2 gate line against supply ripple.", *at(-0.3, 3.8
 
 # balun 1
 at = group("balun 1", 1300, -2400)
-capacitor("CC1", *at(0, 3), "N1", "G3", "25.765u", "25.765u", 4)
+capacitor("CC1", *at(0, 3), "G3", "N1", "25.765u", "25.765u", 4)
 resistor("RB3", *at(0, 0), "G3", "VB2", "1u", "7.47u")
 resistor("RB4", *at(1, 0), "G4", "VB2", "1u", "7.47u")
 capacitor("CB4", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 3), "G4", "VDD", "25.765u", "25.765u", 4)
@@ -159,14 +159,14 @@ at = group("balun 2", 0, -1560)
 capacitor("CCA", *at(0, 4), "D3", "S7", "25.765u", "25.765u", 4)
 nmos("M7", *at(0, 0), "DN", "VB3", "S7", "VSS", "67.2u", "0.13u", 8)
 nmos("M7S", *at(0, 1), "S7", "GB", "VSS", "VSS", "35u", "0.5u", 5)
-capacitor("CCB", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 4), "D3", "G6", "25.765u", "25.765u", 4)
+capacitor("CCB", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 4), "G6", "D3", "25.765u", "25.765u", 4)
 resistor("RB6", *at(2, 1), "G6", "VCS", "1u", "19.075u")
 for column, suffix in enumerate("ABCD"):
     nmos(f"M6{suffix}", *at(column, 2), "DP", "G6", "VSS", "VSS", "34u", "0.13u", 17)
 capacitor("CCC", *at(2 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "D4", "S9", "25.765u", "25.765u", 4)
 nmos("M9", *at(1, 0), "DP", "VB3", "S9", "VSS", "67.2u", "0.13u", 8)
 nmos("M9S", *at(1, 1), "S9", "GB", "VSS", "VSS", "35u", "0.5u", 5)
-capacitor("CCD", *at(3 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "D4", "G8", "25.765u", "25.765u", 4)
+capacitor("CCD", *at(3 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "G8", "D4", "25.765u", "25.765u", 4)
 resistor("RB8", *at(3, 1), "G8", "VCS", "1u", "19.075u")
 for column, suffix in enumerate("ABCD"):
     nmos(f"M8{suffix}", *at(column, 3), "DN", "G8", "VSS", "VSS", "34u", "0.13u", 17)
