@@ -3,16 +3,14 @@
 # Balun sizing attempts over corners and mismatch
 # --------------------------------------------------------------------------
 
-import csv
 import re
 import sys
 
 from sunweave.checks.figures import CheckError
-from sunweave.study import copy_attempt, run, run_attempts
+from sunweave.study import at_corner, copy_attempt, run, run_attempts, worst
 
-SPEC    = "build/signoff/balun.sim.{bench}/spec"
-SPREAD  = re.compile(r"^op fast mismatch: .*\bcommon_source_ma=([-+.\deE]+)\.\.([-+.\deE]+)\(sigma ([-+.\deE]+)\)",
-                     re.MULTILINE)
+SPREAD = re.compile(r"^op fast mismatch: .*\bcommon_source_ma=([-+.\deE]+)\.\.([-+.\deE]+)\(sigma ([-+.\deE]+)\)",
+                    re.MULTILINE)
 
 # --------------------------------------------------------------------------
 # Attempts
@@ -69,37 +67,6 @@ ATTEMPTS = [
 # --------------------------------------------------------------------------
 # One attempt
 # --------------------------------------------------------------------------
-
-def table_values(folder, bench, keep, about):
-    """The numbers that signoff wrote for one bench, of the table rows that keep accepts."""
-    path = folder / SPEC.format(bench=bench) / "values.csv"
-    try:
-        with open(path, newline="") as handle:
-            values = [row["value"] for row in csv.DictReader(handle) if keep(row)]
-    except OSError as error:
-        raise CheckError(f"signoff table {path} cannot be read: {error.strerror}") from None
-    try:
-        return path, [float(value) for value in values]
-    except ValueError:
-        raise CheckError(f"signoff table {path} holds a value of {about} that is no number") from None
-
-
-def worst(folder, bench, rows, pick):
-    """The least or greatest value that signoff wrote for some rows of one bench."""
-    path, values = table_values(folder, bench, lambda row: row.get("row") in rows, ", ".join(rows))
-    if not values:
-        raise CheckError(f"signoff table {path} holds no value of {', '.join(rows)}")
-    return pick(values)
-
-
-def at_corner(folder, bench, row, corner):
-    """The one value that signoff wrote for a row at a corner without samples."""
-    path, values = table_values(folder, bench, lambda entry: entry.get("row") == row and entry.get("where") == corner,
-                                row)
-    if len(values) != 1:
-        raise CheckError(f"signoff table {path} holds {len(values)} values of {row} at {corner}, not 1")
-    return values[0]
-
 
 def spread(text):
     """Sigma over mean of the common-source current at fast, from what signoff sim printed."""

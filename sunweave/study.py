@@ -4,6 +4,7 @@
 # --------------------------------------------------------------------------
 
 import argparse
+import csv
 import re
 import subprocess
 import sys
@@ -16,6 +17,7 @@ ROOT    = Path(__file__).resolve().parent.parent
 NETLIST = "balun/balun.spice"
 NUMBER  = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 NAME    = re.compile(r"\w+")
+SPEC    = "build/signoff/balun.sim.{bench}/spec"
 
 # --------------------------------------------------------------------------
 # Commands
@@ -89,17 +91,71 @@ def printed_figures(text, bench, place, names):
         raise CheckError(f"signoff sim printed no {', '.join(missing)} on the {bench} line at {place}")
     return {name: figures[name] for name in names}
 
+def printed_range(text, bench, place, name):
+    """The least and greatest value of one figure on the mismatch line that signoff sim printed at a place."""
+    heads = [line.partition(": ") for line in text.splitlines() if line.startswith(f"{bench} ")]
+    bodies = [body for head, colon, body in heads if colon and head == f"{bench} {place} mismatch"]
+    if len(bodies) != 1:
+        raise CheckError(f"signoff sim printed {len(bodies)} {bench} mismatch lines at {place}, not 1")
+    found = re.findall(rf"(?:^|, ){name}=({NUMBER})\.\.({NUMBER})\(sigma {NUMBER}\)(?=, |$)", bodies[0])
+    if len(found) != 1:
+        raise CheckError(f"signoff sim printed {len(found)} ranges of {name} on the {bench} mismatch line at {place}, "
+                         f"not 1")
+    low, high = (float(value) for value in found[0])
+    if low > high:
+        raise CheckError(f"signoff sim printed a {name} range from {low} down to {high} at {place}")
+    return low, high
+
+# --------------------------------------------------------------------------
+# Sign-off tables
+# --------------------------------------------------------------------------
+
+def table_values(folder, bench, keep, about):
+    """The numbers that signoff wrote for one bench, of the table rows that keep accepts."""
+    path = folder / SPEC.format(bench=bench) / "values.csv"
+    try:
+        with open(path, newline="") as handle:
+            values = [row["value"] for row in csv.DictReader(handle) if keep(row)]
+    except OSError as error:
+        raise CheckError(f"signoff table {path} cannot be read: {error.strerror}") from None
+    try:
+        return path, [float(value) for value in values]
+    except ValueError:
+        raise CheckError(f"signoff table {path} holds a value of {about} that is no number") from None
+
+
+def worst(folder, bench, rows, pick):
+    """The least or greatest value that signoff wrote for some rows of one bench."""
+    path, values = table_values(folder, bench, lambda row: row.get("row") in rows, ", ".join(rows))
+    if not values:
+        raise CheckError(f"signoff table {path} holds no value of {', '.join(rows)}")
+    return pick(values)
+
+
+def at_corner(folder, bench, row, corner):
+    """The one value that signoff wrote for a row at a corner without samples."""
+    path, values = table_values(folder, bench, lambda entry: entry.get("row") == row and entry.get("where") == corner,
+                                row)
+    if len(values) != 1:
+        raise CheckError(f"signoff table {path} holds {len(values)} values of {row} at {corner}, not 1")
+    return values[0]
+
 # --------------------------------------------------------------------------
 # Attempts
 # --------------------------------------------------------------------------
 
-def copy_attempt(label, replaced, dropped, benches, work):
-    """A copy of the committed project with the attempt's netlist and the benches built; returns its folder."""
+def copy_attempt(label, replaced, dropped, benches, work, change=None):
+    """A copy of the committed project with the attempt's netlist and the benches built; returns its folder.
+
+    change, when given, takes the copy's folder and the edited netlist text
+    and returns the text to write.
+    """
     folder = work / f"attempt_{label}"
     folder.mkdir(parents=True)
     run(f"git -C {ROOT} archive HEAD | tar -x -C {folder}", folder)
     netlist = folder / NETLIST
-    netlist.write_text(edit(netlist.read_text(), replaced, dropped))
+    text = edit(netlist.read_text(), replaced, dropped)
+    netlist.write_text(change(folder, text) if change else text)
     run("make -s " + " ".join(f"build/benches/{bench}.spice" for bench in benches), folder)
     return folder
 
@@ -123,7 +179,10 @@ def run_attempts(argv, prog, description, attempts, measure, title):
     commit = run("git rev-parse --short HEAD", ROOT).strip()
     print(f"{title} of commit {commit}, on the schematic")
     print()
+    named = {}
     for row in results:
-        print(f"{row['attempt']}: {row['about']}")
+        named.setdefault(row["attempt"], row["about"])
+    for attempt, about in named.items():
+        print(f"{attempt}: {about}")
     print()
     return results

@@ -38,6 +38,16 @@ PSRR_FIGURES = ("psrr_db", "psrr_p_db", "psrr_n_db", "sink_sensitivity_pct_per_v
                 "psrr_sweep_worst_mhz")
 
 
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def table(tmp_path, bench, body):
+    path = tmp_path / study.SPEC.format(bench=bench) / "values.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text(HEADER + body)
+    return tmp_path
+
+
 def printed(*lines):
     return "\n".join(lines) + "\nrow gain_p, met on the schematic: 2.576382 dB (at least -3) at slow temp=-40.0\n"
 
@@ -136,3 +146,72 @@ def test_psrr_missing_figure_is_refused():
 def test_psrr_garbled_figure_is_refused():
     with pytest.raises(CheckError, match="printed psrr_db as '44.2x4' on the psrr line at tt, which is no number"):
         study.printed_figures(PSRR.replace("psrr_db=44.244", "psrr_db=44.2x4"), "psrr", "tt", PSRR_FIGURES)
+
+# --------------------------------------------------------------------------
+# Sign-off tables
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("body", ["gain_p_mismatch,slow sample 1,-0.95,dB,schematic\n"
+                                  "gain_n_mismatch,slow sample 1,0.40,dB,schematic\n",
+                                  "gain_n_mismatch,slow sample 1,0.40,dB,schematic\n"
+                                  "gain_p_mismatch,slow sample 1,-0.95,dB,schematic\n"], ids=["first", "last"])
+def test_worst_takes_the_least_in_either_order(tmp_path, body):
+    folder = table(tmp_path, "sparam", body + "gain_p,slow,-2.0,dB,schematic\n")
+    assert study.worst(folder, "sparam", ("gain_p_mismatch", "gain_n_mismatch"), min) == -0.95
+
+
+@pytest.mark.parametrize("body", ["supply_current_hot,fast sample 1,5.68,mA,schematic\n"
+                                  "supply_current_mismatch,fast sample 1,5.58,mA,schematic\n",
+                                  "supply_current_mismatch,fast sample 1,5.58,mA,schematic\n"
+                                  "supply_current_hot,fast sample 1,5.68,mA,schematic\n"], ids=["first", "last"])
+def test_worst_takes_the_greatest_in_either_order(tmp_path, body):
+    folder = table(tmp_path, "op", body)
+    assert study.worst(folder, "op", ("supply_current_mismatch", "supply_current_hot"), max) == 5.68
+
+
+def test_worst_of_rows_not_in_the_table_is_refused(tmp_path):
+    folder = table(tmp_path, "op", "supply_current,fast,5.30,mA,schematic\n")
+    with pytest.raises(CheckError, match="holds no value of supply_current_hot"):
+        study.worst(folder, "op", ("supply_current_hot",), max)
+
+
+def test_garbled_value_is_refused(tmp_path):
+    folder = table(tmp_path, "op", "supply_current_hot,fast sample 1,5.6x,mA,schematic\n")
+    with pytest.raises(CheckError, match="is no number"):
+        study.worst(folder, "op", ("supply_current_hot",), max)
+
+
+def test_missing_table_is_refused(tmp_path):
+    with pytest.raises(CheckError, match="cannot be read"):
+        study.worst(tmp_path, "op", ("supply_current_hot",), max)
+
+
+def test_value_at_a_corner_is_read_once(tmp_path):
+    folder = table(tmp_path, "op", "supply_current,tt,4.27,mA,schematic\nsupply_current,fast,5.30,mA,schematic\n")
+    assert study.at_corner(folder, "op", "supply_current", "fast") == 5.30
+    with pytest.raises(CheckError, match="holds 0 values of supply_current at slow, not 1"):
+        study.at_corner(folder, "op", "supply_current", "slow")
+
+# --------------------------------------------------------------------------
+# Printed ranges
+# --------------------------------------------------------------------------
+
+RANGES = ("sparam slow mismatch: s11_max_db=-12.614..-12.262(sigma 0.0956), s21_min_db=-0.46357..1.1457(sigma 0.361)\n"
+          "sparam slow: s11_max_db=-12.479, s21_min_db=0.31529\n")
+
+
+def test_range_of_a_mismatch_line_is_read():
+    assert study.printed_range(RANGES, "sparam", "slow", "s11_max_db") == (-12.614, -12.262)
+    assert study.printed_range(RANGES, "sparam", "slow", "s21_min_db") == (-0.46357, 1.1457)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "printed 0 sparam mismatch lines at slow, not 1"),
+    (RANGES + RANGES, "printed 2 sparam mismatch lines at slow, not 1"),
+    (RANGES.replace("s11_max_db=-12.614", "xs11_max_db=-12.614"), "printed 0 ranges of s11_max_db"),
+    (RANGES.replace("-12.614..-12.262", "-12.6x4..-12.262"), "printed 0 ranges of s11_max_db"),
+    (RANGES.replace("-12.614..-12.262", "-12.262..-12.614"), "range from -12.262 down to -12.614"),
+], ids=["missing", "twice", "other name", "garbled", "reversed"])
+def test_range_that_cannot_be_read_is_refused(text, message):
+    with pytest.raises(CheckError, match=message):
+        study.printed_range(text, "sparam", "slow", "s11_max_db")
