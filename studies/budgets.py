@@ -1,0 +1,118 @@
+# --------------------------------------------------------------------------
+# budgets.py
+# Balun design point under the floorplan's parasitic budgets
+# --------------------------------------------------------------------------
+
+import sys
+
+from sunweave import budgets
+from sunweave.study import at_corner, copy_attempt, printed_range, run, run_attempts, worst
+
+BENCHES  = ("sparam", "op", "psrr")
+OUT      = "build/signoff/balun.sim.all"
+VARIANTS = ("schematic", "budgets")
+
+# Mismatch runs of the sparam bench that print S11
+SAMPLED  = ("tt", "slow", "fast temp=85 vdd=1.14")
+
+# Design targets of the budget run (Sunweave architecture, section 1.5)
+GAIN_TARGET_DB    = -2.0
+S11_TARGET_DB     = -11.0
+SUPPLY_TARGET_MA  = 5.7
+
+# --------------------------------------------------------------------------
+# Attempts
+# --------------------------------------------------------------------------
+
+# Each attempt lists the instance lines that replace or join those of the
+# committed netlist, and the instances that it drops. The committed design is
+# the last attempt and has no changes.
+
+ATTEMPTS = [
+    ("A", "the committed design", {}, ()),
+]
+
+# --------------------------------------------------------------------------
+# One run
+# --------------------------------------------------------------------------
+
+def with_budgets(folder, text):
+    return budgets.annotate(text, budgets.read(folder / budgets.BUDGETS))
+
+
+def figures(folder, printed):
+    """The figures of one run that the targets and the specification's rows judge."""
+    return {
+        "s21_slow_db":     at_corner(folder, "all", "gain_p", "slow"),
+        "s31_slow_db":     at_corner(folder, "all", "gain_n", "slow"),
+        "gain_slow_db":    worst(folder, "all", ("gain_p_mismatch", "gain_n_mismatch"), min),
+        "gain_hot_low_db": worst(folder, "all", ("gain_p_hot_low", "gain_n_hot_low"), min),
+        "s11_db":          max(worst(folder, "all", ("s11", "s11_hot_low"), max),
+                               *(printed_range(printed, "sparam", place, "s11_max_db")[1] for place in SAMPLED)),
+        "gain_error_db":   worst(folder, "all", ("gain_error",), max),
+        "phase_error_deg": worst(folder, "all", ("phase_error",), max),
+        "supply_ma":       worst(folder, "all", ("supply_current", "supply_current_mismatch",
+                                                 "supply_current_hot"), max),
+        "headroom_v":      worst(folder, "all", ("headroom", "headroom_hot_low"), min),
+        "tail_vce_v":      worst(folder, "all", ("tail_vce", "tail_vce_hot_low"), min),
+        "psrr_db":         worst(folder, "all", ("psrr", "psrr_corners"), min),
+    }
+
+
+def measure(label, about, replaced, dropped, variant, work):
+    change = with_budgets if variant == "budgets" else None
+    folder = copy_attempt(f"{label}_{variant}", replaced, dropped, BENCHES, work, change)
+
+    # signoff sim exits 1 when a row is missed, which is a result here. The
+    # figures are read from its table, which fails when a run did.
+    printed = run(f"signoff sim signoff/balun.toml {' '.join(BENCHES)} --out {OUT}", folder, accepted=(0, 1))
+    return {"attempt": label, "about": about, "variant": variant, **figures(folder, printed)}
+
+# --------------------------------------------------------------------------
+# Targets
+# --------------------------------------------------------------------------
+
+def targets(row):
+    """Whether one run meets each design target, as (target, met) pairs."""
+    return [
+        ("gain",   min(row["gain_slow_db"], row["gain_hot_low_db"]) >= GAIN_TARGET_DB),
+        ("S11",    row["s11_db"] <= S11_TARGET_DB),
+        ("supply", row["supply_ma"] <= SUPPLY_TARGET_MA),
+    ]
+
+
+def verdict(row):
+    missed = [name for name, met in targets(row) if not met]
+    return "all met" if not missed else "missed " + ", ".join(missed)
+
+# --------------------------------------------------------------------------
+# Tables
+# --------------------------------------------------------------------------
+
+def tables(results):
+    gain = ["| attempt | run | S21, S31 at slow | worst of 30 at slow | worst of 30 hot low | S11 | gain error "
+            "| phase error | targets |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    bias = ["| attempt | run | supply | headroom | tail Vce | psrr |",
+            "|---|---|---|---|---|---|"]
+    for row in results:
+        gain.append(f"| {row['attempt']} | {row['variant']} | {row['s21_slow_db']:.2f}, {row['s31_slow_db']:.2f} dB "
+                    f"| {row['gain_slow_db']:.2f} dB | {row['gain_hot_low_db']:.2f} dB | {row['s11_db']:.2f} dB "
+                    f"| {row['gain_error_db']:.2f} dB | {row['phase_error_deg']:.2f} deg | {verdict(row)} |")
+        bias.append(f"| {row['attempt']} | {row['variant']} | {row['supply_ma']:.2f} mA | {row['headroom_v']:+.4f} V "
+                    f"| {row['tail_vce_v']:.3f} V | {row['psrr_db']:.1f} dB |")
+    return "\n".join(gain) + "\n\n" + "\n".join(bias)
+
+
+def main(argv=None):
+    runs = [(*attempt, variant) for attempt in ATTEMPTS for variant in VARIANTS]
+    results = run_attempts(argv, "budgets", "balun design point under the parasitic budgets", runs, measure,
+                           "Balun budget runs")
+    if results is None:
+        return 2
+    print(tables(results))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
