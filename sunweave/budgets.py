@@ -264,8 +264,8 @@ def added(budgets, found):
             extra.append((f"CMETAL_{entry.device}_{number}", first, second, value))
     for instance in capacitors(found):
         side = budgets.plates[instance.name]
+        value = units(instance) * plate_ff(length_um(instance, "w"), length_um(instance, "l"))
         if side != GROUND:
-            value = units(instance) * plate_ff(length_um(instance, "w"), length_um(instance, "l"))
             extra.append((f"CPLATE_{instance.name}", side, GROUND, value))
     return extra
 
