@@ -25,19 +25,52 @@ SUPPLY_TARGET_MA  = 5.7
 # --------------------------------------------------------------------------
 
 # Each attempt lists the instance lines that replace or join those of the
-# committed netlist, and the instances that it drops. The committed design is
-# the last attempt and has no changes.
+# committed netlist, the instances that it drops, and the plate sides that
+# differ from the committed budget file. The committed design is the last
+# attempt and has no changes.
+
+BEFORE = {
+    "XCIN":  "XCIN RFIN S1 cap_cmim w=70.655u l=70.655u m=2",
+    "XM1":   "XM1 N1 VB1 S1 VSS sg13_lv_nmos w=210u l=0.13u ng=42 m=1",
+    "XM1R":  "XM1R VB1 VB1 S1R VSS sg13_lv_nmos w=1.31u l=0.13u ng=1 m=1",
+    "XM2":   "XM2 S1 GM2 VSS VSS sg13_lv_nmos w=182u l=0.5u ng=26 m=1",
+    "XRL1":  "XRL1 VDD N1 VSS rppd w=4u l=4.815u m=1 b=0",
+    "XRB3":  "XRB3 G3 VB2 VSS rppd w=1u l=7.47u m=1 b=0",
+    "XRB4":  "XRB4 G4 VB2 VSS rppd w=1u l=7.47u m=1 b=0",
+    "XRB6":  "XRB6 G6 VCS VSS rppd w=1u l=19.075u m=1 b=0",
+    "XRB8":  "XRB8 G8 VCS VSS rppd w=1u l=19.075u m=1 b=0",
+    "XMPR6": "XMPR6 D6R GP VDD VDD sg13_lv_pmos w=28.8u l=0.5u ng=8 m=1",
+}
+MOVED = {
+    "XCIN":  "XCIN S1 RFIN cap_cmim w=70.655u l=70.655u m=3",
+    "XM1":   "XM1 N1 VB1 S1 VSS sg13_lv_nmos w=168u l=0.13u ng=28 m=1",
+    "XM1R":  "XM1R VB1 VB1 S1R VSS sg13_lv_nmos w=1.05u l=0.13u ng=1 m=1",
+    "XM2":   "XM2 S1 GM2 VSS VSS sg13_lv_nmos w=168u l=0.5u ng=24 m=1",
+    "XRB3":  "XRB3 G3 VB2 VSS rppd w=1u l=30u m=1 b=0",
+    "XRB4":  "XRB4 G4 VB2 VSS rppd w=1u l=30u m=1 b=0",
+    "XRB6":  "XRB6 G6 VCS VSS rppd w=1u l=76u m=1 b=0",
+    "XRB8":  "XRB8 G8 VCS VSS rppd w=1u l=76u m=1 b=0",
+    "XMPR6": "XMPR6 D6R GP VDD VDD sg13_lv_pmos w=31.68u l=0.5u ng=9 m=1",
+}
 
 ATTEMPTS = [
-    ("A", "the committed design", {}, ()),
+    ("A", "before the move, CIN in two units with its plate on S1", BEFORE, (), {"XCIN": "S1"}),
+    ("B", "M1 current into M6 and M8, M1 narrower, gate resistors four times longer, CIN in three units "
+          "with its plate on RFIN", {**MOVED, "XRL1": BEFORE["XRL1"]}, (), {}),
+    ("C", "as B with RL1 at 315 ohm, as committed", {}, (), {}),
 ]
 
 # --------------------------------------------------------------------------
 # One run
 # --------------------------------------------------------------------------
 
-def with_budgets(folder, text):
-    return budgets.annotate(text, budgets.read(folder / budgets.BUDGETS))
+def budgeted(plates):
+    """The netlist change that adds the budgets, with some plate sides moved."""
+    def change(folder, text):
+        read = budgets.read(folder / budgets.BUDGETS)
+        read.plates.update(plates)
+        return budgets.annotate(text, read)
+    return change
 
 
 def figures(folder, printed):
@@ -59,8 +92,8 @@ def figures(folder, printed):
     }
 
 
-def measure(label, about, replaced, dropped, variant, work):
-    change = with_budgets if variant == "budgets" else None
+def measure(label, about, replaced, dropped, plates, variant, work):
+    change = budgeted(plates) if variant == "budgets" else None
     folder = copy_attempt(f"{label}_{variant}", replaced, dropped, BENCHES, work, change)
 
     # signoff sim exits 1 when a row is missed, which is a result here. The
