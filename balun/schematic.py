@@ -130,10 +130,10 @@ note("Each rppd body is tied to VSS by its body attribute.", -620, -2120)
 
 # input stage
 at = group("input stage", 0, -2400)
-capacitor("CIN", *at(0, 3), "RFIN", "S1", "70.655u", "70.655u", 2)
-nmos("M1", *at(0, 1), "N1", "VB1", "S1", "VSS", "210u", "0.13u", 42)
-nmos("M2", *at(0, 2), "S1", "GM2", "VSS", "VSS", "182u", "0.5u", 26)
-resistor("RL1", *at(0.1, 0), "VDD", "N1", "4u", "4.815u")
+capacitor("CIN", *at(0, 3), "S1", "RFIN", "70.655u", "70.655u", 3)
+nmos("M1", *at(0, 1), "N1", "VB1", "S1", "VSS", "168u", "0.13u", 28)
+nmos("M2", *at(0, 2), "S1", "GM2", "VSS", "VSS", "168u", "0.5u", 24)
+resistor("RL1", *at(0.1, 0), "VDD", "N1", "4u", "4.596u")
 capacitor("CB1", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 3), "VB1", "VSS", "22.59u", "22.59u", 13)
 resistor("RM2", *at(1.5, 2), "GB", "GM2", "0.5u", "145.69u")
 capacitor("CM2", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 2), "GM2", "VSS", "25.765u", "25.765u", 2)
@@ -142,8 +142,8 @@ note("RM2 and CM2 filter the M2 gate line against supply ripple.", *at(-0.3, 3.8
 # balun 1
 at = group("balun 1", 1300, -2400)
 capacitor("CC1", *at(0, 3), "G3", "N1", "25.765u", "25.765u", 4)
-resistor("RB3", *at(0, 0), "G3", "VB2", "1u", "7.47u")
-resistor("RB4", *at(1, 0), "G4", "VB2", "1u", "7.47u")
+resistor("RB3", *at(0, 0), "G3", "VB2", "1u", "30u")
+resistor("RB4", *at(1, 0), "G4", "VB2", "1u", "30u")
 capacitor("CB4", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 3), "G4", "VDD", "25.765u", "25.765u", 4)
 pair("XPAIR", *at(2.5, 1.5), "D3", "D4", "G3", "G4", "T", "VSS")
 resistor("RLB3", *at(3, 0), "VDD", "D3", "4u", "8.205u")
@@ -160,14 +160,14 @@ capacitor("CCA", *at(0, 4), "D3", "S7", "25.765u", "25.765u", 4)
 nmos("M7", *at(0, 0), "DN", "VB3", "S7", "VSS", "67.2u", "0.13u", 8)
 nmos("M7S", *at(0, 1), "S7", "GB", "VSS", "VSS", "35u", "0.5u", 5)
 capacitor("CCB", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 4), "G6", "D3", "25.765u", "25.765u", 4)
-resistor("RB6", *at(2, 1), "G6", "VCS", "1u", "19.075u")
+resistor("RB6", *at(2, 1), "G6", "VCS", "1u", "76u")
 for column, suffix in enumerate("ABCD"):
     nmos(f"M6{suffix}", *at(column, 2), "DP", "G6", "VSS", "VSS", "34u", "0.13u", 17)
 capacitor("CCC", *at(2 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "D4", "S9", "25.765u", "25.765u", 4)
 nmos("M9", *at(1, 0), "DP", "VB3", "S9", "VSS", "67.2u", "0.13u", 8)
 nmos("M9S", *at(1, 1), "S9", "GB", "VSS", "VSS", "35u", "0.5u", 5)
 capacitor("CCD", *at(3 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "G8", "D4", "25.765u", "25.765u", 4)
-resistor("RB8", *at(3, 1), "G8", "VCS", "1u", "19.075u")
+resistor("RB8", *at(3, 1), "G8", "VCS", "1u", "76u")
 for column, suffix in enumerate("ABCD"):
     nmos(f"M8{suffix}", *at(column, 3), "DN", "G8", "VSS", "VSS", "34u", "0.13u", 17)
 
@@ -191,7 +191,7 @@ nmos("MB0", *at(3.5, 1), "GB", "GB", "VSS", "VSS", "7u", "0.5u", 1)
 # VB1 replica
 at = group("VB1 replica", 1100, -560)
 pmos("MPR1", *at(0, 0), "VB1", "GP", "VDD", "VDD", "6.4u", "0.5u", 2)
-nmos("M1R", *at(0, 1), "VB1", "VB1", "S1R", "VSS", "1.31u", "0.13u", 1)
+nmos("M1R", *at(0, 1), "VB1", "VB1", "S1R", "VSS", "1.05u", "0.13u", 1)
 resistor("RS1", *at(0.1, 2), "S1R", "VSS", "0.5u", "72.71u")
 
 # VB2 replica
@@ -211,7 +211,7 @@ capacitor("CB3", *at(0.1, 3), "VB3", "VSS", "25.765u", "25.765u", 5)
 
 # M6 and M8 replica
 at = group("M6 and M8 replica", 2600, -560)
-pmos("MPR6", *at(0, 0), "D6R", "GP", "VDD", "VDD", "28.8u", "0.5u", 8)
+pmos("MPR6", *at(0, 0), "D6R", "GP", "VDD", "VDD", "31.68u", "0.5u", 9)
 for column in range(4):
     nmos(f"M6R{column + 1}", *at(column, 1), "D6R", "VCS", "VSS", "VSS", "2u", "0.13u", 1)
 resistor("RS6", *at(1.1, 0), "D6R", "VCS", "0.5u", "145.69u")
