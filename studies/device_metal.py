@@ -432,14 +432,14 @@ def plate_lines(bank, unit, width, length, count):
     computed = plate_ff(width, length)
     bank_ff, unit_ff = between(bank, BOTTOM, GROUND), between(unit, BOTTOM, GROUND)
     ratio = bank_ff / (count * computed)
-    rows = [(f"{BOTTOM} to {GROUND} of the bank, extracted", f"{bank_ff:.2f} fF"),
-            (f"plate_ff times {count} units", f"{count * computed:.2f} fF"),
-            ("ratio", f"{ratio:.2f}   "),
-            (f"{BOTTOM} to {GROUND} of one unit alone, extracted", f"{unit_ff:.2f} fF"),
-            ("plate_ff of one unit", f"{computed:.2f} fF"),
-            ("ratio", f"{unit_ff / computed:.2f}   ")]
+    rows = [(f"{BOTTOM} to {GROUND} of the bank, extracted", bank_ff, "fF"),
+            (f"plate_ff times {count} units", count * computed, "fF"),
+            ("ratio", ratio, ""),
+            (f"{BOTTOM} to {GROUND} of one unit alone, extracted", unit_ff, "fF"),
+            ("plate_ff of one unit", computed, "fF"),
+            ("ratio", unit_ff / computed, "")]
     lines = [f"# Plate of {BANK.cell} ({BANK.table}), {count} active units of {width:g}/{length:g} um"]
-    lines += [f"#   {label:<42} {value:>10}" for label, value in rows]
+    lines += [f"#   {label:<42} {value:8.2f} {unit}".rstrip() for label, value, unit in rows]
     return lines, ratio
 
 # --------------------------------------------------------------------------
