@@ -23,7 +23,7 @@ SCRIPT  = CELL / "layout.py"
 DEMO    = CELL / "demo.toml"
 DEMO_3P = CELL / "bank_3p.toml"
 LOGS    = CASES / "bank_logs"
-DRAWN   = [DEMO, CASES / "bank_groups_4_1.toml", CASES / "bank_groups_3.toml", DEMO_3P]
+DRAWN   = [DEMO, CASES / "bank_groups_4_1.toml", CASES / "bank_groups_3.toml", DEMO_3P, CASES / "bank_holes.toml"]
 GRID    = 0.005
 
 DEMO_VALUES = dict(unit_w=10, unit_l=10, groups={"A": 1, "B": 4})
@@ -303,6 +303,12 @@ def test_3p_bank_has_its_ports(layouts):
     layout, top = draw(layouts, DEMO_3P)
     assert labels(layout, top) == {"PLUS": 126, "MINUS": 67, "VSS": 8}
     assert len(list(region(layout, top, MIM).each())) == 4
+
+
+def test_grid_with_a_hole_ties_its_dummy_to_vss(layouts):
+    layout, top = draw(layouts, CASES / "bank_holes.toml")
+    assert labels(layout, top) == {"PLUS": 126, "MINUS": 67, "VSS": 8}
+    assert len(list(region(layout, top, MIM).each())) == 9
 
 
 @pytest.mark.parametrize("demo, buses", [(DEMO, 4 * 5), (DEMO_3P, 1 * 2)])

@@ -210,7 +210,10 @@ def draw(kit, layout, bank, name="cap_bank", ring_width=0.5, ring_gap=1.0):
 
     # Dummies reach VSS through the same stubs as the active units, so VSS
     # has buses beside the groups and beside MINUS in every channel.
-    channel = _Channels(kit, canvas, bank.groups, bank.dummies)
+    # A grid that the groups do not fill holds dummy units even without a
+    # dummy ring, and they need the VSS buses as well.
+    fillers = any(group is None for row in pattern for group in row)
+    channel = _Channels(kit, canvas, bank.groups, fillers)
     top_nets = list(bank.groups) + ([GROUND] if GROUND in channel.landing else [])
     bottom_nets = [net for net, _ in channel.bottom]
     stub = channel.stub
