@@ -130,21 +130,21 @@ note("Each rppd body is tied to VSS by its body attribute.", -620, -2120)
 
 # input stage
 at = group("input stage", 0, -2400)
-capacitor("CIN", *at(0, 3), "S1", "RFIN", "70.655u", "70.655u", 3)
+capacitor("CIN", *at(0, 3), "S1", "RFIN", "70.66u", "70.66u", 3)
 nmos("M1", *at(0, 1), "N1", "VB1", "S1", "VSS", "168u", "0.13u", 28)
 nmos("M2", *at(0, 2), "S1", "GM2", "VSS", "VSS", "168u", "0.5u", 24)
 resistor("RL1", *at(0.1, 0), "VDD", "N1", "4u", "4.596u")
 capacitor("CB1", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 3), "VB1", "VSS", "22.59u", "22.59u", 13)
 resistor("RM2", *at(1.5, 2), "GB", "GM2", "0.5u", "145.69u")
-capacitor("CM2", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 2), "GM2", "VSS", "25.765u", "25.765u", 2)
+capacitor("CM2", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 2), "GM2", "VSS", "25.77u", "25.77u", 2)
 note("RM2 and CM2 filter the M2 gate line against supply ripple.", *at(-0.3, 3.8))
 
 # balun 1
 at = group("balun 1", 1300, -2400)
-capacitor("CC1", *at(0, 3), "G3", "N1", "25.765u", "25.765u", 4)
+capacitor("CC1", *at(0, 3), "G3", "N1", "25.77u", "25.77u", 4)
 resistor("RB3", *at(0, 0), "G3", "VB2", "1u", "30u")
 resistor("RB4", *at(1, 0), "G4", "VB2", "1u", "30u")
-capacitor("CB4", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 3), "G4", "VDD", "25.765u", "25.765u", 4)
+capacitor("CB4", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 3), "G4", "VDD", "25.77u", "25.77u", 4)
 pair("XPAIR", *at(2.5, 1.5), "D3", "D4", "G3", "G4", "T", "VSS")
 resistor("RLB3", *at(3, 0), "VDD", "D3", "4u", "8.205u")
 resistor("RLB4", *at(4, 0), "VDD", "D4", "4u", "8.205u")
@@ -152,21 +152,21 @@ resistor("RLB4", *at(4, 0), "VDD", "D4", "4u", "8.205u")
 # tail
 at = group("tail", 2800, -2400)
 tail("XTAIL", *at(0.5, 1), "QREF", "T", "BASE", "GP", "VDD", "VSS")
-capacitor("CBASE", *at(0, 3), "BASE", "VSS", "25.765u", "25.765u", 2)
+capacitor("CBASE", *at(0, 3), "BASE", "VSS", "25.77u", "25.77u", 2)
 
 # balun 2
 at = group("balun 2", 0, -1560)
-capacitor("CCA", *at(0, 4), "D3", "S7", "25.765u", "25.765u", 4)
+capacitor("CCA", *at(0, 4), "D3", "S7", "25.77u", "25.77u", 4)
 nmos("M7", *at(0, 0), "DN", "VB3", "S7", "VSS", "67.2u", "0.13u", 8)
 nmos("M7S", *at(0, 1), "S7", "GB", "VSS", "VSS", "35u", "0.5u", 5)
-capacitor("CCB", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 4), "G6", "D3", "25.765u", "25.765u", 4)
+capacitor("CCB", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 4), "G6", "D3", "25.77u", "25.77u", 4)
 resistor("RB6", *at(2, 1), "G6", "VCS", "1u", "76u")
 for column, suffix in enumerate("ABCD"):
     nmos(f"M6{suffix}", *at(column, 2), "DP", "G6", "VSS", "VSS", "34u", "0.13u", 17)
-capacitor("CCC", *at(2 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "D4", "S9", "25.765u", "25.765u", 4)
+capacitor("CCC", *at(2 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "D4", "S9", "25.77u", "25.77u", 4)
 nmos("M9", *at(1, 0), "DP", "VB3", "S9", "VSS", "67.2u", "0.13u", 8)
 nmos("M9S", *at(1, 1), "S9", "GB", "VSS", "VSS", "35u", "0.5u", 5)
-capacitor("CCD", *at(3 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "G8", "D4", "25.765u", "25.765u", 4)
+capacitor("CCD", *at(3 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "G8", "D4", "25.77u", "25.77u", 4)
 resistor("RB8", *at(3, 1), "G8", "VCS", "1u", "76u")
 for column, suffix in enumerate("ABCD"):
     nmos(f"M8{suffix}", *at(column, 3), "DN", "G8", "VSS", "VSS", "34u", "0.13u", 17)
@@ -200,14 +200,14 @@ pmos("MPR2", *at(0, 0), "VB2", "GP", "VDD", "VDD", "6.4u", "0.5u", 2)
 nmos("M3R", *at(0, 1), "VB2", "VB2", "TR", "VSS", "1.6u", "0.13u", 1)
 nmos("MTD", *at(0, 2), "TR", "TR", "TRD", "VSS", "2u", "1u", 1)
 resistor("RS2", *at(0.1, 3), "TRD", "VSS", "0.5u", "38.65u")
-capacitor("CB2", *at(0.1, 4), "VB2", "VSS", "25.765u", "25.765u", 1)
+capacitor("CB2", *at(0.1, 4), "VB2", "VSS", "25.77u", "25.77u", 1)
 
 # VB3 replica
 at = group("VB3 replica", 2000, -560)
 pmos("MPR3", *at(0, 0), "VB3", "GP", "VDD", "VDD", "6.4u", "0.5u", 2)
 nmos("M7R", *at(0, 1), "VB3", "VB3", "S7R", "VSS", "2.21u", "0.13u", 1)
 resistor("RS3", *at(0.1, 2), "S7R", "VSS", "0.5u", "72.71u")
-capacitor("CB3", *at(0.1, 3), "VB3", "VSS", "25.765u", "25.765u", 5)
+capacitor("CB3", *at(0.1, 3), "VB3", "VSS", "25.77u", "25.77u", 5)
 
 # M6 and M8 replica
 at = group("M6 and M8 replica", 2600, -560)
@@ -216,7 +216,7 @@ for column in range(4):
     nmos(f"M6R{column + 1}", *at(column, 1), "D6R", "VCS", "VSS", "VSS", "2u", "0.13u", 1)
 resistor("RS6", *at(1.1, 0), "D6R", "VCS", "0.5u", "145.69u")
 nmos("M6S", *at(4, 1), "VCS", "GB", "VSS", "VSS", "0.56u", "0.5u", 1)
-capacitor("CVCS", *at(0.1, 2), "VCS", "VSS", "25.765u", "25.765u", 1)
+capacitor("CVCS", *at(0.1, 2), "VCS", "VSS", "25.77u", "25.77u", 1)
 note("The replica holds its drain D6R at the output level.", *at(-0.3, 2.6))
 
 header = """v {xschem version=3.4.7 file_version=1.2

@@ -42,7 +42,7 @@ BEFORE = {
     "XMPR6": "XMPR6 D6R GP VDD VDD sg13_lv_pmos w=28.8u l=0.5u ng=8 m=1",
 }
 MOVED = {
-    "XCIN":  "XCIN S1 RFIN cap_cmim w=70.655u l=70.655u m=3",
+    "XCIN":  "XCIN S1 RFIN cap_cmim w=70.66u l=70.66u m=3",
     "XM1":   "XM1 N1 VB1 S1 VSS sg13_lv_nmos w=168u l=0.13u ng=28 m=1",
     "XM1R":  "XM1R VB1 VB1 S1R VSS sg13_lv_nmos w=1.05u l=0.13u ng=1 m=1",
     "XM2":   "XM2 S1 GM2 VSS VSS sg13_lv_nmos w=168u l=0.5u ng=24 m=1",
