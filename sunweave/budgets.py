@@ -232,7 +232,7 @@ def check(budgets, found):
     for entry in budgets.metal:
         if entry.device not in by_name:
             raise CheckError(f"device {entry.device} of the budget file is missing from the netlist")
-        own = set(by_name[entry.device].nodes)
+        own = set(by_name[entry.device].nodes) | {GROUND}
         for first, second, _ in entry.capacitors:
             for node in (first, second):
                 if node not in own:

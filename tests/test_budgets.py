@@ -126,6 +126,12 @@ def test_metal_of_a_device_the_netlist_lacks_is_refused(tmp_path):
         checked(tmp_path, netlist=NETLIST.replace("XM1 ", "XM11 "))
 
 
+def test_metal_of_a_capacitor_may_reach_the_substrate(tmp_path):
+    added = checked(tmp_path, FILE.replace("[plate]", "[[metal]]\ndevice     = \"XCC1\"\nabout      = \"bank\"\n"
+                                          "capacitors = [[\"G3\", \"VSS\", 20.8]]\n\n[plate]"))
+    assert ("CMETAL_XCC1_1", "G3", "VSS", 20.8) in added
+
+
 def test_metal_on_a_node_of_another_device_is_refused(tmp_path):
     with pytest.raises(CheckError, match="gives XM1 metal on G3, which is none of its nodes"):
         checked(tmp_path, FILE.replace("[\"S1\", \"N1\",  14.70]", "[\"S1\", \"G3\",  14.70]"))
