@@ -24,9 +24,9 @@ EXTRACTED = CASES / "device_metal_extracted.spice"
 GARBLED   = CASES / "device_metal_garbled.spice"
 
 # Instances of the balun that the study measures, as the netlist holds them
-SIGNAL_DEVICES = ["XM1", "XM2", "XRL1", "XRB3", "XRB4", "XPAIR", "XRLB3", "XRLB4", "XTAIL", "XM7", "XM7S", "XRB6",
-                  "XM6A", "XM6B", "XM6C", "XM6D", "XM9", "XM9S", "XRB8", "XM8A", "XM8B", "XM8C", "XM8D",
-                  "XRLP", "XRLN"]
+SIGNAL_DEVICES = ["XCIN", "XM1", "XM2", "XRL1", "XCC1", "XRB3", "XRB4", "XCB4", "XPAIR", "XRLB3", "XRLB4", "XTAIL",
+                  "XCCA", "XM7", "XM7S", "XCCB", "XRB6", "XM6A", "XM6B", "XM6C", "XM6D", "XCCC", "XM9", "XM9S",
+                  "XCCD", "XRB8", "XM8A", "XM8B", "XM8C", "XM8D", "XRLP", "XRLN", "XCOP", "XCON"]
 
 
 def extracted():
@@ -128,10 +128,29 @@ def test_every_signal_device_of_the_balun_is_measured_and_sizes_are_shared():
     chosen = device_metal.signal_cells(device_metal.read_netlist(ROOT / "balun" / "balun.spice"))
     assert [instance.name for instance, _ in chosen] == SIGNAL_DEVICES
     cells = {instance.name: cell for instance, cell in chosen}
-    assert cells["XM1"].name == "nmos_w210_l0p13_ng42" and cells["XM1"].joined == ("D", "G", "S")
-    assert cells["XRL1"].name == "rppd_w4_l4p815" and cells["XRL1"].joined == ()
-    assert cells["XM6A"].name == cells["XM8D"].name == "nmos_w34_l0p13_ng17"
+    assert cells["XM1"].joined == ("D", "G", "S") and cells["XRL1"].joined == ()
+    assert cells["XM6A"].name == cells["XM8D"].name
+    assert cells["XCC1"].name == cells["XCCD"].name
     assert cells["XPAIR"].ports == ("D1", "D2", "G1", "G2", "S", "VSS")
+
+
+def test_cells_are_named_by_their_sizes():
+    chosen = device_metal.signal_cells(device_metal.read_netlist(CASES / "budgets_small.spice"))
+    assert [(instance.name, cell.name) for instance, cell in chosen] == [
+        ("XCIN", "bank_w70p655_l70p655_n2"), ("XM1", "nmos_w210_l0p13_ng42"), ("XCC1", "bank_w25p765_l25p765_n4")]
+
+
+def test_bank_metal_is_given_less_its_plate():
+    instance = device_metal.read_netlist(CASES / "budgets_small.spice")[2]
+    plate = 4 * plate_ff(25.765, 25.765)
+    sums = {("G3", "VSS"): 20.0, ("N1", "VSS"): plate + 8.0, ("N1", "G3"): 11.0}
+    assert device_metal.less_plate(sums, instance)[("N1", "VSS")] == pytest.approx(8.0)
+
+
+def test_bank_with_less_than_its_plate_is_refused():
+    instance = device_metal.read_netlist(CASES / "budgets_small.spice")[2]
+    with pytest.raises(CheckError, match="less than its plate"):
+        device_metal.less_plate({("N1", "VSS"): 0.85 * 4 * plate_ff(25.765, 25.765)}, instance)
 
 
 def test_missing_netlist_is_refused_before_any_work(tmp_path, capsys):
