@@ -91,6 +91,45 @@ def _node(path, value, about):
     return value.upper()
 
 
+def _metal(path, entries):
+    if not isinstance(entries, list):
+        raise CheckError(_where(path, "gives metal as no list of tables"))
+    metal, devices = [], set()
+    for number, entry in enumerate(entries, 1):
+        _keys(path, entry, ("device", "about", "capacitors"), f"metal {number}")
+        device = _node(path, entry["device"], f"the device of metal {number}")
+        if device in devices:
+            raise CheckError(_where(path, f"gives device {device} metal twice"))
+        devices.add(device)
+        if not isinstance(entry["about"], str) or not entry["about"].strip():
+            raise CheckError(_where(path, f"says nothing about the metal of {device}"))
+        if not isinstance(entry["capacitors"], list) or not entry["capacitors"]:
+            raise CheckError(_where(path, f"gives {device} no list of capacitors"))
+        capacitors = []
+        for item in entry["capacitors"]:
+            if not isinstance(item, list) or len(item) != 3:
+                raise CheckError(_where(path, f"gives {device} a capacitor {item!r} that is not [node, node, fF]"))
+            first = _node(path, item[0], f"a node of {device}'s metal")
+            second = _node(path, item[1], f"a node of {device}'s metal")
+            if first == second:
+                raise CheckError(_where(path, f"gives {device} a capacitor from {first} to itself"))
+            capacitors.append((first, second, _positive(path, item[2], f"{device}'s metal from {first} to {second}")))
+        metal.append(Metal(device, entry["about"], capacitors))
+    return metal
+
+
+def read_metal(text, where):
+    """The device metal of [[metal]] tables printed by the device metal study."""
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"device metal of {where} is no TOML: {error}") from None
+    if set(data) != {"metal"}:
+        raise CheckError(f"device metal of {where} holds {', '.join(sorted(data)) or 'nothing'}, "
+                         f"not only [[metal]] tables")
+    return _metal(where, data["metal"])
+
+
 def read(path=BUDGETS):
     """The routes, device metal and plate sides of a budget file."""
     path = Path(path)
@@ -122,30 +161,7 @@ def read(path=BUDGETS):
             seen.add(node)
         routes.append(Route(nodes, _positive(path, entry["fF"], f"route {number}")))
 
-    # device metal
-    if not isinstance(data["metal"], list):
-        raise CheckError(_where(path, "gives metal as no list of tables"))
-    metal, devices = [], set()
-    for number, entry in enumerate(data["metal"], 1):
-        _keys(path, entry, ("device", "about", "capacitors"), f"metal {number}")
-        device = _node(path, entry["device"], f"the device of metal {number}")
-        if device in devices:
-            raise CheckError(_where(path, f"gives device {device} metal twice"))
-        devices.add(device)
-        if not isinstance(entry["about"], str) or not entry["about"].strip():
-            raise CheckError(_where(path, f"says nothing about the metal of {device}"))
-        if not isinstance(entry["capacitors"], list) or not entry["capacitors"]:
-            raise CheckError(_where(path, f"gives {device} no list of capacitors"))
-        capacitors = []
-        for item in entry["capacitors"]:
-            if not isinstance(item, list) or len(item) != 3:
-                raise CheckError(_where(path, f"gives {device} a capacitor {item!r} that is not [node, node, fF]"))
-            first = _node(path, item[0], f"a node of {device}'s metal")
-            second = _node(path, item[1], f"a node of {device}'s metal")
-            if first == second:
-                raise CheckError(_where(path, f"gives {device} a capacitor from {first} to itself"))
-            capacitors.append((first, second, _positive(path, item[2], f"{device}'s metal from {first} to {second}")))
-        metal.append(Metal(device, entry["about"], capacitors))
+    metal = _metal(path, data["metal"])
 
     # plate sides
     if not isinstance(data["plate"], dict) or not data["plate"]:

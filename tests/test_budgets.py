@@ -146,3 +146,25 @@ def test_metal_on_a_node_of_another_device_is_refused(tmp_path):
 def test_garbled_netlist_is_refused(tmp_path, old, new, message):
     with pytest.raises(CheckError, match=message):
         checked(tmp_path, netlist=NETLIST.replace(old, new))
+
+# --------------------------------------------------------------------------
+# Printed device metal
+# --------------------------------------------------------------------------
+
+PRINTED = FILE[FILE.index("[[metal]]"):FILE.index("[plate]")] + "# Capacitance found in each cell\n"
+
+
+def test_printed_metal_is_read():
+    metal = budgets.read_metal(PRINTED, "a print")
+    assert [(entry.device, entry.capacitors) for entry in metal] == [("XM1", [("S1", "N1", 14.7), ("S1", "VSS", 2.6)])]
+
+
+@pytest.mark.parametrize("text, message", [
+    (PRINTED.replace("[[metal]]", "[[metal]"), "is no TOML"),
+    (PRINTED + "\n[plate]\nXCIN = \"S1\"\n", "holds metal, plate, not only"),
+    ("# nothing printed\n", "holds nothing"),
+    (PRINTED.replace("14.70", "-14.70"), "as -14.7, not a positive number"),
+], ids=["garbled", "other table", "empty", "negative"])
+def test_garbled_printed_metal_is_refused(text, message):
+    with pytest.raises(CheckError, match=message):
+        budgets.read_metal(text, "a print")
