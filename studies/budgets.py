@@ -10,6 +10,10 @@ from sunweave.study import at_corner, copy_attempt, printed_range, run, run_atte
 
 BENCHES  = ("sparam", "op", "psrr")
 OUT      = "build/signoff/balun.sim.all"
+METAL    = "studies/device_metal.py"
+
+# cores of one attempt's extraction
+METAL_CORES = 2
 VARIANTS = ("schematic", "budgets")
 
 # Mismatch runs of the sparam bench that print S11
@@ -53,11 +57,39 @@ MOVED = {
     "XMPR6": "XMPR6 D6R GP VDD VDD sg13_lv_pmos w=31.68u l=0.5u ng=9 m=1",
 }
 
+LARGE = {
+    "XCC1":  "XCC1 G3 N1 cap_cmim w=51.59u l=51.59u m=1",
+    "XCB4":  "XCB4 G4 VDD cap_cmim w=51.59u l=51.59u m=1",
+    "XCCA":  "XCCA D3 S7 cap_cmim w=51.59u l=51.59u m=1",
+    "XCCB":  "XCCB G6 D3 cap_cmim w=51.59u l=51.59u m=1",
+    "XCCC":  "XCCC D4 S9 cap_cmim w=51.59u l=51.59u m=1",
+    "XCCD":  "XCCD G8 D4 cap_cmim w=51.59u l=51.59u m=1",
+    "XCOP":  "XCOP DP OUTP cap_cmim w=57.7u l=57.7u m=2",
+    "XCON":  "XCON DN OUTN cap_cmim w=57.7u l=57.7u m=2",
+}
+SMALL = {name: f"{name} {nodes} cap_cmim w=25.77u l=25.77u m=4"
+         for name, nodes in (("XCC1", "G3 N1"), ("XCB4", "G4 VDD"), ("XCCA", "D3 S7"), ("XCCB", "G6 D3"),
+                             ("XCCC", "D4 S9"), ("XCCD", "G8 D4"))}
+SMALL |= {"XCOP": "XCOP DP OUTP cap_cmim w=22.59u l=22.59u m=13",
+          "XCON": "XCON DN OUTN cap_cmim w=22.59u l=22.59u m=13"}
+UNTAILED = {
+    "XMPQ":  "XMPQ QREF GP VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 m=1",
+    "XRLB3": "XRLB3 VDD D3 VSS rppd w=4u l=8.205u m=1 b=0",
+    "XRLB4": "XRLB4 VDD D4 VSS rppd w=4u l=8.205u m=1 b=0",
+}
+RL1_315 = {"XRL1": "XRL1 VDD N1 VSS rppd w=4u l=4.596u m=1 b=0"}
+
 ATTEMPTS = [
-    ("A", "before the move, CIN in two units with its plate on S1", BEFORE, (), {"XCIN": "S1"}),
+    ("A", "before the move, CIN in two units with its plate on S1",
+     {**SMALL, **UNTAILED, **BEFORE}, (), {"XCIN": "S1"}),
     ("B", "M1 current into M6 and M8, M1 narrower, gate resistors four times longer, CIN in three units "
-          "with its plate on RFIN", {**MOVED, "XRL1": BEFORE["XRL1"]}, (), {}),
-    ("C", "as B with RL1 at 315 ohm, as committed", {}, (), {}),
+          "with its plate on RFIN", {**SMALL, **UNTAILED, **MOVED, "XRL1": BEFORE["XRL1"]}, (), {}),
+    ("C", "as B with RL1 at 315 ohm", {**SMALL, **UNTAILED, **MOVED, **RL1_315}, (), {}),
+    ("D", "as C with the couplers in one unit and the output blocks in two", {**LARGE, **UNTAILED, **MOVED, **RL1_315},
+     (), {}),
+    ("E", "as D with the tail 6 % up and its loads 6 % down, M1 8 % down, RB3 and RB4 twice as long, and the "
+          "output blocks in three units", RL1_315, (), {}),
+    ("F", "as E with RL1 at 330 ohm, as committed", {}, (), {}),
 ]
 
 # --------------------------------------------------------------------------
@@ -65,10 +97,19 @@ ATTEMPTS = [
 # --------------------------------------------------------------------------
 
 def budgeted(plates):
-    """The netlist change that adds the budgets, with some plate sides moved."""
+    """The netlist change that adds the budgets, with the attempt's own device metal and some plate sides moved."""
     def change(folder, text):
         read = budgets.read(folder / budgets.BUDGETS)
         read.plates.update(plates)
+
+        # The committed budget file holds the metal of the committed sizes,
+        # so each attempt's devices are drawn and extracted again from its
+        # own netlist.
+        netlist = folder / "build" / "study" / "attempt.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(text)
+        printed = run(f"PYTHONPATH=. python3 {METAL} --netlist {netlist} --cores {METAL_CORES}", folder)
+        read.metal = budgets.read_metal(printed, f"{METAL} in {folder}")
         return budgets.annotate(text, read)
     return change
 
