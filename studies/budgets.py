@@ -34,7 +34,7 @@ SUPPLY_TARGET_MA  = 5.7
 # attempt and has no changes.
 
 BEFORE = {
-    "XCIN":  "XCIN RFIN S1 cap_cmim w=70.655u l=70.655u m=2",
+    "XCIN":  "XCIN RFIN S1 cap_cmim w=70.66u l=70.66u m=2",
     "XM1":   "XM1 N1 VB1 S1 VSS sg13_lv_nmos w=210u l=0.13u ng=42 m=1",
     "XM1R":  "XM1R VB1 VB1 S1R VSS sg13_lv_nmos w=1.31u l=0.13u ng=1 m=1",
     "XM2":   "XM2 S1 GM2 VSS VSS sg13_lv_nmos w=182u l=0.5u ng=26 m=1",
