@@ -78,18 +78,22 @@ UNTAILED = {
     "XRLB4": "XRLB4 VDD D4 VSS rppd w=4u l=8.205u m=1 b=0",
 }
 RL1_315 = {"XRL1": "XRL1 VDD N1 VSS rppd w=4u l=4.596u m=1 b=0"}
+RL1_330 = {"XRL1": "XRL1 VDD N1 VSS rppd w=4u l=4.815u m=1 b=0"}
+THREE   = {"XCOP": "XCOP DP OUTP cap_cmim w=57.7u l=57.7u m=3",
+           "XCON": "XCON DN OUTN cap_cmim w=57.7u l=57.7u m=3"}
 
 ATTEMPTS = [
     ("A", "before the move, CIN in two units with its plate on S1",
      {**SMALL, **UNTAILED, **BEFORE}, (), {"XCIN": "S1"}),
     ("B", "M1 current into M6 and M8, M1 narrower, gate resistors four times longer, CIN in three units "
-          "with its plate on RFIN", {**SMALL, **UNTAILED, **MOVED, "XRL1": BEFORE["XRL1"]}, (), {}),
+          "with its plate on RFIN", {**SMALL, **UNTAILED, **MOVED, **RL1_330}, (), {}),
     ("C", "as B with RL1 at 315 ohm", {**SMALL, **UNTAILED, **MOVED, **RL1_315}, (), {}),
     ("D", "as C with the couplers in one unit and the output blocks in two", {**LARGE, **UNTAILED, **MOVED, **RL1_315},
      (), {}),
     ("E", "as D with the tail 6 % up and its loads 6 % down, M1 8 % down, RB3 and RB4 twice as long, and the "
-          "output blocks in three units", RL1_315, (), {}),
-    ("F", "as E with RL1 at 330 ohm, as committed", {}, (), {}),
+          "output blocks in three units", {**THREE, **RL1_315}, (), {}),
+    ("F", "as E with RL1 at 330 ohm", {**THREE, **RL1_330}, (), {}),
+    ("G", "as F with the output blocks in two units and RL1 at 322 ohm, as committed", {}, (), {}),
 ]
 
 # --------------------------------------------------------------------------

@@ -57,12 +57,6 @@ class Budgets:
     metal: list
     plates: dict
 
-    def route_of(self, node):
-        for route in self.routes:
-            if node in route.nodes:
-                return route
-        return None
-
 
 def _where(path, text):
     return f"budget file {path} {text}"

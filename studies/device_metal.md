@@ -4,12 +4,12 @@
 
 The budget run adds each device's own metal to the balun schematic as
 measured (Sunweave architecture, section 1.5, and findings 28 and 29 of the
-design review). This study measures it. For every sg13_lv_nmos and rppd
-instance with a terminal on a signal node, and for balun_pair and
+design review). This study measures it. For every sg13_lv_nmos, rppd and
+cap_cmim instance with a terminal on a signal node, and for balun_pair and
 emitter_tail, it extracts the device's cell with `signoff extract` and
 prints the capacitance between each pair of balun nodes as the `[[metal]]`
-tables of the budget file. It also sets the extracted plate of the cap_bank
-demo against `sunweave.budgets.plate_ff`.
+tables of the budget file. It also sets the extracted plate of the
+single-group cap_bank demo against `sunweave.budgets.plate_ff`.
 
 ## 2 Method
 
@@ -23,8 +23,9 @@ listed below.
 | rppd_wW_lL     | the kit's rppd PCell alone with b = 0, by the same script     | PLUS MINUS VSS          |
 | balun_pair     | cells/diff_pair/layout.py with balun_pair.toml                | D1 D2 G1 G2 S VSS       |
 | emitter_tail   | cells/emitter_array/layout.py with tail.toml                  | IREF C BASE VBP VDD VSS |
-| cap_bank       | cells/cap_bank/layout.py with demo.toml                       | A B MINUS VSS           |
-| cmim_wW_lL     | the kit's cmim PCell alone, one unit of the bank              | PLUS MINUS VSS          |
+| bank_wW_lL_nN  | cells/cap_bank/layout.py, one group of N units, no dummy ring | PLUS MINUS VSS          |
+| cap_bank_3p    | cells/cap_bank/layout.py with bank_3p.toml                    | PLUS MINUS VSS          |
+| cmim_wW_lL     | the kit's cmim PCell alone, one unit of cap_bank_3p           | PLUS MINUS VSS          |
 
 Every lone PCell sits in a 0.5 um substrate ring 1 um from it, as the
 primitive cells draw theirs. The nmos PCell has no straps, so each source
@@ -39,6 +40,13 @@ the node of the balun instance, and sums the capacitors per pair of balun
 nodes. A pair is printed if it holds a signal node and at least 0.05 fF. The
 ring and the substrate are VSS. Capacitance between two ports on one balun
 net is dropped.
+
+A capacitor is drawn as the single-group bank that the balun layout will
+use for it, because no ratio is set inside it. Its plate, from the drawn
+Metal5 by plate_ff, is added by the budget study from the plate table, so
+the bank's table gives its MINUS node only what the extraction finds beyond
+that plate. A bank that extracts less than 90 % of its plate stops the study,
+because that means a wrong map of its ports.
 
 Capacitance to a net inside a cell, which no balun node takes, is left out
 and given in the totals. In an rppd cell that net is the resistor body,
@@ -62,18 +70,35 @@ exit status 1, before anything is printed. A plate ratio outside 0.75 to
 
 ## 4 Plate comparison
 
-The cap_bank demo does not meet the plate ratio, and the plate figure alone
-does. The figures below come from the study run on the netlist committed
-with this page.
+The plate figure is compared on the single-group demo bank, which is drawn
+as the balun's capacitors are. The figures below come from run M of the
+study Balun sizing, at commit 6eb9dd2.
 
-| cell                       | MINUS to VSS, extracted | plate_ff times units | ratio |
-|----------------------------|-------------------------|----------------------|-------|
-| cap_bank, 5 units of 10 um | 146.08 fF               | 10.61 fF             | 13.76 |
-| one 10 um unit alone       | 2.38 fF                 | 2.12 fF              | 1.12  |
+| cell                          | MINUS to VSS, extracted | plate_ff times units | ratio |
+|-------------------------------|-------------------------|----------------------|-------|
+| cap_bank_3p, 4 units of 22.3 um | 33.21 fF              | 26.02 fF             | 1.28  |
+| one 22.3 um unit alone        | 7.06 fF                 | 6.51 fF              | 1.08  |
 
 The lone unit confirms the area and edge figures of plate_ff and its
-enclosure. The bank's MINUS net also carries its Metal4 buses and Metal5
-stubs and spine, which run beside the VSS buses of the dummy ring in every
-channel, and these hold most of its capacitance to VSS. The bank's bottom
-plate node therefore needs the bank's own extraction, not plate_ff, once the
-balun's banks are drawn.
+enclosure. The bank's MINUS net also carries its Metal4 buses and the Metal5
+stubs and spine, which account for the rest. Those are the bank's own metal,
+and the bank tables of the budget file hold them for each capacitor.
+
+The 1:4 demo, cap_bank, is not used for the comparison. Its MINUS buses run
+beside the VSS buses of the dummy ring in every channel, and an earlier run
+of this study at commit 39b7582 extracted 146.08 fF from its MINUS net to VSS
+against 10.61 fF of plate, a ratio of 13.76. A bank with a dummy ring is
+therefore no choice for a capacitor whose bottom plate sits on a signal node.
+
+## 5 Findings
+
+Section 1.5 of the Sunweave architecture counts about 0.1 fF per um of M1's
+width between S1 and N1. The run at commit 39b7582 gave 21.48 fF for 210 um
+in 42 fingers, the same 0.10 fF/um. A bank's top plate wiring is larger than
+the plan allowed for. In the run at commit 9fe450c, four units of 25.77 um
+put 20.79 fF from PLUS to VSS and 11.33 fF from PLUS to MINUS beside their
+plate, and the output blocks in 13 units of 22.59 um put 112.65 fF on the
+port and 90.55 fF beyond the plate on DP. In run M, one unit of 51.59 um puts
+11.55 fF and 5.44 fF. These figures moved the
+design point of the budget run towards large units (study Balun sizing,
+section 4).
