@@ -196,14 +196,17 @@ rppd resistor, and for VB2 a long-channel diode as well, in place of the
 node that each holds. The M6 and M8 replica is four single fingers of their
 finger width, whose common drain sits one rppd level shift above their gate,
 near the output level. The pair is balun_pair, a diff_pair of 128 um a side,
-and the tail is emitter_tail with 2 pF on its base line. Sizes and the
-attempts that led to them are given in the study Balun sizing.
+and the tail is emitter_tail with 2 pF on its base line. Every coupler has
+its bottom plate (MINUS, Metal5) on the less sensitive of its two nodes, and
+CIN has its plate on RFIN. Sizes and the attempts that led to them, with and
+without the floorplan's parasitic budgets, are given in the study Balun
+sizing.
 
 The ports of the balun are listed below.
 
 | port  | function |
 |-------|----------|
-| RFIN  | input, 50 ohm, through 15 pF |
+| RFIN  | input, 50 ohm, through 22.5 pF |
 | OUTP  | non-inverted output through 10 pF, collecting M9 and M6 |
 | OUTN  | inverted output through 10 pF, collecting M7 and M8 |
 | IBIAS | 50 uA reference current into the pin |
@@ -301,7 +304,7 @@ the gate line, and the probe's w, l and ng must follow the mirror unit of the
 demo. The mismatch check refuses that gm/Id when the probe's current differs
 from the reference unit's by more than 1 %.
 
-Seven studies stand beside the sign-off, and none runs in CI. The Mirror
+Nine studies stand beside the sign-off, and none runs in CI. The Mirror
 matching study records the sizings tried for the demo mirror. The study
 Emitter array arrangements and the balun tail records the arrangements tried
 for the demo array, the balun tail with its collector node capacitance, and
@@ -310,6 +313,14 @@ figures after extraction, and `python3 studies/sink_run.py` runs the sink
 bench, which signoff does not run because it holds no cell of the library.
 The study Balun sizing records the attempts made on the balun schematic, and
 `PYTHONPATH=. python3 studies/sizing.py` makes its figures with `signoff sim`.
+It also holds the budget run of the Sunweave architecture, section 1.5.
+`PYTHONPATH=. python3 studies/budgets.py` adds the route budgets, the device
+metal and the capacitor plates of balun/budgets.toml to a copy of the balun
+as capacitors, and runs the sparam, op and psrr benches with and without
+them. The study Device metal measures each signal device's own metal with
+`signoff extract` (`PYTHONPATH=. python3 studies/device_metal.py`), and its
+tables fill the budget file, which the node budget check of the layout will
+read as well.
 The study Balun supply rejection records the psrr figures and the attempts
 on the M2 gate line (`PYTHONPATH=. python3 studies/psrr.py`). The study
 Balun crossings runs the sparam and op benches on the schematic at the

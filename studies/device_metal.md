@@ -72,12 +72,12 @@ exit status 1, before anything is printed. A plate ratio outside 0.75 to
 
 The plate figure is compared on the single-group demo bank, which is drawn
 as the balun's capacitors are. The figures below come from run M of the
-study Balun sizing, at commit 6eb9dd2.
+study Balun sizing, at commit 16f03d0.
 
-| cell                          | MINUS to VSS, extracted | plate_ff times units | ratio |
-|-------------------------------|-------------------------|----------------------|-------|
-| cap_bank_3p, 4 units of 22.3 um | 33.21 fF              | 26.02 fF             | 1.28  |
-| one 22.3 um unit alone        | 7.06 fF                 | 6.51 fF              | 1.08  |
+| cell                            | MINUS to VSS, extracted | plate_ff times units | ratio |
+|---------------------------------|-------------------------|----------------------|-------|
+| cap_bank_3p, 4 units of 22.3 um | 33.21 fF                | 26.02 fF             | 1.28  |
+| one 22.3 um unit alone          | 7.06 fF                 | 6.51 fF              | 1.08  |
 
 The lone unit confirms the area and edge figures of plate_ff and its
 enclosure. The bank's MINUS net also carries its Metal4 buses and the Metal5
