@@ -28,10 +28,10 @@ HOT_LOW_FOLDER  = "fast_temp_85_vdd_1.14"
 # --------------------------------------------------------------------------
 
 # XMPQ sets the QREF current, and the tail carries 8 times that. The loads
-# scale with 1/I_tail from the committed 8.205 um at 32 fingers, so that the
+# scale with 1/I_tail from the committed 7.71 um at 34 fingers, so that the
 # M3 and M4 drains hold their DC level.
-COMMITTED_FINGERS = 32
-COMMITTED_LOAD_NM = 8205
+COMMITTED_FINGERS = 34
+COMMITTED_LOAD_NM = 7710
 FINGER_WIDTH_UM   = 4
 GRID_NM           = 5
 FINGERS           = sorted((*range(12, 73, 6), COMMITTED_FINGERS))

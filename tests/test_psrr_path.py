@@ -81,7 +81,7 @@ def test_estimate_just_past_or_inside_the_factor(tmp_path, kit_folder, limit_fac
 
 def test_passives_match_their_drawn_values(kit_folder):
     values = psrr_path.passives(NETLIST, kit_folder)
-    assert values["XRL1"] == pytest.approx(330, rel=0.02)
+    assert values["XRL1"] == pytest.approx(322, rel=0.02)
     assert values["XCC1"] == pytest.approx(4e-12, rel=0.02)
     assert values["XCOP"] == pytest.approx(10e-12, rel=0.02)
     assert values["sources"] == 4

@@ -54,24 +54,24 @@ def run_folder(tmp_path, source, corner="tt", place="tt"):
 def test_first_step_lines():
     assert study.step_lines(12) == {
         "XMPQ":  "XMPQ QREF GP VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12 m=1",
-        "XRLB3": "XRLB3 VDD D3 VSS rppd w=4u l=21.88u m=1 b=0",
-        "XRLB4": "XRLB4 VDD D4 VSS rppd w=4u l=21.88u m=1 b=0",
+        "XRLB3": "XRLB3 VDD D3 VSS rppd w=4u l=21.845u m=1 b=0",
+        "XRLB4": "XRLB4 VDD D4 VSS rppd w=4u l=21.845u m=1 b=0",
     }
 
 
 def test_last_step_lines():
     assert study.step_lines(72) == {
         "XMPQ":  "XMPQ QREF GP VDD VDD sg13_lv_pmos w=288u l=0.5u ng=72 m=1",
-        "XRLB3": "XRLB3 VDD D3 VSS rppd w=4u l=3.645u m=1 b=0",
-        "XRLB4": "XRLB4 VDD D4 VSS rppd w=4u l=3.645u m=1 b=0",
+        "XRLB3": "XRLB3 VDD D3 VSS rppd w=4u l=3.64u m=1 b=0",
+        "XRLB4": "XRLB4 VDD D4 VSS rppd w=4u l=3.64u m=1 b=0",
     }
 
 
 def test_steps_run_from_12_to_72_fingers_with_the_committed_point():
-    assert study.FINGERS == [12, 18, 24, 30, 32, 36, 42, 48, 54, 60, 66, 72]
+    assert study.FINGERS == [12, 18, 24, 30, 34, 36, 42, 48, 54, 60, 66, 72]
 
 
-@pytest.mark.parametrize("fingers, nanometres", [(18, 14585), (30, 8750), (42, 6250), (66, 3980)])
+@pytest.mark.parametrize("fingers, nanometres", [(18, 14565), (30, 8740), (42, 6240), (66, 3970)])
 def test_load_length_is_rounded_to_the_nearest_grid_point(fingers, nanometres):
     assert study.load_length_nm(fingers) == nanometres
 
@@ -80,7 +80,7 @@ def test_every_load_length_lies_on_the_grid_within_half_a_step():
     for fingers in study.FINGERS:
         length = study.load_length_nm(fingers)
         assert length % study.GRID_NM == 0
-        assert abs(length - 8205 * 32 / fingers) <= study.GRID_NM / 2
+        assert abs(length - 7710 * 34 / fingers) <= study.GRID_NM / 2
 
 
 def test_committed_step_keeps_the_committed_lines():

@@ -19,25 +19,29 @@ fast without mismatch samples. The runs are listed in section 6.
 The tail carries 8 times the QREF current, which the pmos XMPQ sets from the
 gate line GP. `PYTHONPATH=. python3 studies/tail_sweep.py` copies the
 committed project for each step, gives XMPQ fingers of 4/0.5 um, and scales
-RLB3 and RLB4 with 1/I_tail from the committed 4/8.205 um at 32 fingers, so
-that the M3 and M4 drains hold their DC level. Each load length is 8.205 um
-times 32 over the finger count, rounded to the 5 nm grid. The committed
-design runs as a step of its own. The steps are listed below.
+RLB3 and RLB4 with 1/I_tail from the committed loads, so that the M3 and M4
+drains hold their DC level. The committed design runs as a step of its own.
+At run T the committed design had 32 fingers and loads of 4/8.205 um, and
+each load length was 8.205 um times 32 over the finger count, rounded to the
+5 nm grid. The design point has since moved to 34 fingers with loads of
+4/7.71 um (study Balun sizing, section 7), and the script now scales from
+that point, so a new run would sweep around it. The steps of run T are
+listed below.
 
-| XMPQ fingers | XMPQ       | RLB3, RLB4               |
-|--------------|------------|--------------------------|
-| 12           | 48/0.5 um  | 4/21.88 um               |
-| 18           | 72/0.5 um  | 4/14.585 um              |
-| 24           | 96/0.5 um  | 4/10.94 um               |
-| 30           | 120/0.5 um | 4/8.75 um                |
-| 32           | 128/0.5 um | 4/8.205 um, as committed |
-| 36           | 144/0.5 um | 4/7.295 um               |
-| 42           | 168/0.5 um | 4/6.25 um                |
-| 48           | 192/0.5 um | 4/5.47 um                |
-| 54           | 216/0.5 um | 4/4.86 um                |
-| 60           | 240/0.5 um | 4/4.375 um               |
-| 66           | 264/0.5 um | 4/3.98 um                |
-| 72           | 288/0.5 um | 4/3.645 um               |
+| XMPQ fingers | XMPQ       | RLB3, RLB4                     |
+|--------------|------------|--------------------------------|
+| 12           | 48/0.5 um  | 4/21.88 um                     |
+| 18           | 72/0.5 um  | 4/14.585 um                    |
+| 24           | 96/0.5 um  | 4/10.94 um                     |
+| 30           | 120/0.5 um | 4/8.75 um                      |
+| 32           | 128/0.5 um | 4/8.205 um, committed at run T |
+| 36           | 144/0.5 um | 4/7.295 um                     |
+| 42           | 168/0.5 um | 4/6.25 um                      |
+| 48           | 192/0.5 um | 4/5.47 um                      |
+| 54           | 216/0.5 um | 4/4.86 um                      |
+| 60           | 240/0.5 um | 4/4.375 um                     |
+| 66           | 264/0.5 um | 4/3.98 um                      |
+| 72           | 288/0.5 um | 4/3.645 um                     |
 
 Each step runs `signoff sim -j 2 signoff/balun.toml sparam op --schematic
 --corner C --samples 0` at tt, slow and fast, two steps side by side. The
