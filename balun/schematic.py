@@ -158,14 +158,14 @@ capacitor("CBASE", *at(0, 3), "BASE", "VSS", "25.77u", "25.77u", 2)
 at = group("balun 2", 0, -1560)
 capacitor("CCA", *at(0, 4), "D3", "S7", "51.59u", "51.59u", 1)
 nmos("M7", *at(0, 0), "DN", "VB3", "S7", "VSS", "67.2u", "0.13u", 8)
-nmos("M7S", *at(0, 1), "S7", "GB", "VSS", "VSS", "35u", "0.5u", 5)
+nmos("M7S", *at(0, 1), "S7", "GB", "VSS", "VSS", "24u", "0.5u", 5)
 capacitor("CCB", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 4), "G6", "D3", "51.59u", "51.59u", 1)
 resistor("RB6", *at(2, 1), "G6", "VCS", "1u", "76u")
 for column, suffix in enumerate("ABCD"):
     nmos(f"M6{suffix}", *at(column, 2), "DP", "G6", "VSS", "VSS", "34u", "0.13u", 17)
 capacitor("CCC", *at(2 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "D4", "S9", "51.59u", "51.59u", 1)
 nmos("M9", *at(1, 0), "DP", "VB3", "S9", "VSS", "67.2u", "0.13u", 8)
-nmos("M9S", *at(1, 1), "S9", "GB", "VSS", "VSS", "35u", "0.5u", 5)
+nmos("M9S", *at(1, 1), "S9", "GB", "VSS", "VSS", "24u", "0.5u", 5)
 capacitor("CCD", *at(3 * CAPACITOR_OFFSET / COLUMN_PITCH, 4), "G8", "D4", "51.59u", "51.59u", 1)
 resistor("RB8", *at(3, 1), "G8", "VCS", "1u", "76u")
 for column, suffix in enumerate("ABCD"):
@@ -211,7 +211,7 @@ capacitor("CB3", *at(0.1, 3), "VB3", "VSS", "25.77u", "25.77u", 5)
 
 # M6 and M8 replica
 at = group("M6 and M8 replica", 2600, -560)
-pmos("MPR6", *at(0, 0), "D6R", "GP", "VDD", "VDD", "31.68u", "0.5u", 9)
+pmos("MPR6", *at(0, 0), "D6R", "GP", "VDD", "VDD", "35.2u", "0.5u", 10)
 for column in range(4):
     nmos(f"M6R{column + 1}", *at(column, 1), "D6R", "VCS", "VSS", "VSS", "2u", "0.13u", 1)
 resistor("RS6", *at(1.1, 0), "D6R", "VCS", "0.5u", "145.69u")
