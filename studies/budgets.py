@@ -77,6 +77,22 @@ UNTAILED = {
     "XRLB3": "XRLB3 VDD D3 VSS rppd w=4u l=8.205u m=1 b=0",
     "XRLB4": "XRLB4 VDD D4 VSS rppd w=4u l=8.205u m=1 b=0",
 }
+WIDE    = {
+    "XM7S":  "XM7S S7 GB VSS VSS sg13_lv_nmos w=35u l=0.5u ng=5 m=1",
+    "XM9S":  "XM9S S9 GB VSS VSS sg13_lv_nmos w=35u l=0.5u ng=5 m=1",
+    "XMPR6": "XMPR6 D6R GP VDD VDD sg13_lv_pmos w=31.68u l=0.5u ng=9 m=1",
+}
+
+
+def sinks(width, replica_width, replica_fingers):
+    """M7S and M9S at one width, and the M6 and M8 replica feed at one size."""
+    return {
+        "XM7S":  f"XM7S S7 GB VSS VSS sg13_lv_nmos w={width}u l=0.5u ng=5 m=1",
+        "XM9S":  f"XM9S S9 GB VSS VSS sg13_lv_nmos w={width}u l=0.5u ng=5 m=1",
+        "XMPR6": f"XMPR6 D6R GP VDD VDD sg13_lv_pmos w={replica_width}u l=0.5u ng={replica_fingers} m=1",
+    }
+
+
 RL1_315 = {"XRL1": "XRL1 VDD N1 VSS rppd w=4u l=4.596u m=1 b=0"}
 RL1_330 = {"XRL1": "XRL1 VDD N1 VSS rppd w=4u l=4.815u m=1 b=0"}
 THREE   = {"XCOP": "XCOP DP OUTP cap_cmim w=57.7u l=57.7u m=3",
@@ -84,16 +100,19 @@ THREE   = {"XCOP": "XCOP DP OUTP cap_cmim w=57.7u l=57.7u m=3",
 
 ATTEMPTS = [
     ("A", "before the move, CIN in two units with its plate on S1",
-     {**SMALL, **UNTAILED, **BEFORE}, (), {"XCIN": "S1"}),
+     {**WIDE, **SMALL, **UNTAILED, **BEFORE}, (), {"XCIN": "S1"}),
     ("B", "M1 current into M6 and M8, M1 narrower, gate resistors four times longer, CIN in three units "
-          "with its plate on RFIN", {**SMALL, **UNTAILED, **MOVED, **RL1_330}, (), {}),
-    ("C", "as B with RL1 at 315 ohm", {**SMALL, **UNTAILED, **MOVED, **RL1_315}, (), {}),
-    ("D", "as C with the couplers in one unit and the output blocks in two", {**LARGE, **UNTAILED, **MOVED, **RL1_315},
-     (), {}),
+          "with its plate on RFIN", {**WIDE, **SMALL, **UNTAILED, **MOVED, **RL1_330}, (), {}),
+    ("C", "as B with RL1 at 315 ohm", {**WIDE, **SMALL, **UNTAILED, **MOVED, **RL1_315}, (), {}),
+    ("D", "as C with the couplers in one unit and the output blocks in two",
+     {**WIDE, **LARGE, **UNTAILED, **MOVED, **RL1_315}, (), {}),
     ("E", "as D with the tail 6 % up and its loads 6 % down, M1 8 % down, RB3 and RB4 twice as long, and the "
-          "output blocks in three units", {**THREE, **RL1_315}, (), {}),
-    ("F", "as E with RL1 at 330 ohm", {**THREE, **RL1_330}, (), {}),
-    ("G", "as F with the output blocks in two units and RL1 at 322 ohm, as committed", {}, (), {}),
+          "output blocks in three units", {**WIDE, **THREE, **RL1_315}, (), {}),
+    ("F", "as E with RL1 at 330 ohm", {**WIDE, **THREE, **RL1_330}, (), {}),
+    ("G", "as F with the output blocks in two units and RL1 at 322 ohm", WIDE, (), {}),
+    ("H", "as G with M7S and M9S at 30 um and the M6 and M8 replica feed 6 % up", sinks(30, 33.44, 9), (), {}),
+    ("I", "as G with M7S and M9S at 26 um and the replica feed 9 % up", sinks(26, 34.56, 9), (), {}),
+    ("J", "as G with M7S and M9S at 24 um and the replica feed in 10 fingers, as committed", {}, (), {}),
 ]
 
 # --------------------------------------------------------------------------

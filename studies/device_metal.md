@@ -72,7 +72,7 @@ exit status 1, before anything is printed. A plate ratio outside 0.75 to
 
 The plate figure is compared on the single-group demo bank, which is drawn
 as the balun's capacitors are. The figures below come from run M of the
-study Balun sizing, at commit 16f03d0.
+study Balun sizing, at commit 0f03cef.
 
 | cell                            | MINUS to VSS, extracted | plate_ff times units | ratio |
 |---------------------------------|-------------------------|----------------------|-------|
