@@ -106,12 +106,14 @@ ATTEMPTS = [
     ("C", "as B with RL1 at 315 ohm", {**WIDE, **SMALL, **UNTAILED, **MOVED, **RL1_315}, (), {}),
     ("D", "as C with the couplers in one unit and the output blocks in two",
      {**WIDE, **LARGE, **UNTAILED, **MOVED, **RL1_315}, (), {}),
-    ("E", "as D with the tail 6 % up and its loads 6 % down, M1 8 % down, RB3 and RB4 twice as long, and the "
+    ("E", "as D with the tail 6 % up and its loads 6 % down, M2 8 % down, RB3 and RB4 twice as long, and the "
           "output blocks in three units", {**WIDE, **THREE, **RL1_315}, (), {}),
     ("F", "as E with RL1 at 330 ohm", {**WIDE, **THREE, **RL1_330}, (), {}),
     ("G", "as F with the output blocks in two units and RL1 at 322 ohm", WIDE, (), {}),
     ("H", "as G with M7S and M9S at 30 um and the M6 and M8 replica feed 6 % up", sinks(30, 33.44, 9), (), {}),
     ("I", "as G with M7S and M9S at 26 um and the replica feed 9 % up", sinks(26, 34.56, 9), (), {}),
+    ("P", "as J with CIN turned, its plate on S1", {"XCIN": "XCIN RFIN S1 cap_cmim w=70.66u l=70.66u m=3"}, (),
+     {"XCIN": "S1"}),
     ("J", "as G with M7S and M9S at 24 um and the replica feed in 10 fingers, as committed", {}, (), {}),
 ]
 

@@ -99,6 +99,5 @@ the plan allowed for. In the run at commit 9fe450c, four units of 25.77 um
 put 20.79 fF from PLUS to VSS and 11.33 fF from PLUS to MINUS beside their
 plate, and the output blocks in 13 units of 22.59 um put 112.65 fF on the
 port and 90.55 fF beyond the plate on DP. In run M, one unit of 51.59 um puts
-11.55 fF and 5.44 fF. These figures moved the
-design point of the budget run towards large units (study Balun sizing,
-section 4).
+11.55 fF and 5.44 fF. These figures moved the design point of the budget run
+towards large units (study Balun sizing, section 5).

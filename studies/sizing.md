@@ -13,7 +13,9 @@ leave room for both. The worst sample of S21 and S31 must reach -1.3 dB or
 better at slow and at ff, 85 C, 1.14 V, and the supply current must stay
 under 5.7 mA in every sample at fast and at ff, 85 C, 1.26 V. This study
 records the attempts made on the schematic with the real bias chain, and the
-spread that remains in the M6 and M8 bias. The runs are listed in section 6.
+spread that remains in the M6 and M8 bias, and the move of the design point
+for the floorplan's parasitic budgets (section 4). The runs are listed in
+section 7.
 
 ## 2 Attempts
 
@@ -74,53 +76,11 @@ the worst gain error from 0.45 to 0.39 dB. Attempt 4 meets both targets on
 the schematic with -0.95 dB at slow, 1.31 dB at the hot low crossing and
 5.68 mA at ff, 85 C, 1.26 V, 0.02 mA inside the supply target.
 
-The committed design is attempt 4 with the M2 gate line filtered by RM2 and
-CM2, which came after run S for the supply rejection row. The study Balun
+The design point before the budget run was attempt 4 with the M2 gate line
+filtered by RM2 and CM2, which came after run S for the supply rejection
+row. The study Balun
 supply rejection gives its attempts. With the filter the worst of 30 samples
 at slow is -0.46 dB, the hot low crossing 1.39 dB and ff, 85 C, 1.26 V
-5.66 mA, in run B2 of section 6.
+5.66 mA, in run B2 of section 7.
 
-## 4 Design point
-
-The committed sizes are listed below. Widths are totals over fingers.
-
-| device | size | current at tt |
-|--------|------|---------------|
-| M1 | 210/0.13 um, 42 fingers | 1.29 mA |
-| M2 | 182/0.5 um, 26 fingers | 1.29 mA |
-| M3, M4 | balun_pair, 128/0.13 um a side, 32 fingers | 0.66 mA each |
-| Q5, QREF | emitter_tail, 1:8 at 50 mV | 1.33 mA in all |
-| M7, M9 | 67.2/0.13 um, 8 fingers | 0.25 mA each |
-| M7S, M9S | 35/0.5 um, 5 fingers | 0.25 mA each |
-| M6, M8 | four instances of 34/0.13 um, 17 fingers each | 0.63 mA each |
-| RM2 | rppd 0.5/145.69 um, 74 kohm, M2 gate filter | |
-| CM2 | 2 units of 25.765 um, 2 pF, M2 gate filter | |
-| RL1 | rppd 4/4.815 um, 330 ohm | |
-| RLB3, RLB4 | rppd 4/8.205 um, 550 ohm | |
-| RLP, RLN | rppd 4/6.57 um, 444 ohm | |
-| CIN | 20 cap_cmim units of 22.305 um, 15 pF | |
-| CB1, COP, CON | 13 units of 22.59 um, 10 pF | |
-| CC1, CB4, CCA, CCB, CCC, CCD | 4 units of 25.765 um, 4 pF | |
-| CBASE | 2 units of 25.765 um, 2 pF | |
-
-The bias chain draws 0.40 mA at tt with IBIAS, of the 4.78 mA in all. The VB1, VB2 and VB3 replicas
-and their pmos feeds run at 8 uA each, and the M6 and M8 replica at 36 uA in
-four fingers with 4 uA in its level shift.
-
-## 5 Open points
-
-QREF's Vce is 0.364 V at slow, below the 0.4 V from which the kit's npn13G2
-model is fitted (pending row sunweave:qref_vce). The mirror's output device
-keeps only 3.8 mV above Vdsat at slow. Every figure here is from the
-schematic, and the extracted runs wait for the layout.
-
-## 6 Runs
-
-The runs behind the figures are listed below. Each started from the
-repository's root after `make all`.
-
-| run | command | commit |
-|-----|---------|--------|
-| S   | `PYTHONPATH=. python3 studies/sizing.py --jobs 2`, which copies the committed project for each attempt into build/study/sizing, edits its balun netlist and runs `signoff sim signoff/balun.toml` on the sparam and op benches | 5aa2da0 |
-| B   | `signoff run signoff/balun.toml` | 5aa2da0 |
-| B2  | `signoff run signoff/balun.toml` | 080cacb |
+@@NEW@@

@@ -24,7 +24,7 @@ drains hold their DC level. The committed design runs as a step of its own.
 At run T the committed design had 32 fingers and loads of 4/8.205 um, and
 each load length was 8.205 um times 32 over the finger count, rounded to the
 5 nm grid. The design point has since moved to 34 fingers with loads of
-4/7.71 um (study Balun sizing, section 7), and the script now scales from
+4/7.71 um (study Balun sizing, section 6), and the script now scales from
 that point, so a new run would sweep around it. The steps of run T are
 listed below.
 
