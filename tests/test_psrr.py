@@ -88,8 +88,8 @@ def test_divider_gives_the_hand_figures(tmp_path):
 
 def test_committed_tt_run_gives_its_figures():
     figures = psrr.rejection(CASES / "psrr_tt")
-    assert figures["psrr_db"] == pytest.approx(36.156, abs=1e-3)
-    assert figures["sink_sensitivity_pct_per_v"] == pytest.approx(7.7298, abs=1e-3)
+    assert figures["psrr_db"] == pytest.approx(35.637, abs=1e-3)
+    assert figures["sink_sensitivity_pct_per_v"] == pytest.approx(7.8058, abs=1e-3)
 
 
 # --------------------------------------------------------------------------

@@ -344,28 +344,33 @@ and draws studies/tail_sweep.svg with matplotlib, which
 layout is not drawn yet. Every row therefore fails with the note that no
 layout exists and stands open in signoff/pending, and its item
 ROW/schematic holds the schematic to the limit. The run ends SIGNOFF OPEN.
-The schematic figures of that run at commit 080cacb are listed below, each
-the worst over the corners and samples that its row names.
+The schematic figures of that run at commit 2aed865 (run B3 of the study
+Balun sizing) are listed below, each the worst over the corners and samples
+that its row names.
 
 | row                     | where                         | schematic | limit |
 |-------------------------|-------------------------------|-----------|-------|
-| phase_error             | 30 samples at tt              | 1.52 deg  | at most 6 deg |
-| gain_error              | 30 samples at tt              | 0.206 dB  | at most 0.8 dB |
-| gain_p, gain_n          | tt, slow, fast                | 0.315, 0.257 dB at slow | at least -3 dB |
-| s11                     | tt, slow, fast                | -12.5 dB at slow | at most -10 dB |
-| supply_current          | tt, slow, fast                | 5.30 mA at fast | at most 6 mA |
-| psrr                    | 30 samples at tt              | 42.3 dB   | at least 25 dB |
-| gain_p_mismatch, gain_n_mismatch | 30 samples at slow   | -0.464, -0.462 dB | at least -3 dB |
-| supply_current_mismatch | 30 samples at fast            | 5.58 mA   | at most 6 mA |
-| gain_p_hot_low, gain_n_hot_low | 30 samples at ff, 85 C, 1.14 V | 1.39, 1.47 dB | at least -3 dB |
-| s11_hot_low             | ff, 85 C, 1.14 V              | -11.8 dB  | at most -10 dB |
-| supply_current_hot      | 30 samples at ff, 85 C, 1.26 V | 5.66 mA  | at most 6 mA |
-| tail_vce                | 30 samples at tt, slow, fast  | 0.440 V at slow | at least 0.4 V |
-| tail_vce_hot_low        | 30 samples at ff, 85 C, 1.14 V | 0.440 V  | at least 0.4 V |
-| headroom                | tt, slow, fast                | 3.8 mV at slow | at least 0 V |
-| headroom_hot_low        | ff, 85 C, 1.14 V              | 9.3 mV    | at least 0 V |
-| psrr_corners            | tt, slow, fast                | 37.8 dB at fast | at least 25 dB |
-| psrr_sweep, stretch     | tt, slow, fast                | 10.5 dB at fast | at least 25 dB, missed |
+| phase_error             | 30 samples at tt              | 2.21 deg  | at most 6 deg |
+| gain_error              | 30 samples at tt              | 0.263 dB  | at most 0.8 dB |
+| gain_p, gain_n          | tt, slow, fast                | 2.02, 1.91 dB at slow | at least -3 dB |
+| s11                     | tt, slow, fast                | -12.1 dB at slow | at most -10 dB |
+| supply_current          | tt, slow, fast                | 5.26 mA at fast | at most 6 mA |
+| psrr                    | 30 samples at tt              | 34.6 dB   | at least 25 dB |
+| gain_p_mismatch, gain_n_mismatch | 30 samples at slow   | 1.26, 1.24 dB | at least -3 dB |
+| supply_current_mismatch | 30 samples at fast            | 5.54 mA   | at most 6 mA |
+| gain_p_hot_low, gain_n_hot_low | 30 samples at ff, 85 C, 1.14 V | 3.44, 3.46 dB | at least -3 dB |
+| s11_hot_low             | ff, 85 C, 1.14 V              | -12.2 dB  | at most -10 dB |
+| supply_current_hot      | 30 samples at ff, 85 C, 1.26 V | 5.64 mA  | at most 6 mA |
+| tail_vce                | 30 samples at tt, slow, fast  | 0.434 V at slow | at least 0.4 V |
+| tail_vce_hot_low        | 30 samples at ff, 85 C, 1.14 V | 0.433 V  | at least 0.4 V |
+| headroom                | tt, slow, fast                | 56.3 mV at slow | at least 0 V |
+| headroom_hot_low        | ff, 85 C, 1.14 V              | 9.5 mV    | at least 0 V |
+| psrr_corners            | tt, slow, fast                | 30.7 dB at fast | at least 25 dB |
+| psrr_sweep, stretch     | tt, slow, fast                | 11.1 dB at fast | at least 25 dB, missed |
+
+With the floorplan's parasitic budgets added as capacitors, the worst slow
+sample of S21 and S31 is -1.83 dB and S11 -11.05 dB (run U of the study
+Balun sizing).
 
 tail_vce, tail_vce_hot_low, headroom, headroom_hot_low, psrr_corners and
 psrr_sweep are the project's own rows. tail_vce holds the tail window's
@@ -374,8 +379,9 @@ headroom holds Vds above Vdsat for every stacked device of the signal path,
 the QREF feeder and the mirror. The specification's psrr row takes its
 samples at tt only, so psrr_corners holds the same figure at each corner.
 The stretch row psrr_sweep holds the least figure over 1 to 100 MHz to the
-same 25 dB and misses it near 100 MHz (pending row sunweave:psrr_sweep). The least headroom at slow is that of the
-mirror's output device, and at the hot low crossing that of M3.
+same 25 dB and misses it near 100 MHz (pending row sunweave:psrr_sweep).
+The least headroom at slow is that of the mirror's output device, and at the
+hot low crossing that of M3.
 
 The sparam bench's post script, `python3 -m sunweave.checks.sparam`, reads the
 wrdata file of the bench, writes the 3-port Touchstone file balun.s3p beside
@@ -406,7 +412,7 @@ Four hand checks run on every pass of these scripts, in the unit tests or in
 | tests/test_sparam.py, ideal three-port | the post script's figures of a three-port whose port 1 reaches a centre node through 10 ohm, with 100 ohm from that node to VSS, a 50 ohm arm from it to port 2 and a 50 ohm arm to port 3 from a gain of -1 on it, against S11 = 1/11, S21 = 5/11 and S31 = -5/11, that is -20.83, -6.85 and -6.85 dB with no gain or phase error | 0.01 dB, 0.01 deg |
 | sunweave.checks.op, every op run | supply_ma against IBIAS plus the 27 branch currents that leave VDD (M1, M6, M8, M7, M9, the eight pmos sources and the eight tail collectors) | 1 % |
 | tests/test_psrr.py, resistive divider | the psrr post script's figures of a divider that halves the supply to OUTP and, with a capacitor at 100 MHz across its upper arm, to OUTN, against 32.05 dB at 10 MHz, 13.01 dB at 100 MHz as the least point, and 83.33 %/V for a 12 kohm sink on 1.2 V | 1e-4 dB |
-| `python3 -m sunweave.checks.psrr_path` | psrr_db at tt, 44.24 dB, against the M2 sink ripple carried through RL1, the couplers, the pair, M6 and M8 and the output DC blocks, 41.19 dB, with the kit's typical R and C at the drawn sizes | a factor of 2 in voltage |
+| `python3 -m sunweave.checks.psrr_path` | psrr_db at tt, 35.64 dB in the case tests/cases/psrr_tt, against the M2 sink ripple carried through RL1, the couplers, the pair, M6 and M8 and the output DC blocks, 33.45 dB, with the kit's typical R and C at the drawn sizes | a factor of 2 in voltage |
 
 ## 3 Use
 
