@@ -170,13 +170,16 @@ def run_attempts(argv, prog, description, attempts, measure, title):
     if work.exists():
         print(f"error: {work} exists; remove it first, so that no result of an earlier commit is read", file=sys.stderr)
         return None
+
+    # Name the commit before the attempts run. Each copy is archived from
+    # HEAD when its attempt starts, so commit nothing until the run ends.
+    commit = run("git rev-parse --short HEAD", ROOT).strip()
     try:
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             results = list(pool.map(lambda attempt: measure(*attempt, work), attempts))
     except (CheckError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return None
-    commit = run("git rev-parse --short HEAD", ROOT).strip()
     print(f"{title} of commit {commit}, on the schematic")
     print()
     named = {}
