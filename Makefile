@@ -129,6 +129,16 @@ update-netlists: $(NETLISTS)
 	for ring in $(RINGS); do cp build/netlists/$$ring.spice cells/guard_ring/$$ring.spice; done
 
 # --------------------------------------------------------------------------
+# Balun floorplan
+# --------------------------------------------------------------------------
+
+# One run draws the picture and the table, so the rule has grouped targets.
+build/reports/floorplan.svg build/reports/placement.md &: build/gds/balun.gds balun/floorplan.py $(SOURCES) \
+                                                        sunweave/checks/figures.py
+	@mkdir -p $(@D)
+	$(PYTHON) balun/floorplan.py $< --svg build/reports/floorplan.svg --table build/reports/placement.md
+
+# --------------------------------------------------------------------------
 # Benches
 # --------------------------------------------------------------------------
 
