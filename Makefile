@@ -27,7 +27,7 @@ BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/em
             build/benches/psrr.spice
 REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt \
             build/reports/string_check.txt build/reports/bank_check.txt build/reports/mismatch_check.txt \
-            build/reports/ring_nets.txt build/reports/psrr_check.txt
+            build/reports/ring_nets.txt build/reports/psrr_check.txt build/reports/node_check.txt
 
 SOURCES  := $(wildcard sunweave/*.py sunweave/primitives/*.py)
 
@@ -218,6 +218,14 @@ build/reports/psrr_check.txt:
 	@mkdir -p $(@D)
 	$(PYTHON) -m sunweave.checks.psrr_path build/signoff/balun/spec/psrr/tt balun/balun.spice \
 	  cells/diff_pair/balun_pair.spice --kit $(PDK_ROOT)/$(KIT) > $@.partial \
+	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
+
+# The node check reads the balun's extracted netlist and area of the last
+# sign-off run, the budget file and the committed schematic.
+build/reports/node_check.txt:
+	@mkdir -p $(@D)
+	$(PYTHON) -m sunweave.checks.nodes build/signoff/balun/netlists/balun.spice --budgets balun/budgets.toml \
+	  --schematic balun/balun.spice --report build/signoff/balun/report.json > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
 clean:

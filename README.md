@@ -414,6 +414,32 @@ Four hand checks run on every pass of these scripts, in the unit tests or in
 | tests/test_psrr.py, resistive divider | the psrr post script's figures of a divider that halves the supply to OUTP and, with a capacitor at 100 MHz across its upper arm, to OUTN, against 32.05 dB at 10 MHz, 13.01 dB at 100 MHz as the least point, and 83.33 %/V for a 12 kohm sink on 1.2 V | 1e-4 dB |
 | `python3 -m sunweave.checks.psrr_path` | psrr_db at tt, 35.64 dB in the case tests/cases/psrr_tt, against the M2 sink ripple carried through RL1, the couplers, the pair, M6 and M8 and the output DC blocks, 33.45 dB, with the kit's typical R and C at the drawn sizes | a factor of 2 in voltage |
 
+### 2.2 Balun node check
+
+The node check, `python3 -m sunweave.checks.nodes`, compares the balun's
+extracted netlist with the parasitic budgets of the Sunweave architecture,
+section 1.5. `make reports` runs it on build/signoff/balun/netlists/balun.spice,
+the flat netlist that `signoff run signoff/balun.toml` extracts with Magic,
+together with balun/budgets.toml, the committed schematic balun/balun.spice
+and the figure balun.area_um2 of that run's report.json, and writes
+build/reports/node_check.txt. Until a sign-off run has extracted the balun's
+layout, the rule stops with an error, because that run's files are missing.
+
+The three comparisons are listed below.
+
+| comparison | extracted figure | reference | verdict |
+|------------|------------------|-----------|---------|
+| node budget | capacitance of each node of the budget file's routes, the sum of every wiring capacitor with one end on the node, coupling included | the node's route budget, a shared budget split equally, with its devices' own metal of the [[metal]] tables and the Metal5 plates that sit on it | a node over its sum is listed with the excess in fF and does not fail |
+| pair symmetry | DP against DN, and D3 against D4 | the smaller of the two | fails beyond 10 % |
+| MIM area | w times l times m of every cap_cmim, also given as a share of the block area | the same area from the schematic's unit counts and sizes | fails beyond 1 % |
+
+The check stops with a one-line error and writes no report when a file is
+missing or garbled, when a line of the extracted netlist cannot be read,
+when a node of the routes or the pairs is missing or carries no wiring
+capacitor, and when the block area is missing. It refuses every resistor
+other than Magic's Rfloat ties, because an extraction with wiring resistance
+splits each net into pieces.
+
 ## 3 Use
 
 Two commands build and check the project from the repository's root.
