@@ -14,13 +14,13 @@ export PYTHONPATH         := $(CURDIR)
 export KLAYOUT_PYTHONPATH := $(CURDIR)
 export KLAYOUT_PATH       := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
-CELLS    := diff_pair cascode_mirror emitter_array resistor_string cap_bank
+CELLS    := diff_pair cascode_mirror emitter_array resistor_string cap_bank device_group
 RINGS    := substrate_ring nwell_ring
 LAYOUTS  := $(CELLS:%=build/gds/%.gds) build/gds/cap_bank_3p.gds build/gds/emitter_tail.gds \
-            $(RINGS:%=build/gds/%.gds)
+            build/gds/device_group_pmos.gds $(RINGS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice build/netlists/emitter_tail.spice \
             build/netlists/balun_pair.spice build/netlists/balun_mirror.spice build/netlists/balun.spice \
-            $(RINGS:%=build/netlists/%.spice)
+            build/netlists/device_group_pmos.spice $(RINGS:%=build/netlists/%.spice)
 BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/emitters.spice \
             build/benches/emitters_plain.spice build/benches/string.spice build/benches/bank.spice \
             build/benches/tail.spice build/benches/sink.spice build/benches/sparam.spice build/benches/op.spice \
@@ -78,6 +78,16 @@ build/netlists/emitter_tail.spice: cells/emitter_array/netlist.py cells/emitter_
 	@mkdir -p $(@D)
 	$(PYTHON) cells/emitter_array/netlist.py cells/emitter_array/tail.toml $@
 
+# The pmos group is a second demo of device_group in the same way.
+build/gds/device_group_pmos.gds: cells/device_group/layout.py cells/device_group/pmos.toml $(SOURCES)
+	@mkdir -p $(@D) build/tmp/device_group_pmos
+	TMPDIR=$(CURDIR)/build/tmp/device_group_pmos $(KLAYOUT) -zz -rd kit=$(KIT) -rd demo=cells/device_group/pmos.toml \
+	  -rd output=$@ -r cells/device_group/layout.py
+
+build/netlists/device_group_pmos.spice: cells/device_group/netlist.py cells/device_group/pmos.toml $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) cells/device_group/netlist.py cells/device_group/pmos.toml $@
+
 # The balun's pair and bias mirror are two more demos of diff_pair and
 # cascode_mirror. Only their netlists are built.
 build/netlists/balun_pair.spice: cells/diff_pair/netlist.py cells/diff_pair/balun_pair.toml $(SOURCES)
@@ -123,6 +133,7 @@ update-netlists: $(NETLISTS)
 	for cell in $(CELLS); do cp build/netlists/$$cell.spice cells/$$cell/$$cell.spice; done
 	cp build/netlists/cap_bank_3p.spice cells/cap_bank/cap_bank_3p.spice
 	cp build/netlists/emitter_tail.spice cells/emitter_array/emitter_tail.spice
+	cp build/netlists/device_group_pmos.spice cells/device_group/device_group_pmos.spice
 	cp build/netlists/balun_pair.spice cells/diff_pair/balun_pair.spice
 	cp build/netlists/balun_mirror.spice cells/cascode_mirror/balun_mirror.spice
 	cp build/netlists/balun.spice balun/balun.spice

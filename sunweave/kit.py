@@ -18,6 +18,9 @@ LAYER_MAP      = "libs.tech/klayout/tech/sg13g2.lyp"
 RULE_TABLE     = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 KLAYOUT_FOLDER = "libs.tech/klayout"
 
+# Length suffixes of the rule table in um
+LENGTH_UNITS = {"n": 1e-3, "u": 1.0, "m": 1e3}
+
 
 class KitError(RuntimeError):
     pass
@@ -104,14 +107,21 @@ class Kit:
         return float(value)
 
     def length(self, key):
-        """A device limit in um from a string of the rule table such as '0.13u'."""
+        """A device limit in um from a string of the rule table such as '0.13u' or '1m'."""
         value = self.rules.get(key)
-        if not isinstance(value, str) or not value.endswith("u"):
+        if not isinstance(value, str) or value[-1:] not in LENGTH_UNITS:
             raise KitError(f"rule {key} is not a length such as '0.13u' in the kit's rule table: {value!r}")
         try:
-            return float(value[:-1])
+            return float(value[:-1]) * LENGTH_UNITS[value[-1]]
         except ValueError:
             raise KitError(f"rule {key} is not a length such as '0.13u' in the kit's rule table: {value!r}") from None
+
+    def count(self, key):
+        """A whole-number limit of the rule table, which gives some as numbers and some as strings."""
+        value = self.rules.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, str)) or not str(value).strip().isdigit():
+            raise KitError(f"rule {key} is not a whole number in the kit's rule table: {value!r}")
+        return int(value)
 
     # ----------------------------------------------------------------------
     # Libraries

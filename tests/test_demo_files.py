@@ -51,6 +51,13 @@ BAD_FILES = {
         ("bank_no_groups.toml",      "give no groups"),
         ("bank_twice.toml",          "cannot be read: Cannot overwrite a value (at line 9"),
     ],
+    "device_group": [
+        ("group_garbled.toml",       "device M7: w must be a length"),
+        ("group_truncated.toml",     "cannot be read"),
+        ("group_unknown_key.toml",   "give no ring_gap and hold unknown keys: ring_gapp"),
+        ("group_no_device.toml",     "give no device"),
+        ("group_twice.toml",         "cannot be read: Cannot overwrite a value (at line 15"),
+    ],
     "guard_ring": [
         ("ring_garbled.toml",        "opening_w must be a length"),
         ("ring_truncated.toml",      "cannot be read"),

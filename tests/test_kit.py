@@ -25,10 +25,16 @@ def test_rules_come_from_the_rule_table(kit):
     assert kit.rule("M1_b") == pytest.approx(0.18)
     assert kit.rule("grid") == pytest.approx(0.005)
     assert kit.length("nmos_minL") == pytest.approx(0.13)
+    assert kit.length("rppd_maxL") == pytest.approx(1000)
+    assert kit.count("nmos_maxNG") == 100 and kit.count("pmos_maxNG") == 100
     with pytest.raises(KitError, match="not in the kit's rule table"):
         kit.rule("M1_zz")
     with pytest.raises(KitError, match="not a number"):
         kit.rule("techName")
+    with pytest.raises(KitError, match="not a length such as '0.13u'"):
+        kit.length("grid")
+    with pytest.raises(KitError, match="not a whole number"):
+        kit.count("nmos_minL")
 
 
 def test_unknown_kit_fails():

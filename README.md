@@ -30,6 +30,7 @@ The primitives built so far are listed below.
 | resistor_string | segment w and l, segments, taps, parallel, dummies | 4-tap divider across the supply, 8 segments of 2/8 um, one dummy at each row end |
 | cap_bank   | unit w and l, groups, dummies          | 1:4 bank of 10/10 um units with one ring of dummies, and cap_bank_3p, one group of four 22.3/22.3 um units |
 | guard_ring | kind (ptap or ntap), width, gap, net   | the ring around every demo instance, and two ring cells, substrate_ring and nwell_ring |
+| device_group | devices (kind, w, l, fingers, nets, flip), well | M7, M7S and RB6 of the balun, and device_group_pmos, three pmos copies of the bias chain |
 
 ### 1.1 diff_pair
 
@@ -180,7 +181,61 @@ kit's cmim minimum or off the 5 nm grid, a unit above the kit's largest MIM
 area, and a group name that is no port name or clashes with MINUS or VSS are
 refused with a one-line error.
 
-### 1.7 Balun
+### 1.7 device_group
+
+The group is one row of the kit's nmos, pmos and rppd PCells in the order
+given, for the balun's plain transistors and resistors that no matched
+primitive holds. The bottoms of all diffusions and resistor bodies lie on one
+line, and each device sits at the least spacing that the kit's rules allow
+from its left neighbour. A group holds nmos and rppd devices inside a
+substrate ring on VSS, or pmos devices alone inside an n-well ring on the
+well net given, with a substrate ring around the well. The group has no
+xschem symbol, because its ports follow its devices.
+
+Every terminal ends on a labelled Metal2 pin, and nothing above Metal2 is
+drawn, so that the cell that holds the group can route over it on Metal3 and
+Metal4. The pins of the MOS devices lie on three rows that every MOS device
+of the group shares. They are listed below.
+
+| row   | net                          | place |
+|-------|------------------------------|-------|
+| lower | source, or drain if flipped  | across the diffusions near their bottom |
+| upper | drain, or source if flipped  | across the diffusions above the lower row, or above a diffusion too narrow to hold both rows |
+| gate  | gate                         | above the tallest diffusion of the group |
+
+Where the narrowest finger of the group is at least 1.8 um wide, each source
+and drain row takes 0.3 of that finger, at most 1 um, with equal gaps below,
+between and above the rows. Narrower fingers get rows of 0.315 um, the lower
+one at the bottom of the diffusions, and a strip that ends short of its row
+is carried on to it in Metal1. The gate row is 0.4 um high. Each gate has a
+poly bar with contacts just above its own diffusion, and Metal1 from there
+up to the gate row. An rppd has a Metal2 pad over each head, with its first
+net on the upper head and its second on the lower.
+
+Neighbours that have one net on one row at the same height share one pin,
+which joins their buses. Every other terminal keeps a pin of its own, even
+where another pin carries the same net, and the cell that holds the group
+joins them. The two demo cells are listed below.
+
+| cell              | devices                                              | ports |
+|-------------------|------------------------------------------------------|-------|
+| device_group      | M7, 67.2/0.13 um in 8 fingers; M7S, 24/0.5 um in 5 fingers, flipped; RB6, rppd of 1/76 um | DN VB3 S7 GB G6 VCS VSS |
+| device_group_pmos | MP0 and MPB, 40/0.5 um in 10 fingers; MPR1, 6.4/0.5 um in 2 fingers; well VDD | GP GB VB1 VDD VSS |
+
+The ports are the nets in the order in which the devices first name them,
+then the well net of a pmos group, then VSS. The netlist types each device
+as the balun schematic does, with its bulk on the well net or VSS and m=1.
+
+A group of no device, a kind other than nmos, pmos and rppd, a device name
+given twice, a name or net that is no SPICE name or differs from another in
+case only, a w, l, finger width or finger count outside the kit's limits or
+off the 5 nm grid, an rppd with more than one finger, with a flip or with
+other than two nets, a MOS device with other than three nets, pmos beside
+nmos or rppd, a pmos group without a well or with VSS as its well, and a well
+for an nmos group are refused with a one-line error. So is a pmos group whose
+ring_gap is under the kit's 0.24 um from an n-well to a substrate tie.
+
+### 1.8 Balun
 
 The balun is drawn in balun/balun.sch, which balun/schematic.py writes with
 every instance on labelled pins, and xschem netlists it to balun/balun.spice.
@@ -223,10 +278,13 @@ copies of the project's locked files and are never edited here.
 
 The results of `signoff run signoff/primitives.toml` on the demo cells are
 listed below. The run ends SIGNOFF OPEN. DRC with the kit's deck found no
-violation in the nine cells, and LVS matched every device and port of the
-seven cells that hold devices. LVS fails the two guard ring cells with "the
+violation in the eleven cells, and LVS matched every device and port of the
+nine cells that hold devices. LVS fails the two guard ring cells with "the
 schematic holds no device", and their rows in signoff/pending start with
-'tool:'. Each row figure is taken after extraction, at its worst corner.
+'tool:'. The two device_group cells label VSS, and in device_group_pmos GP
+and VDD, on pieces that the level above joins, and signoff/primitives.toml
+names those nets as joined. Each row figure is taken after extraction, at
+its worst corner.
 
 | cell           | row or figure                         | result            | limit        |
 |----------------|---------------------------------------|-------------------|--------------|
@@ -248,6 +306,8 @@ schematic holds no device", and their rows in signoff/pending start with
 | resistor_string | area and wiring capacitance          | 388.4 um2, 29.7 fF |             |
 | cap_bank       | area and wiring capacitance           | 13309 um2, 286.0 fF |            |
 | cap_bank_3p    | area and wiring capacitance           | 3761.3 um2, 60.7 fF |            |
+| device_group   | area and wiring capacitance           | 1119.9 um2, 33.8 fF |            |
+| device_group_pmos | area and wiring capacitance        | 358.5 um2, 24.7 fF |             |
 | substrate_ring | area and wiring capacitance           | 35.7 um2, 0 fF    |              |
 | nwell_ring     | area and wiring capacitance           | 110.1 um2, 1.17 fF |             |
 
