@@ -21,11 +21,11 @@ AREA_UM2  = 4000.0
 # Every cap_cmim of balun/balun.spice as w and l in um and its count m
 SCHEMATIC_UNITS = {
     "XCIN":   (70.66, 70.66,  3),
-    "XCB1":   (22.59, 22.59, 13),
-    "XCM2":   (25.77, 25.77,  2),
+    "XCB1":   (57.59, 57.59,  2),
+    "XCM2":   (36.44, 36.44,  1),
     "XCC1":   (51.59, 51.59,  1),
     "XCB4":   (51.59, 51.59,  1),
-    "XCBASE": (25.77, 25.77,  2),
+    "XCBASE": (36.44, 36.44,  1),
     "XCCA":   (51.59, 51.59,  1),
     "XCCB":   (51.59, 51.59,  1),
     "XCCC":   (51.59, 51.59,  1),
@@ -33,13 +33,13 @@ SCHEMATIC_UNITS = {
     "XCOP":   (57.70, 57.70,  2),
     "XCON":   (57.70, 57.70,  2),
     "XCB2":   (25.77, 25.77,  1),
-    "XCB3":   (25.77, 25.77,  5),
+    "XCB3":   (57.62, 57.62,  1),
     "XCVCS":  (25.77, 25.77,  1),
 }
 
-# 3 x 70.66^2 + 13 x 22.59^2 + 11 x 25.77^2 + 6 x 51.59^2 + 4 x 57.7^2
-#   = 14978.51 + 6634.01 + 7305.02 + 15969.17 + 13317.16 um2
-HAND_MIM_UM2 = 58203.86
+# 3 x 70.66^2 + 2 x 57.59^2 + 2 x 36.44^2 + 6 x 51.59^2 + 4 x 57.7^2 + 2 x 25.77^2 + 57.62^2
+#   = 14978.51 + 6633.22 + 2655.75 + 15969.17 + 13317.16 + 1328.19 + 3320.06 um2
+HAND_MIM_UM2 = 58202.05
 
 
 def run(*arguments):
@@ -156,7 +156,7 @@ def test_mim_share_of_the_committed_schematic_by_hand():
     assert {instance.name for instance in budgets.capacitors(found)} == set(SCHEMATIC_UNITS)
     assert nodes.schematic_mim_um2(found) == pytest.approx(HAND_MIM_UM2, abs=0.01)
 
-    # nodes_balun.spice holds the 37 units of the schematic one by one
+    # nodes_balun.spice holds the 20 units of the schematic one by one
     lines, passed = checked("nodes_balun.spice", ROOT / "balun" / "budgets.toml", SCHEMATIC, 150000)
     assert passed
     assert figure(lines, "MIM area, extracted") == pytest.approx(HAND_MIM_UM2, abs=0.01)
@@ -182,6 +182,14 @@ def test_unit_count_multiplies_the_area(tmp_path):
     path = variant(tmp_path, "X0 S1 RFIN cap_cmim l=20u w=20u\nX1 S1 RFIN cap_cmim l=20u w=20u\n",
                    "X0 S1 RFIN cap_cmim l=20u\n+ w=20u m=2\n")
     assert nodes.read_extracted(path).mim_um2 == pytest.approx(1000)
+
+
+def test_dummy_units_on_one_net_are_left_out(tmp_path):
+    path = variant(tmp_path, "X1 S1 RFIN cap_cmim l=20u w=20u\n",
+                   "X1 S1 RFIN cap_cmim l=20u w=20u\nX9 VSS VSS cap_cmim l=10u w=10u m=2\n")
+    found = nodes.read_extracted(path)
+    assert found.mim_um2 == pytest.approx(1000)
+    assert found.dummy_um2 == pytest.approx(200)
 
 
 def test_area_from_the_signoff_report():

@@ -38,6 +38,7 @@ class Extracted:
     nets: set = field(default_factory=set)
     capacitors: list = field(default_factory=list)
     mim_um2: float = 0.0
+    dummy_um2: float = 0.0
 
 
 @dataclass
@@ -89,6 +90,12 @@ def read_device(words, at, line, found):
     count = settings.get("m", "1")
     if not re.fullmatch(r"[1-9]\d*", count):
         raise CheckError(f"{at} gives {CAPACITOR} {words[0]} m as {count!r}, which is no count of units")
+
+    # A bank fills the holes of its grid with dummy units whose plates are
+    # both on VSS. They hold no charge, and LVS drops them as shorted.
+    if nets[0].upper() == nets[1].upper():
+        found.dummy_um2 += sizes[0] * sizes[1] * int(count)
+        return
     found.mim_um2 += sizes[0] * sizes[1] * int(count)
 
 
@@ -249,6 +256,7 @@ def check(extracted_path, budget_path, schematic_path, area_um2):
                          f"{extracted.mim_um2:.1f} um2")
     ratio = extracted.mim_um2 / schematic_um2
     lines += [f"  MIM area, extracted       {extracted.mim_um2:12.2f} um2",
+              f"  dummy MIM, not counted    {extracted.dummy_um2:12.2f} um2",
               f"  MIM area, schematic       {schematic_um2:12.2f} um2",
               f"  extracted over schematic  {ratio:12.4f}",
               f"  block area                {area_um2:12.2f} um2",

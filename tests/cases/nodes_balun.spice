@@ -4,41 +4,24 @@
 X0 S1 RFIN cap_cmim l=70.66u w=70.66u
 X1 S1 RFIN cap_cmim l=70.66u w=70.66u
 X2 S1 RFIN cap_cmim l=70.66u w=70.66u
-X3 VB1 VSS cap_cmim l=22.59u w=22.59u
-X4 VB1 VSS cap_cmim l=22.59u w=22.59u
-X5 VB1 VSS cap_cmim l=22.59u w=22.59u
-X6 VB1 VSS cap_cmim l=22.59u w=22.59u
-X7 VB1 VSS cap_cmim l=22.59u w=22.59u
-X8 VB1 VSS cap_cmim l=22.59u w=22.59u
-X9 VB1 VSS cap_cmim l=22.59u w=22.59u
-X10 VB1 VSS cap_cmim l=22.59u w=22.59u
-X11 VB1 VSS cap_cmim l=22.59u w=22.59u
-X12 VB1 VSS cap_cmim l=22.59u w=22.59u
-X13 VB1 VSS cap_cmim l=22.59u w=22.59u
-X14 VB1 VSS cap_cmim l=22.59u w=22.59u
-X15 VB1 VSS cap_cmim l=22.59u w=22.59u
-X16 GM2 VSS cap_cmim l=25.77u w=25.77u
-X17 GM2 VSS cap_cmim l=25.77u w=25.77u
-X18 G3 N1 cap_cmim l=51.59u w=51.59u
-X19 G4 VDD cap_cmim l=51.59u w=51.59u
-X20 BASE VSS cap_cmim l=25.77u w=25.77u
-X21 BASE VSS cap_cmim l=25.77u w=25.77u
-X22 D3 S7 cap_cmim l=51.59u w=51.59u
-X23 G6 D3 cap_cmim l=51.59u w=51.59u
-X24 D4 S9 cap_cmim l=51.59u w=51.59u
-X25 G8 D4 cap_cmim l=51.59u w=51.59u
-X26 DP OUTP cap_cmim l=57.7u w=57.7u
-X27 DP OUTP cap_cmim l=57.7u w=57.7u
-X28 DN OUTN cap_cmim l=57.7u w=57.7u
-X29 DN OUTN cap_cmim l=57.7u w=57.7u
-X30 VB2 VSS cap_cmim l=25.77u w=25.77u
-X31 VB3 VSS cap_cmim l=25.77u w=25.77u
-X32 VB3 VSS cap_cmim l=25.77u w=25.77u
-X33 VB3 VSS cap_cmim l=25.77u w=25.77u
-X34 VB3 VSS cap_cmim l=25.77u w=25.77u
-X35 VB3 VSS cap_cmim l=25.77u w=25.77u
-X36 VCS VSS cap_cmim l=25.77u w=25.77u
-X37 N1 VB1 S1 VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=6u l=0.13u pre_layout=0
+X3 VB1 VSS cap_cmim l=57.59u w=57.59u
+X4 VB1 VSS cap_cmim l=57.59u w=57.59u
+X5 GM2 VSS cap_cmim l=36.44u w=36.44u
+X6 G3 N1 cap_cmim l=51.59u w=51.59u
+X7 G4 VDD cap_cmim l=51.59u w=51.59u
+X8 BASE VSS cap_cmim l=36.44u w=36.44u
+X9 D3 S7 cap_cmim l=51.59u w=51.59u
+X10 G6 D3 cap_cmim l=51.59u w=51.59u
+X11 D4 S9 cap_cmim l=51.59u w=51.59u
+X12 G8 D4 cap_cmim l=51.59u w=51.59u
+X13 DP OUTP cap_cmim l=57.7u w=57.7u
+X14 DP OUTP cap_cmim l=57.7u w=57.7u
+X15 DN OUTN cap_cmim l=57.7u w=57.7u
+X16 DN OUTN cap_cmim l=57.7u w=57.7u
+X17 VB2 VSS cap_cmim l=25.77u w=25.77u
+X18 VB3 VSS cap_cmim l=57.62u w=57.62u
+X19 VCS VSS cap_cmim l=25.77u w=25.77u
+X20 N1 VB1 S1 VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=6u l=0.13u pre_layout=0
 Cw0 RFIN VSS 1.5e-13
 Cw1 RFIN S1 2e-14
 Cw2 S1 VSS 7e-14
