@@ -133,10 +133,10 @@ at = group("input stage", 0, -2400)
 capacitor("CIN", *at(0, 3), "S1", "RFIN", "70.66u", "70.66u", 3)
 nmos("M1", *at(0, 1), "N1", "VB1", "S1", "VSS", "168u", "0.13u", 28)
 nmos("M2", *at(0, 2), "S1", "GM2", "VSS", "VSS", "154u", "0.5u", 22)
-resistor("RL1", *at(0.1, 0), "VDD", "N1", "4u", "4.698u")
-capacitor("CB1", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 3), "VB1", "VSS", "22.59u", "22.59u", 13)
+resistor("RL1", *at(0.1, 0), "VDD", "N1", "4u", "4.7u")
+capacitor("CB1", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 3), "VB1", "VSS", "57.59u", "57.59u", 2)
 resistor("RM2", *at(1.5, 2), "GB", "GM2", "0.5u", "145.69u")
-capacitor("CM2", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 2), "GM2", "VSS", "25.77u", "25.77u", 2)
+capacitor("CM2", *at(CAPACITOR_OFFSET / COLUMN_PITCH, 2), "GM2", "VSS", "36.44u", "36.44u", 1)
 note("RM2 and CM2 filter the M2 gate line against supply ripple.", *at(-0.3, 3.8))
 
 # balun 1
@@ -152,7 +152,7 @@ resistor("RLB4", *at(4, 0), "VDD", "D4", "4u", "7.71u")
 # tail
 at = group("tail", 2800, -2400)
 tail("XTAIL", *at(0.5, 1), "QREF", "T", "BASE", "GP", "VDD", "VSS")
-capacitor("CBASE", *at(0, 3), "BASE", "VSS", "25.77u", "25.77u", 2)
+capacitor("CBASE", *at(0, 3), "BASE", "VSS", "36.44u", "36.44u", 1)
 
 # balun 2
 at = group("balun 2", 0, -1560)
@@ -207,7 +207,7 @@ at = group("VB3 replica", 2000, -560)
 pmos("MPR3", *at(0, 0), "VB3", "GP", "VDD", "VDD", "6.4u", "0.5u", 2)
 nmos("M7R", *at(0, 1), "VB3", "VB3", "S7R", "VSS", "2.21u", "0.13u", 1)
 resistor("RS3", *at(0.1, 2), "S7R", "VSS", "0.5u", "72.71u")
-capacitor("CB3", *at(0.1, 3), "VB3", "VSS", "25.77u", "25.77u", 5)
+capacitor("CB3", *at(0.1, 3), "VB3", "VSS", "57.62u", "57.62u", 1)
 
 # M6 and M8 replica
 at = group("M6 and M8 replica", 2600, -560)

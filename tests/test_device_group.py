@@ -223,7 +223,6 @@ PINS = {
     PMOS: ["VDD", "GP", "GP", "GB", "VB1"],
     CASES / "group_m6.toml": ["VSS", "DP", "G6"],
     CASES / "group_input.toml": ["S1", "N1", "VB1", "VSS", "S1", "GM2", "N1", "VDD"],
-    CASES / "group_input_on_grid.toml": ["S1", "N1", "VB1", "VSS", "S1", "GM2", "N1", "VDD"],
     CASES / "group_bias.toml": ["VDD", "GP", "GP", "QREF", "GB", "VB1", "VB2", "VB3", "D6R"],
     CASES / "group_small.toml": ["VSS", "GB", "GB", "S1R", "VB1", "VB1", "TR", "VB2", "VB2", "TRD", "TR", "TR",
                                  "S7R", "VB3", "VB3", "VSS", "D6R", "VCS", "VCS", "GB"],
@@ -243,10 +242,6 @@ REFUSED = {
     CASES / "group_pmos_gap.toml": "ring_gap 0.235 um is under the 0.24 um that a substrate tie keeps from an n-well",
 }
 
-# The balun's RL1 is 4.698 um long, which is off the kit's 5 nm grid, so the
-# generator refuses the input stage as the schematic sizes it.
-MISSES = {CASES / "group_input.toml": "RL1's l of 4.698 um in the balun schematic is off the kit's 5 nm grid"}
-
 
 def case_id(case):
     return case.stem if case.parent == CASES else f"demo {case.name}"
@@ -259,8 +254,6 @@ def layouts(tmp_path_factory):
 
 
 def drawn(layouts, case):
-    if case in MISSES and layouts[case][0].returncode != 0:
-        pytest.xfail(MISSES[case])
     return read_drawn(*layouts[case])
 
 

@@ -263,18 +263,24 @@ run B3 at tt. Widths are totals over fingers.
 | MPR6 | 35.2/0.5 um, 10 fingers | 0.045 mA |
 | M1R | 1.05/0.13 um | 8 uA |
 | RM2 | rppd 0.5/145.69 um, 74 kohm, M2 gate filter | |
-| CM2 | 2 units of 25.77 um, 2 pF, M2 gate filter | |
-| RL1 | rppd 4/4.698 um, 322 ohm | |
+| CM2 | 1 unit of 36.44 um, 2 pF, M2 gate filter | |
+| RL1 | rppd 4/4.7 um, 322 ohm | |
 | RLB3, RLB4 | rppd 4/7.71 um, 517 ohm | |
 | RLP, RLN | rppd 4/6.57 um, 444 ohm | |
 | RB3, RB4 | rppd 1/60 um | |
 | RB6, RB8 | rppd 1/76 um | |
 | CIN | 3 units of 70.66 um, 22.5 pF, plate on RFIN | |
-| CB1 | 13 units of 22.59 um, 10 pF | |
+| CB1 | 2 units of 57.59 um, 10 pF | |
 | COP, CON | 2 units of 57.7 um, 10 pF, plate on OUTP and OUTN | |
 | CC1, CB4, CCA, CCB, CCC, CCD | 1 unit of 51.59 um, 4 pF | |
-| CBASE | 2 units of 25.77 um, 2 pF | |
+| CBASE | 1 unit of 36.44 um, 2 pF | |
+| CB3 | 1 unit of 57.62 um, 5 pF | |
 | balun_mirror | gate resistor rppd 0.5/8.5 um, about 4.5 kohm | |
+
+The bypass capacitors CB1, CB3, CM2 and CBASE hold no ratio, so the layout
+draws each from the fewest units that keep its MIM area under the kit's
+5625 um2 a unit. Their areas are those of run B3's units, and only their
+edge terms differ.
 
 The bias chain draws 0.42 mA at tt with IBIAS, of the 4.76 mA in all.
 QREF's feed MPQ takes 0.176 mA of it, and the VB1, VB2 and VB3 replicas and
