@@ -17,7 +17,8 @@ export KLAYOUT_PATH       := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 CELLS    := diff_pair cascode_mirror emitter_array resistor_string cap_bank device_group
 RINGS    := substrate_ring nwell_ring
 LAYOUTS  := $(CELLS:%=build/gds/%.gds) build/gds/cap_bank_3p.gds build/gds/emitter_tail.gds \
-            build/gds/device_group_pmos.gds $(RINGS:%=build/gds/%.gds)
+            build/gds/device_group_pmos.gds $(RINGS:%=build/gds/%.gds) build/gds/balun_pair.gds \
+            build/gds/balun_mirror.gds build/gds/balun.gds
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/cap_bank_3p.spice build/netlists/emitter_tail.spice \
             build/netlists/balun_pair.spice build/netlists/balun_mirror.spice build/netlists/balun.spice \
             build/netlists/device_group_pmos.spice $(RINGS:%=build/netlists/%.spice)
@@ -89,7 +90,17 @@ build/netlists/device_group_pmos.spice: cells/device_group/netlist.py cells/devi
 	$(PYTHON) cells/device_group/netlist.py cells/device_group/pmos.toml $@
 
 # The balun's pair and bias mirror are two more demos of diff_pair and
-# cascode_mirror. Only their netlists are built.
+# cascode_mirror.
+build/gds/balun_pair.gds: cells/diff_pair/layout.py cells/diff_pair/balun_pair.toml $(SOURCES)
+	@mkdir -p $(@D) build/tmp/balun_pair
+	TMPDIR=$(CURDIR)/build/tmp/balun_pair $(KLAYOUT) -zz -rd kit=$(KIT) -rd demo=cells/diff_pair/balun_pair.toml \
+	  -rd output=$@ -r cells/diff_pair/layout.py
+
+build/gds/balun_mirror.gds: cells/cascode_mirror/layout.py cells/cascode_mirror/balun_mirror.toml $(SOURCES)
+	@mkdir -p $(@D) build/tmp/balun_mirror
+	TMPDIR=$(CURDIR)/build/tmp/balun_mirror $(KLAYOUT) -zz -rd kit=$(KIT) \
+	  -rd demo=cells/cascode_mirror/balun_mirror.toml -rd output=$@ -r cells/cascode_mirror/layout.py
+
 build/netlists/balun_pair.spice: cells/diff_pair/netlist.py cells/diff_pair/balun_pair.toml $(SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) cells/diff_pair/netlist.py cells/diff_pair/balun_pair.toml $@
@@ -140,8 +151,18 @@ update-netlists: $(NETLISTS)
 	for ring in $(RINGS); do cp build/netlists/$$ring.spice cells/guard_ring/$$ring.spice; done
 
 # --------------------------------------------------------------------------
-# Balun floorplan
+# Balun layout and floorplan
 # --------------------------------------------------------------------------
+
+# The balun draws every cell from the primitives, the committed schematic
+# and the tables of its pair, mirror and tail.
+BALUN_TABLES := balun/layout.toml balun/balun.spice cells/diff_pair/balun_pair.toml \
+                cells/cascode_mirror/balun_mirror.toml cells/emitter_array/tail.toml
+
+build/gds/balun.gds: balun/layout.py $(BALUN_TABLES) $(SOURCES)
+	@mkdir -p $(@D) build/tmp/balun
+	TMPDIR=$(CURDIR)/build/tmp/balun $(KLAYOUT) -zz -rd kit=$(KIT) -rd demo=balun/layout.toml -rd output=$@ \
+	  -r balun/layout.py
 
 # One run draws the picture and the table, so the rule has grouped targets.
 build/reports/floorplan.svg build/reports/placement.md &: build/gds/balun.gds balun/floorplan.py $(SOURCES) \

@@ -1,0 +1,397 @@
+# --------------------------------------------------------------------------
+# layout.py
+# Balun layout for klayout -zz -r
+# --------------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from sunweave.budgets import instances, length_um, units
+from sunweave.draw import Box, DrawError, from_db
+from sunweave.parameters import ParameterError
+from sunweave.primitives import cap_bank, cascode_mirror, device_group, diff_pair, emitter_array, guard_ring
+from sunweave.route import Pin, Router, placement
+from sunweave.script import write_layout
+
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
+
+# Device groups and their members left to right; True flips a transistor
+# so that its drain takes the lower row. Unit B is drawn like unit A and
+# placed mirrored, so its members run in the same order.
+GROUPS = {
+    "group_input":  [("XRL1", False), ("XM1", False), ("XM2", True)],
+    "group_unit_a": [("XM7S", True), ("XM7", False), ("XM6A", False), ("XM6B", False), ("XM6C", False),
+                     ("XM6D", False)],
+    "group_unit_b": [("XM9S", True), ("XM9", False), ("XM8A", False), ("XM8B", False), ("XM8C", False),
+                     ("XM8D", False)],
+    "group_rb3":    [("XRB3", False)],
+    "group_rb4":    [("XRB4", False)],
+    "group_rb6":    [("XRB6", False)],
+    "group_rb8":    [("XRB8", False)],
+    "group_rlb3":   [("XRLB3", False)],
+    "group_rlb4":   [("XRLB4", False)],
+    "group_rln":    [("XRLN", False)],
+    "group_rlp":    [("XRLP", False)],
+    "group_bias":   [("XMB0", False), ("XM6S", True), ("XM6R1", False), ("XM6R2", False), ("XM6R3", False),
+                     ("XM6R4", False), ("XM7R", False), ("XM3R", False), ("XMTD", False), ("XM1R", False)],
+    "group_bias_resistors": [("XRS6", False), ("XRM2", False), ("XRS1", False), ("XRS3", False), ("XRS2", False)],
+    "group_bias_pmos": [("XMPR1", False), ("XMPR2", False), ("XMPR3", False), ("XMP0", False), ("XMPQ", False),
+                        ("XMPB", False), ("XMPR6", False)],
+}
+
+CAPACITORS = ["XCIN", "XCB1", "XCM2", "XCC1", "XCB4", "XCBASE", "XCCA", "XCCB", "XCCC", "XCCD", "XCOP", "XCON",
+              "XCB2", "XCB3", "XCVCS"]
+
+
+class LayoutError(DrawError):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Cells
+# --------------------------------------------------------------------------
+
+def read_table(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise LayoutError(f"parameter table {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LayoutError(f"parameter table {path} cannot be read: {error}") from None
+
+
+def schematic_devices(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LayoutError(f"schematic {path} cannot be read: {error}") from None
+    return {instance.name: instance for instance in instances(text)}
+
+
+def device(instance, flip):
+    kind = KINDS.get(instance.model)
+    if kind is None:
+        raise LayoutError(f"schematic device {instance.name} is a {instance.model}, which no group draws")
+    if units(instance) != 1:
+        raise LayoutError(f"schematic device {instance.name} has m={units(instance)}; the layout draws one")
+    w, l = length_um(instance, "w"), length_um(instance, "l")
+    if kind == "rppd":
+        return device_group.Device(name=instance.name[1:], kind=kind, w=w, l=l, fingers=1,
+                                   nets=tuple(instance.nodes[:2]))
+    fingers = int(instance.parameters.get("ng", "1"))
+    return device_group.Device(name=instance.name[1:], kind=kind, w=w, l=l, fingers=fingers,
+                               nets=tuple(instance.nodes[:3]), flip=flip)
+
+
+def draw_cells(kit, layout, table, found):
+    cells = {}
+    ring = (table["ring_width"], table["ring_gap"])
+
+    # primitive cells as signed off
+    pair = read_table(table["pair"])
+    cells["balun_pair"] = diff_pair.draw(kit, layout, diff_pair.parameters(
+        kit, **diff_pair.demo_parameters(pair, ring=True)), "balun_pair", pair["ring_width"], pair["ring_gap"])
+    mirror = read_table(table["mirror"])
+    cells["balun_mirror"] = cascode_mirror.draw(kit, layout, cascode_mirror.parameters(
+        kit, **cascode_mirror.demo_parameters(mirror, ring=True)), "balun_mirror", mirror["ring_width"],
+        mirror["ring_gap"])
+    tail = read_table(table["tail"])
+    cells["emitter_tail"] = emitter_array.draw(kit, layout, emitter_array.parameters(
+        kit, **emitter_array.demo_parameters(tail, ring=True)), "emitter_tail", tail["ring_width"],
+        tail["ring_gap"], tail["well_ring_width"])
+
+    # one bank for each capacitor
+    for name in CAPACITORS:
+        instance = found[name]
+        bank = cap_bank.parameters(kit, length_um(instance, "w"), length_um(instance, "l"),
+                                   {"PLUS": units(instance)}, 0)
+        cells[name] = cap_bank.draw(kit, layout, bank, f"cap_{name[1:].lower()}", *ring)
+
+    # device groups
+    for name, members in GROUPS.items():
+        devices = [device(found[member], flip) for member, flip in members]
+        well = "VDD" if devices[0].kind == "pmos" else None
+        group = device_group.parameters(kit, devices, well=well)
+        cells[name] = device_group.draw(kit, layout, group, name, *ring, table["well_ring"])
+    return cells
+
+
+def capacitor_ports(instance):
+    plus, minus = instance.nodes[:2]
+    return {"PLUS": plus, "MINUS": minus, "VSS": "VSS"}
+
+
+# --------------------------------------------------------------------------
+# Placement
+# --------------------------------------------------------------------------
+
+class Floor:
+    """Places cells by the lower left corner of their outline."""
+
+    def __init__(self, router, layout):
+        self.router = router
+        self.layout = layout
+        self.placed = {}
+        self.trans = {}
+        self.pins = {}
+
+    def outline(self, cell, mirror=False, rotation=0):
+        trans = placement(rotation, mirror, 0, 0)
+        return from_db(cell.bbox().transformed(trans), self.layout.dbu)
+
+    def put(self, key, cell, left, bottom, mirror=False, rotation=0, ports=None):
+        shape = self.outline(cell, mirror, rotation)
+        x, y = left - shape.left, bottom - shape.bottom
+        pins = self.router.place(cell, x, y, mirror=mirror, rotation=rotation, ports=ports)
+        placed = shape.moved(x, y)
+        self.placed[key] = placed
+        dbu = self.layout.dbu
+        self.trans[key] = placement(rotation, mirror, round(x / dbu), round(y / dbu))
+        for pin in pins:
+            self.pins.setdefault(pin.net, []).append((key, pin))
+        return placed
+
+    def local(self, key, box):
+        """A box of a placed cell's own coordinates in the top cell's."""
+        return from_db(self.router.canvas.box(box).transformed(self.trans[key]), self.layout.dbu)
+
+    def terminals(self, net, keys=None):
+        """Pins of a net, one terminal a pin, from the cells named or from all."""
+        found = [[pin] for key, pin in self.pins.get(net, []) if keys is None or key in keys]
+        if not found:
+            raise LayoutError(f"net {net} has no pin in {keys or 'the layout'}")
+        return found
+
+
+def place(floor, cells, found, table):
+    """Places every cell; returns the height at which DP and DN cross."""
+    gap, channel, axis = table["gap"], table["channel"], table["axis_gap"]
+    size = {key: floor.outline(cell) for key, cell in cells.items()}
+
+    def ports(name):
+        return capacitor_ports(found[name])
+
+    def pair(left_key, right_key, inner, top, mirror_left=False, capacitor=False):
+        """A mirror pair of cells, the left one's right edge inner from the axis."""
+        box = size[left_key]
+        extra = (lambda key: {"ports": ports(key)}) if capacitor else (lambda key: {})
+        floor.put(left_key, cells[left_key], -inner - box.width, top - box.height, mirror=mirror_left,
+                  **extra(left_key))
+        floor.put(right_key, cells[right_key], inner, top - box.height, mirror=not mirror_left, **extra(right_key))
+
+    # outputs along the top edge, COP on the right and CON its mirror
+    top = 0.0
+    pair("XCON", "XCOP", axis, top, mirror_left=True, capacitor=True)
+    y = top - size["XCOP"].height - gap
+    pair("group_rln", "group_rlp", axis, y, mirror_left=True)
+
+    # balun 2 units below, with the crossing channel between
+    y -= size["group_rlp"].height + 2 * channel
+    crossing_y = y + channel - 2
+    pair("group_unit_a", "group_unit_b", axis, y)
+    unit = size["group_unit_a"]
+    y -= unit.height + channel
+
+    # couplers, CCB and CCD by the axis, CCA and CCC outside them, and the
+    # M6 and M8 gate resistors outside those
+    coupler = size["XCCB"]
+    pair("XCCB", "XCCD", axis, y, capacitor=True)
+    pair("XCCA", "XCCC", axis + coupler.width + gap, y, mirror_left=True, capacitor=True)
+    pair("group_rb6", "group_rb8", axis + 2 * (coupler.width + gap), y)
+    y -= coupler.height + channel
+
+    # balun 1 pair on the axis, its loads beside it and its gate networks
+    # outside the tail
+    box = size["balun_pair"]
+    floor.put("balun_pair", cells["balun_pair"], -box.width / 2, y - box.height,
+              ports={"D1": "D3", "D2": "D4", "G1": "G3", "G2": "G4", "S": "T", "VSS": "VSS"})
+    pair("group_rlb3", "group_rlb4", box.width / 2 + gap, y)
+    tail = size["emitter_tail"]
+    pair("XCC1", "XCB4", tail.width / 2 + gap, y, mirror_left=True, capacitor=True)
+    pair("group_rb3", "group_rb4", tail.width / 2 + 2 * gap + size["XCC1"].width, y)
+    y -= box.height + gap
+
+    # tail below the pair
+    floor.put("emitter_tail", cells["emitter_tail"], -tail.width / 2, y - tail.height,
+              ports={"IREF": "QREF", "C": "T", "BASE": "BASE", "VBP": "GP", "VDD": "VDD", "VSS": "VSS"})
+    core = Box(min(box.left for box in floor.placed.values()), min(box.bottom for box in floor.placed.values()),
+               max(box.right for box in floor.placed.values()), top)
+
+    # input stage on the M3 side, RFIN at its outer edge
+    right = core.left - channel
+    cin = floor.outline(cells["XCIN"], rotation=1)
+    floor.put("XCIN", cells["XCIN"], right - cin.width, top - cin.height, rotation=1, ports=ports("XCIN"))
+    y = top - cin.height - gap
+    stage = size["group_input"]
+    floor.put("group_input", cells["group_input"], right - stage.width, y - stage.height)
+    y -= stage.height + gap
+    cb1 = size["XCB1"]
+    floor.put("XCB1", cells["XCB1"], right - cb1.width, y - cb1.height, ports=ports("XCB1"))
+    cm2 = size["XCM2"]
+    floor.put("XCM2", cells["XCM2"], right - cb1.width - gap - cm2.width, y - cm2.height, ports=ports("XCM2"))
+
+    # bias chain along the bottom edge, devices above their capacitors
+    y = min(box.bottom for box in floor.placed.values()) - channel
+    x = core.left
+    resistors = floor.outline(cells["group_bias_resistors"], rotation=1)
+    floor.put("group_bias_resistors", cells["group_bias_resistors"], x, y - resistors.height, rotation=1)
+    x += resistors.width + channel
+    height = resistors.height
+    for key in ("group_bias", "group_bias_pmos", "balun_mirror"):
+        box = size[key]
+        extra = {"ports": {"IREF": "IBIAS", "OUT": "GP", "VSS": "VSS"}} if key == "balun_mirror" else {}
+        floor.put(key, cells[key], x, y - box.height, **extra)
+        x += box.width + channel
+        height = max(height, box.height)
+    y -= height + channel
+    x = core.left
+    for key in ("XCB3", "XCB2", "XCVCS", "XCBASE"):
+        box = size[key]
+        floor.put(key, cells[key], x, y - box.height, ports=ports(key))
+        x += box.width + channel
+    return crossing_y
+
+
+# --------------------------------------------------------------------------
+# Routing
+# --------------------------------------------------------------------------
+
+# Mirrored nets of the core, routed as images of each other
+TWINS = [("S7", "S9"), ("G6", "G8")]
+
+# Nets in the order they are routed: the core first, then the input
+# stage, then the bias chain
+SIGNALS = ["T", "N1", "S1", "RFIN", "VB1", "GM2", "VB2", "VB3", "VCS", "GB", "GP",
+           "QREF", "BASE", "IBIAS", "S1R", "TR", "TRD", "S7R", "D6R"]
+
+
+def block_plates(router, floor, cells, layout, kit):
+    # Routes stay out from under the capacitor plates, where they would
+    # load the bottom plate and its node.
+    mim = layout.layer(*kit.layer("MIM"))
+    for name in CAPACITORS:
+        plates = from_db(cells[name].bbox_per_layer(mim), layout.dbu)
+        placed = floor.local(name, plates)
+        for layer in ("Metal3", "Metal4"):
+            router.block(layer, placed.grown(1.5))
+
+
+def half(terminals, side):
+    # The pair's buses span both halves, so each of two mirrored nets takes
+    # the half of its bus on its own side of the axis.
+    found = []
+    for terminal in terminals:
+        pins = []
+        for pin in terminal:
+            box = pin.box
+            if box.left < 0 < box.right:
+                box = Box(box.left, box.bottom, 0, box.top) if side < 0 else Box(0, box.bottom, box.right, box.top)
+            pins.append(Pin(pin.net, pin.layer, box))
+        found.append(pins)
+    return found
+
+
+def port(router, floor, net, layer, box):
+    router.canvas.pin(layer, box, net)
+    router.mark(net, layer, box)
+    floor.pins.setdefault(net, []).append(("port", Pin(net, layer, box)))
+
+
+def crossing(router, floor, y, table):
+    """The one crossing of DP and DN on the axis; returns the ends of each on the M3 side.
+
+    DP crosses at y on Metal3 and rises on Metal4 on the axis, and DN steps
+    down across it at the mirror points of its two Metal4 legs, so that
+    each net has the same length on each metal.
+    """
+    width = table["signal"]
+    reach, step, rise = 4.0, 2.0, 4.0
+    low, middle, high = y, y + rise / 2, y + rise
+    router.path("DP", [(-reach, low, "Metal3"), (0, low, "Metal3"), (0, low, "Metal4"), (0, high, "Metal4"),
+                       (0, high, "Metal3"), (reach, high, "Metal3")], width)
+    router.path("DN", [(-reach, high, "Metal3"), (-step, high, "Metal3"), (-step, high, "Metal4"),
+                       (-step, middle, "Metal4"), (-step, middle, "Metal3"), (step, middle, "Metal3"),
+                       (step, middle, "Metal4"), (step, low, "Metal4"), (step, low, "Metal3"),
+                       (reach, low, "Metal3")], width)
+
+    def end(net, x, y):
+        return [Pin(net, "Metal3", Box(x - width / 2, y - width / 2, x + width / 2, y + width / 2))]
+
+    return end("DP", -reach, low), end("DN", -reach, high)
+
+
+def route(router, floor, table, crossing_y):
+    width, power = table["signal"], table["power"]
+    left = [key for key, box in floor.placed.items() if box.right <= 0]
+    dp_end, dn_end = crossing(router, floor, crossing_y, table)
+
+    # the core's mirrored nets, then the rest of the core, the input stage
+    # and the bias chain, then the supplies
+    jobs = [(first, floor.terminals(first), dict(twin=second, axis=0.0)) for first, second in TWINS]
+    jobs += [("DP", floor.terminals("DP", left) + [dp_end], dict(twin="DN", axis=0.0)),
+             ("DN", floor.terminals("DN", left) + [dn_end], dict(twin="DP", axis=0.0)),
+             ("OUTN", floor.terminals("OUTN"), dict(twin="OUTP", axis=0.0))]
+    for first, second in (("D3", "D4"), ("G3", "G4")):
+        jobs += [(first, half(floor.terminals(first), -1), {}), (second, half(floor.terminals(second), 1), {})]
+    jobs += [(net, floor.terminals(net), {}) for net in SIGNALS]
+    jobs += [(net, floor.terminals(net), dict(width=power)) for net in ("VDD", "VSS")]
+
+    router.shadow(jobs)
+    for net, terminals, options in jobs:
+        router.reserve(net, terminals, **{"width": width, **options})
+    router.unshadow()
+    for net, terminals, options in jobs:
+        router.connect(net, terminals, **{"width": width, **options})
+
+
+# --------------------------------------------------------------------------
+# Block
+# --------------------------------------------------------------------------
+
+def build(kit, layout, table, name):
+    if name != "balun":
+        raise LayoutError(f"the balun layout writes the top cell balun, not {name}")
+    for key in ("schematic", "pair", "mirror", "tail", "ring_width", "ring_gap", "well_ring", "outer_ring", "gap",
+                "channel", "axis_gap", "power", "signal"):
+        if key not in table:
+            raise LayoutError(f"layout table has no {key}")
+    found = schematic_devices(table["schematic"])
+    cells = draw_cells(kit, layout, table, found)
+    top = layout.create_cell("balun")
+    router = Router(kit, layout, top, step=0.5, width=table["signal"])
+    floor = Floor(router, layout)
+    crossing_y = place(floor, cells, found, table)
+    block_plates(router, floor, cells, layout, kit)
+
+    # ports on the edges: RFIN on the input side, outputs on top, IBIAS below
+    core = floor.placed["XCIN"]
+    for box in floor.placed.values():
+        core = core.joined(box)
+    margin = table["channel"]
+    edge = core.grown(margin)
+    rfin = next(pin for _, pin in floor.pins["RFIN"])
+    y = router.canvas.snap(rfin.box.centre[1])
+    port(router, floor, "RFIN", "Metal3", Box(edge.left, y - 1, edge.left + 2, y + 1))
+    for net, sign in (("OUTP", 1), ("OUTN", -1)):
+        spine = next(pin for _, pin in floor.pins[net])
+        x = router.canvas.snap(spine.box.centre[0])
+        port(router, floor, net, "Metal4", Box(x - 1, edge.top - 2, x + 1, edge.top))
+    mirror = next(pin for _, pin in floor.pins["IBIAS"])
+    x = router.canvas.snap(mirror.box.centre[0])
+    port(router, floor, "IBIAS", "Metal4", Box(x - 1, edge.bottom, x + 1, edge.bottom + 2))
+    port(router, floor, "VDD", "Metal4", Box(edge.right - 4, edge.bottom, edge.right, edge.bottom + 4))
+
+    # the block's substrate ring, also its VSS port
+    inner, outer = guard_ring.draw(kit, layout, top, "ptap", table["outer_ring"], 0.0, net="VSS", around=edge)
+    ring = Box(inner.left - table["outer_ring"], inner.bottom, inner.left, inner.top)
+    router.mark("VSS", "Metal1", ring)
+    floor.pins.setdefault("VSS", []).append(("ring", Pin("VSS", "Metal1", ring)))
+
+    route(router, floor, table, crossing_y)
+    return top
+
+
+write_layout(build, globals())
