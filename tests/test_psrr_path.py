@@ -49,7 +49,7 @@ def estimated_over_simulated(kit_folder):
     lines, _ = psrr_path.check(CASE, NETLIST, PAIR, kit_folder)
     text = "\n".join(lines)
     estimate = float(re.search(r"estimate, M2 sink path\s+(\S+) dB", text).group(1))
-    simulated = float(re.search(r"schematic psrr_db\s+(\S+) dB", text).group(1))
+    simulated = float(re.search(r"simulated psrr_db\s+(\S+) dB", text).group(1))
     return 10 ** ((simulated - estimate) / 20)
 
 

@@ -196,10 +196,10 @@ def check(folder, netlist, pair_netlist, kit):
              f"  M6 current less M8 current     {steps['output_current_a'] * 1e6:10.3f} uA",
              f"  OUTP less OUTN                 {steps['output_difference_v'] * 1e3:10.3f} mV",
              f"  estimate, M2 sink path         {estimate_db:10.2f} dB",
-             f"  schematic psrr_db              {figures['psrr_db']:10.2f} dB",
+             f"  simulated psrr_db              {figures['psrr_db']:10.2f} dB",
              f"  factor apart                   {factor:10.3f} (at most {FACTOR_LIMIT:g})",
              f"  common-mode ripple per output  {steps['common_output_v'] * 1e3:10.3f} mV through the loads",
-             f"  schematic psrr_p_db, psrr_n_db {figures['psrr_p_db']:10.2f} dB, {figures['psrr_n_db']:.2f} dB",
+             f"  simulated psrr_p_db, psrr_n_db {figures['psrr_p_db']:10.2f} dB, {figures['psrr_n_db']:.2f} dB",
              f"  load residue, one sigma        {residue_db:10.2f} dB",
              "PASS" if passed else "FAIL"]
     return lines, passed
