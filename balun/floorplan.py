@@ -26,12 +26,12 @@ PORT_COLOUR    = "#b00000"
 
 # Fill colour of each kind, in legend order
 KINDS = {
-    "pair":           "#f4a6a6",
-    "tail":           "#c9b8e8",
-    "mirror":         "#f7e08a",
-    "nmos group":     "#b9e0b0",
-    "pmos group":     "#f9c98f",
-    "capacitor bank": "#b8d4ee",
+    "pair":               "#f4a6a6",
+    "tail":               "#c9b8e8",
+    "mirror":             "#f7e08a",
+    "nmos or rppd group": "#b9e0b0",
+    "pmos group":         "#f9c98f",
+    "capacitor bank":     "#b8d4ee",
 }
 NAMED_CELLS = {"balun_pair": "pair", "emitter_tail": "tail", "balun_mirror": "mirror"}
 
@@ -70,7 +70,7 @@ def kind_of(name):
     if name.startswith("cap_"):
         return "capacitor bank"
     if name.startswith("group_"):
-        return "pmos group" if "_pmos" in name else "nmos group"
+        return "pmos group" if "_pmos" in name else "nmos or rppd group"
     raise CheckError(f"sub-cell {name} has no kind: a sub-cell of {TOP_NAME} is named cap_..., group_... "
                      f"or one of {', '.join(NAMED_CELLS)}")
 

@@ -48,13 +48,13 @@ INSTANCES = [
 
 # Rows of the table as cell, kind, x, y, width and height
 ROWS = [
-    ("group_y_pmos", "pmos group",     16, 5, 14, 6),
-    ("balun_pair",   "pair",           38, 10, 24, 16),
-    ("group_z",      "nmos group",     84, 10, 8, 8),
-    ("emitter_tail", "tail",           44, 30, 12, 6),
-    ("cap_x",        "capacitor bank", 5, 40, 20, 10),
-    ("cap_x",        "capacitor bank", 75, 40, 20, 10),
-    ("balun_mirror", "mirror",         42, 50, 16, 6),
+    ("group_y_pmos", "pmos group",         16, 5, 14, 6),
+    ("balun_pair",   "pair",               38, 10, 24, 16),
+    ("group_z",      "nmos or rppd group", 84, 10, 8, 8),
+    ("emitter_tail", "tail",               44, 30, 12, 6),
+    ("cap_x",        "capacitor bank",     5, 40, 20, 10),
+    ("cap_x",        "capacitor bank",     75, 40, 20, 10),
+    ("balun_mirror", "mirror",             42, 50, 16, 6),
 ]
 
 OUTLINE = (0, 0, 100, 60)
