@@ -174,13 +174,14 @@ def place(floor, cells, found, table):
     def ports(name):
         return capacitor_ports(found[name])
 
-    def pair(left_key, right_key, inner, top, mirror_left=False, capacitor=False):
+    def pair(left_key, right_key, inner, top, mirror_left=False, capacitor=False, rotation=0):
         """A mirror pair of cells, the left one's right edge inner from the axis."""
-        box = size[left_key]
+        box = floor.outline(cells[left_key], rotation=rotation)
         extra = (lambda key: {"ports": ports(key)}) if capacitor else (lambda key: {})
         floor.put(left_key, cells[left_key], -inner - box.width, top - box.height, mirror=mirror_left,
-                  **extra(left_key))
-        floor.put(right_key, cells[right_key], inner, top - box.height, mirror=not mirror_left, **extra(right_key))
+                  rotation=rotation, **extra(left_key))
+        floor.put(right_key, cells[right_key], inner, top - box.height, mirror=not mirror_left, rotation=rotation,
+                  **extra(right_key))
 
     # outputs along the top edge, COP on the right and CON its mirror
     top = 0.0
@@ -193,14 +194,18 @@ def place(floor, cells, found, table):
     crossing_y = y + channel - 2
     pair("group_unit_a", "group_unit_b", axis, y)
     unit = size["group_unit_a"]
-    y -= unit.height + channel
+    y -= unit.height + channel / 2
 
-    # couplers, CCB and CCD by the axis, CCA and CCC outside them, and the
-    # M6 and M8 gate resistors outside those
+    # The M6 and M8 gate resistors lie across the channel below the units,
+    # turned so that their G6 and G8 heads end above the couplers' plates.
     coupler = size["XCCB"]
+    resistor = floor.outline(cells["group_rb6"], rotation=3)
+    pair("group_rb6", "group_rb8", axis + coupler.width - resistor.height, y, rotation=3)
+    y -= resistor.height + channel / 2
+
+    # couplers, CCB and CCD by the axis, CCA and CCC outside them
     pair("XCCB", "XCCD", axis, y, capacitor=True)
     pair("XCCA", "XCCC", axis + coupler.width + gap, y, mirror_left=True, capacitor=True)
-    pair("group_rb6", "group_rb8", axis + 2 * (coupler.width + gap), y)
     y -= coupler.height + channel
 
     # balun 1 pair on the axis, its loads beside it and its gate networks

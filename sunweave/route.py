@@ -67,7 +67,10 @@ def touches(first, second):
 
 def placement(rotation, mirror, x, y):
     """Quarter turns counterclockwise, then a mirror image about the y axis when asked, then a shift in dbu."""
-    return db.Trans((rotation + 2) % 4 if mirror else rotation, mirror, x, y)
+    turned = db.Trans(rotation, False, 0, 0)
+    if mirror:
+        turned = db.Trans(2, True, 0, 0) * turned
+    return db.Trans(x, y) * turned
 
 
 # --------------------------------------------------------------------------

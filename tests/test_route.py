@@ -74,6 +74,13 @@ def test_mirror_placement_turns_x_only():
     assert placement(1, False, 0, 0) * db.Point(1, 0) == db.Point(0, 1)
 
 
+@pytest.mark.parametrize("rotation", [0, 1, 2, 3])
+def test_mirrored_placement_is_the_image_of_the_turned_one(rotation):
+    point = db.Point(200, 300)
+    turned = placement(rotation, False, 0, 0) * point
+    assert placement(rotation, True, 0, 0) * point == db.Point(-turned.x, turned.y)
+
+
 # --------------------------------------------------------------------------
 # Routes
 # --------------------------------------------------------------------------
