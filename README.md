@@ -284,7 +284,9 @@ substrate ring and the pmos group in its own n-well ring.
 The core is mirror-symmetric about the vertical axis through balun_pair.
 Unit A (group_unit_a, CCA, CCB and RB6) lies on the M3 side, and unit B is
 drawn with the same parameters and placed as its mirror image, as are RLB3
-and RLB4, RLP and RLN, COP and CON, and CC1 and RB3 with CB4 and RB4. The
+and RLB4, RLP and RLN, COP and CON, and CC1 and RB3 with CB4 and RB4. RB6
+and RB8 lie across the channel below the units, their gate heads above the
+inner couplers. The
 output blocks COP and CON lie along the top edge, with OUTP and OUTN on
 Metal4 ports above their Metal5 plates. emitter_tail lies below the pair on
 the axis. The input stage (CIN, group_input, CB1 and CM2) fills the column on
@@ -313,32 +315,32 @@ corner and the size of its bounding box, as balun/floorplan.py writes it.
 
 | cell                 | kind               |   x (um) |   y (um) | width (um) | height (um) |
 |----------------------|--------------------|---------:|---------:|-----------:|------------:|
-| cap_cb3              | capacitor bank     | -147.760 | -420.790 |     69.680 |      68.020 |
-| cap_cbase            | capacitor bank     |   33.580 | -399.610 |     48.500 |      46.840 |
-| cap_cb2              | capacitor bank     |  -66.080 | -388.940 |     37.830 |      36.170 |
-| cap_cvcs             | capacitor bank     |  -16.250 | -388.940 |     37.830 |      36.170 |
-| balun_mirror         | mirror             |  125.990 | -340.770 |     49.725 |      13.890 |
-| group_bias_pmos      | pmos group         |   40.870 | -339.310 |     73.120 |      12.430 |
-| group_bias           | nmos or rppd group |   14.210 | -337.700 |     14.660 |      10.820 |
-| group_bias_resistors | nmos or rppd group | -147.760 | -336.120 |    149.970 |       9.240 |
-| cap_cb1              | capacitor bank     | -288.800 | -314.880 |    129.040 |      67.990 |
-| cap_cm2              | capacitor bank     | -341.300 | -293.730 |     48.500 |      46.840 |
-| group_rb3            | nmos or rppd group | -124.455 | -269.440 |      4.460 |      64.280 |
-| group_rb4            | nmos or rppd group |  119.995 | -269.440 |      4.460 |      64.280 |
-| cap_cc1              | capacitor bank     | -115.995 | -267.150 |     63.650 |      61.990 |
-| cap_cb4              | capacitor bank     |   52.345 | -267.150 |     63.650 |      61.990 |
-| group_input          | nmos or rppd group | -201.870 | -242.890 |     42.110 |      11.250 |
-| emitter_tail         | tail               |  -48.345 | -234.800 |     96.690 |      17.320 |
-| cap_cin              | capacitor bank     | -240.820 | -227.640 |     81.060 |     227.640 |
-| group_rlb3           | nmos or rppd group |  -38.895 | -217.150 |      7.460 |      11.990 |
-| group_rlb4           | nmos or rppd group |   31.435 | -217.150 |      7.460 |      11.990 |
-| balun_pair           | pair               |  -27.435 | -213.480 |     54.870 |       8.320 |
-| group_rb6            | nmos or rppd group | -147.760 | -211.450 |      4.460 |      80.280 |
-| group_rb8            | nmos or rppd group |  143.300 | -211.450 |      4.460 |      80.280 |
-| cap_cca              | capacitor bank     | -139.300 | -193.160 |     63.650 |      61.990 |
-| cap_ccb              | capacitor bank     |  -71.650 | -193.160 |     63.650 |      61.990 |
-| cap_ccd              | capacitor bank     |    8.000 | -193.160 |     63.650 |      61.990 |
-| cap_ccc              | capacitor bank     |   75.650 | -193.160 |     63.650 |      61.990 |
+| cap_cb3              | capacitor bank     | -147.470 | -420.790 |     69.680 |      68.020 |
+| cap_cbase            | capacitor bank     |   33.870 | -399.610 |     48.500 |      46.840 |
+| cap_cb2              | capacitor bank     |  -65.790 | -388.940 |     37.830 |      36.170 |
+| cap_cvcs             | capacitor bank     |  -15.960 | -388.940 |     37.830 |      36.170 |
+| balun_mirror         | mirror             |  126.280 | -340.770 |     49.725 |      13.890 |
+| group_bias_pmos      | pmos group         |   41.160 | -339.310 |     73.120 |      12.430 |
+| group_bias           | nmos or rppd group |   14.500 | -337.700 |     14.660 |      10.820 |
+| group_bias_resistors | nmos or rppd group | -147.470 | -336.120 |    149.970 |       9.240 |
+| cap_cb1              | capacitor bank     | -288.510 | -314.880 |    129.040 |      67.990 |
+| cap_cm2              | capacitor bank     | -341.010 | -293.730 |     48.500 |      46.840 |
+| group_rb3            | nmos or rppd group | -124.455 | -273.900 |      4.460 |      64.280 |
+| group_rb4            | nmos or rppd group |  119.995 | -273.900 |      4.460 |      64.280 |
+| cap_cc1              | capacitor bank     | -115.995 | -271.610 |     63.650 |      61.990 |
+| cap_cb4              | capacitor bank     |   52.345 | -271.610 |     63.650 |      61.990 |
+| group_input          | nmos or rppd group | -201.580 | -242.890 |     42.110 |      11.250 |
+| emitter_tail         | tail               |  -48.345 | -239.260 |     96.690 |      17.320 |
+| cap_cin              | capacitor bank     | -240.530 | -227.640 |     81.060 |     227.640 |
+| group_rlb3           | nmos or rppd group |  -38.895 | -221.610 |      7.460 |      11.990 |
+| group_rlb4           | nmos or rppd group |   31.435 | -221.610 |      7.460 |      11.990 |
+| balun_pair           | pair               |  -27.435 | -217.940 |     54.870 |       8.320 |
+| cap_cca              | capacitor bank     | -139.300 | -197.620 |     63.650 |      61.990 |
+| cap_ccb              | capacitor bank     |  -71.650 | -197.620 |     63.650 |      61.990 |
+| cap_ccd              | capacitor bank     |    8.000 | -197.620 |     63.650 |      61.990 |
+| cap_ccc              | capacitor bank     |   75.650 | -197.620 |     63.650 |      61.990 |
+| group_rb6            | nmos or rppd group | -147.470 | -129.630 |     80.280 |       4.460 |
+| group_rb8            | nmos or rppd group |   67.190 | -129.630 |     80.280 |       4.460 |
 | group_unit_a         | nmos or rppd group |  -57.070 | -119.170 |     49.070 |      12.220 |
 | group_unit_b         | nmos or rppd group |    8.000 | -119.170 |     49.070 |      12.220 |
 | group_rln            | nmos or rppd group |  -15.460 |  -82.950 |      7.460 |      10.850 |
@@ -485,43 +487,54 @@ and draws studies/tail_sweep.svg with matplotlib, which
 `signoff run signoff/balun.toml` judges the balun's layout and its pair,
 mirror and tail cells in DRC, LVS and extraction, and simulates every row on
 the flat netlist that Magic extracts from the layout, with "c" parasitics.
-At commit 94175c9 (run E1) DRC with the kit's deck found no violation in the
+At commit e4ffb68 (run E2) DRC with the kit's deck found no violation in the
 four cells, LVS matched the balun's 137 devices and 6 ports with their sizes,
-every row held, and the run ended SIGNOFF PASS in 1 min 40 s on this
-machine's 8 cores. The figures of run E1 are listed below beside those of
-the schematic at commit 2aed865 (run B3 of the study Balun sizing), each the
-worst over the corners and samples that its row names. Run B3 came before
-RL1 was drawn at 4.7 um on the kit's grid and the bypass capacitors CB1,
-CB3, CM2 and CBASE in large units of the same area.
+every row held, and the run ended SIGNOFF PASS. The figures of run E2 are
+listed below beside those of the schematic at commit 2aed865 (run B3 of the
+study Balun sizing), each the worst over the corners and samples that its
+row names. Run B3 came before RL1 was drawn at 4.7 um on the kit's grid and
+the bypass capacitors CB1, CB3, CM2 and CBASE in large units of the same
+area.
 
-| row                     | where                         | schematic, run B3 | extracted, run E1 | limit |
+| row                     | where                         | schematic, run B3 | extracted, run E2 | limit |
 |-------------------------|-------------------------------|-------------------|-------------------|-------|
-| phase_error             | 30 samples at tt              | 2.21 deg          | 1.90 deg, sample 22 | at most 6 deg |
-| gain_error              | 30 samples at tt              | 0.263 dB          | 0.241 dB, sample 10 | at most 0.8 dB |
-| gain_p, gain_n          | tt, slow, fast                | 2.02, 1.91 dB at slow | -0.33, -0.49 dB at slow | at least -3 dB |
+| phase_error             | 30 samples at tt              | 2.21 deg          | 1.74 deg, sample 15 | at most 6 deg |
+| gain_error              | 30 samples at tt              | 0.263 dB          | 0.250 dB, sample 21 | at most 0.8 dB |
+| gain_p, gain_n          | tt, slow, fast                | 2.02, 1.91 dB at slow | -0.29, -0.45 dB at slow | at least -3 dB |
 | s11                     | tt, slow, fast                | -12.1 dB at slow  | -11.2 dB at slow  | at most -10 dB |
 | supply_current          | tt, slow, fast                | 5.26 mA at fast   | 5.26 mA at fast   | at most 6 mA |
-| psrr                    | 30 samples at tt              | 34.6 dB           | 33.8 dB, sample 5 | at least 25 dB |
-| gain_p_mismatch, gain_n_mismatch | 30 samples at slow   | 1.26, 1.24 dB     | -0.84, -0.89 dB, sample 11 | at least -3 dB |
-| supply_current_mismatch | 30 samples at fast            | 5.54 mA           | 5.54 mA, sample 5 | at most 6 mA |
-| gain_p_hot_low, gain_n_hot_low | 30 samples at ff, 85 C, 1.14 V | 3.44, 3.46 dB | 1.46, 1.40 dB, sample 30 | at least -3 dB |
+| psrr                    | 30 samples at tt              | 34.6 dB           | 34.9 dB, sample 23 | at least 25 dB |
+| gain_p_mismatch, gain_n_mismatch | 30 samples at slow   | 1.26, 1.24 dB     | -1.05, -1.19 dB, sample 27 | at least -3 dB |
+| supply_current_mismatch | 30 samples at fast            | 5.54 mA           | 5.44 mA, sample 24 | at most 6 mA |
+| gain_p_hot_low, gain_n_hot_low | 30 samples at ff, 85 C, 1.14 V | 3.44, 3.46 dB | 1.47, 1.45 dB, sample 27 | at least -3 dB |
 | s11_hot_low             | ff, 85 C, 1.14 V              | -12.2 dB          | -11.3 dB          | at most -10 dB |
-| supply_current_hot      | 30 samples at ff, 85 C, 1.26 V | 5.64 mA          | 5.66 mA, sample 5 | at most 6 mA |
-| tail_vce                | 30 samples at tt, slow, fast  | 0.434 V at slow   | 0.419 V at slow, sample 9 | at least 0.4 V |
-| tail_vce_hot_low        | 30 samples at ff, 85 C, 1.14 V | 0.433 V          | 0.417 V, sample 9 | at least 0.4 V |
+| supply_current_hot      | 30 samples at ff, 85 C, 1.26 V | 5.64 mA          | 5.55 mA, sample 17 | at most 6 mA |
+| tail_vce                | 30 samples at tt, slow, fast  | 0.434 V at slow   | 0.426 V at slow, sample 22 | at least 0.4 V |
+| tail_vce_hot_low        | 30 samples at ff, 85 C, 1.14 V | 0.433 V          | 0.424 V, sample 22 | at least 0.4 V |
 | headroom                | tt, slow, fast                | 56.3 mV at slow   | 45.7 mV at slow   | at least 0 V |
 | headroom_hot_low        | ff, 85 C, 1.14 V              | 9.5 mV            | 9.5 mV            | at least 0 V |
-| psrr_corners            | tt, slow, fast                | 30.7 dB at fast   | 29.7 dB at fast   | at least 25 dB |
-| psrr_sweep, stretch     | tt, slow, fast                | 11.1 dB at fast   | 10.9 dB at fast   | at least 25 dB, missed |
+| psrr_corners            | tt, slow, fast                | 30.7 dB at fast   | 30.0 dB at fast   | at least 25 dB |
+| psrr_sweep, stretch     | tt, slow, fast                | 11.1 dB at fast   | 10.6 dB at fast   | at least 25 dB, missed |
 | area, stretch           | layout                        |                   | 244657 um2        | at most 60000 um2, missed |
 
-Extraction costs 2.35 dB of S21 at slow. The worst slow sample falls from
-1.24 dB on the schematic to -0.89 dB, 2.13 dB, where the floorplan's
-parasitic budgets predicted a fall to -1.83 dB (run U of the study Balun
-sizing), so the budgets were the more cautious estimate by 0.94 dB. S11
-rises by 0.9 dB at slow and at the hot low crossing. The second review's
-case 3, S21 and S31 held to -3 dB over 30 samples at slow
-after extraction, is the pair of rows gain_p_mismatch and gain_n_mismatch.
+Extraction costs 2.31 dB of S21 at slow. The worst slow sample falls from
+1.24 dB on the schematic to -1.19 dB, where the floorplan's parasitic
+budgets predicted -1.83 dB (run U of the study Balun sizing). S11 rises by
+0.9 dB at slow and at the hot low crossing. The second review's case 3, S21
+and S31 held to -3 dB over 30 samples at slow after extraction, is the pair
+of rows gain_p_mismatch and gain_n_mismatch.
+
+The sampled figures move with the order of the devices in the netlist,
+because each sample draws its mismatch device by device and extraction
+numbers the fingers anew whenever the layout changes. Run E1 at commit
+94175c9, one commit before run E2 with RB6 and RB8 placed outside the
+couplers, gave -0.84 and -0.89 dB for the worst slow sample of S21 and S31,
+0.3 dB above run E2 on the same schematic.
+
+At 1.2 GHz S21 lies at -55 deg on the schematic at tt and between -75.0 and
+-78.4 deg over every sparam run of run E2, and S31 lies 180 deg from it
+within the phase error. The sparam post script's polarity test takes the
+sign of the real part of S21 there, which holds with 11.6 deg to spare.
 
 tail_vce, tail_vce_hot_low, headroom, headroom_hot_low, psrr_corners and
 psrr_sweep are the project's own rows. tail_vce holds the tail window's
@@ -610,28 +623,29 @@ capacitor, and when the block area is missing. It refuses every resistor
 other than Magic's Rfloat ties, because an extraction with wiring resistance
 splits each net into pieces.
 
-On run E1 every node of the routes is listed below with its extracted
+On run E2 every node of the routes is listed below with its extracted
 capacitance and its budget, the sum of its route budget, its devices' own
 metal and the plates on it.
 
 | node | extracted | budget | node | extracted | budget |
 |------|-----------|--------|------|-----------|--------|
-| RFIN | 182.9 fF | 181.1 fF, over | G4 | 43.7 fF | 132.5 fF |
-| S1   | 103.8 fF | 100.5 fF, over | T  | 82.3 fF | 174.0 fF |
-| N1   | 75.4 fF  | 80.2 fF  | S7   | 64.8 fF | 146.2 fF |
-| G3   | 46.7 fF  | 57.4 fF  | S9   | 62.3 fF | 146.2 fF |
-| D3   | 103.1 fF | 112.4 fF | DP   | 86.9 fF | 154.4 fF |
-| D4   | 105.6 fF | 112.4 fF | DN   | 87.3 fF | 154.4 fF |
-| G6   | 57.3 fF  | 47.6 fF, over | OUTP | 84.6 fF | 179.4 fF |
-| G8   | 57.2 fF  | 47.6 fF, over | OUTN | 84.6 fF | 179.4 fF |
+| RFIN | 182.3 fF | 181.1 fF, over | G4 | 43.9 fF | 132.5 fF |
+| S1   | 103.8 fF | 100.5 fF, over | T  | 82.2 fF | 174.0 fF |
+| N1   | 75.9 fF  | 80.2 fF  | S7   | 61.0 fF | 146.2 fF |
+| G3   | 46.8 fF  | 57.4 fF  | S9   | 61.1 fF | 146.2 fF |
+| D3   | 102.4 fF | 112.4 fF | DP   | 87.2 fF | 154.4 fF |
+| D4   | 104.5 fF | 112.4 fF | DN   | 87.5 fF | 154.4 fF |
+| G6   | 53.0 fF  | 47.6 fF, over | OUTP | 84.6 fF | 179.4 fF |
+| G8   | 52.9 fF  | 47.6 fF, over | OUTN | 84.6 fF | 179.4 fF |
 
-G6 and G8 are over by 9.8 and 9.6 fF, because RB6 and RB8 stand outside the
-outer couplers and their routes run the width of two couplers. DP and DN
-differ by 0.43 % and D3 and D4 by 2.44 %, inside the 10 % of the mirrored
-layout. The extracted MIM area is 58202.05 um2, equal to the schematic's
-within 1e-4, and 23.8 % of the block. The hand calculation in
-tests/test_node_check.py adds the committed schematic's units, 3 of 70.66 um,
-2 of 57.59 um, 2 of 36.44 um, 6 of 51.59 um, 4 of 57.7 um, 2 of 25.77 um and
+G6 and G8 are over by 5.4 fF each. In run E1, with RB6 and RB8 outside the
+outer couplers, they were over by 9.8 and 9.6 fF, and the gate resistors
+now lie across the channel below the units. DP and DN differ by 0.32 % and
+D3 and D4 by 2.07 %, inside the 10 % of the mirrored layout. The extracted
+MIM area is 58202.05 um2, equal to the schematic's within 1e-4, and 23.8 %
+of the block. The hand calculation in tests/test_node_check.py adds the
+committed schematic's units, 3 of 70.66 um, 2 of 57.59 um, 2 of 36.44 um,
+6 of 51.59 um, 4 of 57.7 um, 2 of 25.77 um and
 1 of 57.62 um, to the same 58202.05 um2.
 
 ## 3 Use
