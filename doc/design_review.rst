@@ -15,13 +15,14 @@ cascode_mirror, emitter_array, resistor_string and cap_bank exist, with the
 pair, mirror, emitters, string, bank and tail demo benches judged by
 ``signoff run signoff/primitives.toml``, which ends SIGNOFF OPEN because
 signoff's LVS refuses the two guard ring cells. The balun schematic with its
-real bias chain is judged on its sparam, op and psrr benches by ``signoff run
-signoff/balun.toml``, which ends SIGNOFF OPEN because the layout is not drawn
-yet. The phase correction code and study and the tail sweep stand beside
+real bias chain is drawn whole from the primitives, and ``signoff run
+signoff/balun.toml`` judges its layout in DRC, LVS and extraction and its
+sparam, op and psrr benches on the extracted netlist, which ended SIGNOFF
+PASS in run E2. The phase correction code and study and the tail sweep stand beside
 them. A row whose test needs a part that is not built yet names that part and
 is marked as not yet covered.
 
-Six runs give the balun figures below, each from the repository's root
+Seven runs give the balun figures below, each from the repository's root
 after ``make all``. They are listed below.
 
 ===  ==================================================================  =======
@@ -30,6 +31,8 @@ Run  Command                                                             Commit
 B    ``signoff run signoff/balun.toml``                                  080cacb
 C    ``PYTHONPATH=. python3 studies/crossings.py``, the study Balun       aeabdca
      crossings
+E2   ``taskset -c 2-7 signoff run signoff/balun.toml``, on the netlist   e4ffb68
+     extracted from the balun's layout
 F    ``PYTHONPATH=. python3 studies/phase_correction.py --jobs 3``, the   508f767
      study Phase correction
 P    ``PYTHONPATH=. python3 studies/psrr.py --jobs 2``, the attempts of   fa6a30e
@@ -295,10 +298,10 @@ section 1.
        samples at fast, and four by 6.8 %, which brought the worst supply
        sample from 5.80 to 5.65 mA. M6 and M8 in four instances each left
        6.8 %. The worst gain sample at slow was -0.95 dB before the M2
-       gate filter (run S, attempt 4) and is -0.46 dB in run B. The run
-       after extraction waits for the layout (pending row
-       sunweave:gain_samples_slow).
-     - schematic covered, extraction not yet covered
+       gate filter (run S, attempt 4) and is -0.46 dB in run B. After
+       extraction of the layout at the later design point J, the worst
+       slow samples of S21 and S31 are -1.05 and -1.19 dB (run E2).
+     - covered on the schematic and after extraction
 
 The pmos follower scheme also puts the QREF collector close to the Q5
 collector voltage, so both devices see nearly the same Vce, and the scratch
@@ -475,9 +478,10 @@ section 1.
        hot low crossing, and the gain rows are sampled there.
      - gain_p_mismatch, gain_n_mismatch, gain_p_hot_low and
        gain_n_hot_low on the schematic. In run B the worst samples were
-       -0.46 dB at slow and 1.39 dB at ff, 85 C, 1.14 V. The same rows
-       after extraction wait for the layout.
-     - schematic covered, extraction not yet covered
+       -0.46 dB at slow and 1.39 dB at ff, 85 C, 1.14 V. After extraction
+       of the layout at the later design point J they are -1.19 dB at slow
+       and 1.45 dB at ff, 85 C, 1.14 V (run E2).
+     - covered on the schematic and after extraction
    * - 15
      - The first cut gave -3.1 dB (S21) and -3.4 dB (S31) at ff, 85 C,
        1.14 V with rppd high, below its slow figure, and an S11 of -8.4 dB
@@ -516,8 +520,8 @@ section 1.
        so the optimum is the last step in headroom, 1.493 mA at tt,
        1.193 mA at slow (the committed design) and 1.923 mA at fast. The
        committed design is the largest step in headroom at all three
-       corners. At ff, 85 C, 1.14 V no step keeps 50 mV. The extracted
-       sweep waits for the layout (pending row sunweave:tail_sweep).
+       corners. At ff, 85 C, 1.14 V no step keeps 50 mV. The sweep on the
+       extracted netlist is not run yet (pending row sunweave:tail_sweep).
      - covered on the schematic, extraction not yet covered
 
 
@@ -584,6 +588,7 @@ are listed below in the form of section 1.
        7.8 to 9.4 %/V (run P). The hand check of the M2 sink path gives
        41.19 dB against 44.24 dB at tt, within its factor of 2. The stretch
        row psrr_sweep misses 25 dB with 10.5 dB near 100 MHz at fast
-       (pending row sunweave:psrr_sweep). The psrr bench after extraction
-       waits for the layout.
-     - schematic covered, extraction not yet covered
+       (pending row sunweave:psrr_sweep). After extraction of the layout
+       at the later design point J, psrr_db is 34.9 dB or more over 30
+       samples at tt and 30.0 dB at fast (run E2).
+     - covered on the schematic and after extraction

@@ -151,8 +151,9 @@ at the top of the sweep. One candidate is the pair of gate couplers. The M4
 gate's coupler CB4 returns to VDD, while the M3 gate's coupler CC1 returns
 to the M1 drain, which follows the supply less closely as its capacitance
 shunts RL1. These runs do not separate that path, and no fix is chosen yet.
-Every figure here is from the schematic, and the extracted runs wait for the
-layout.
+Every figure here is from the schematic. After extraction of the layout,
+psrr_db is 34.9 dB or more over 30 samples at tt and the least point of the
+sweep 10.6 dB at fast (README, section 2.1, run E2).
 
 ## 7 Runs
 
