@@ -6,18 +6,16 @@
 import tomllib
 from pathlib import Path
 
-import klayout.db as db
-
 from sunweave.budgets import instances, length_um, units
+from sunweave.checks.figures import CheckError
 from sunweave.draw import Box, DrawError, from_db
-from sunweave.parameters import ParameterError
 from sunweave.primitives import cap_bank, cascode_mirror, device_group, diff_pair, emitter_array, guard_ring
 from sunweave.route import Pin, Router, placement
 from sunweave.script import write_layout
 
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
 
-# Device groups and their members left to right; True flips a transistor
+# Device groups and their members, left to right. True flips a transistor
 # so that its drain takes the lower row. Unit B is drawn like unit A and
 # placed mirrored, so its members run in the same order.
 GROUPS = {
@@ -41,6 +39,7 @@ GROUPS = {
                         ("XMPB", False), ("XMPR6", False)],
 }
 
+CELLS      = {"XPAIR": "balun_pair", "XMIRROR": "balun_mirror", "XTAIL": "emitter_tail"}
 CAPACITORS = ["XCIN", "XCB1", "XCM2", "XCC1", "XCB4", "XCBASE", "XCCA", "XCCB", "XCCC", "XCCD", "XCOP", "XCON",
               "XCB2", "XCB3", "XCVCS"]
 
@@ -64,11 +63,22 @@ def read_table(path):
 
 
 def schematic_devices(path):
+    """The top-level instances of the schematic, each of which the layout must draw once."""
     try:
         text = Path(path).read_text()
+        found = {instance.name: instance for instance in instances(text)}
     except OSError as error:
         raise LayoutError(f"schematic {path} cannot be read: {error}") from None
-    return {instance.name: instance for instance in instances(text)}
+    except CheckError as error:
+        raise LayoutError(f"schematic {path}: {error}") from None
+    drawn = set(CAPACITORS) | set(CELLS) | {member for members in GROUPS.values() for member, _ in members}
+    missing = sorted(drawn - set(found))
+    if missing:
+        raise LayoutError(f"schematic {path} holds no {', '.join(missing)}, which the layout draws")
+    extra = sorted(set(found) - drawn)
+    if extra:
+        raise LayoutError(f"schematic {path} holds {', '.join(extra)}, which no cell of the layout draws")
+    return found
 
 
 def device(instance, flip):
@@ -81,8 +91,10 @@ def device(instance, flip):
     if kind == "rppd":
         return device_group.Device(name=instance.name[1:], kind=kind, w=w, l=l, fingers=1,
                                    nets=tuple(instance.nodes[:2]))
-    fingers = int(instance.parameters.get("ng", "1"))
-    return device_group.Device(name=instance.name[1:], kind=kind, w=w, l=l, fingers=fingers,
+    fingers = instance.parameters.get("ng", "1")
+    if not fingers.isdigit():
+        raise LayoutError(f"schematic device {instance.name} gives ng as {fingers!r}, not a count of fingers")
+    return device_group.Device(name=instance.name[1:], kind=kind, w=w, l=l, fingers=int(fingers),
                                nets=tuple(instance.nodes[:3]), flip=flip)
 
 
@@ -364,7 +376,10 @@ def build(kit, layout, table, name):
         if key not in table:
             raise LayoutError(f"layout table has no {key}")
     found = schematic_devices(table["schematic"])
-    cells = draw_cells(kit, layout, table, found)
+    try:
+        cells = draw_cells(kit, layout, table, found)
+    except CheckError as error:
+        raise LayoutError(f"schematic {table['schematic']}: {error}") from None
     top = layout.create_cell("balun")
     router = Router(kit, layout, top, step=0.5, width=table["signal"])
     floor = Floor(router, layout)

@@ -14,8 +14,8 @@ from sunweave.checks.figures import CheckError
 
 TOP      = "balun"
 INSTANCE = "x1"
-MOS      = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
-NPN      = {"npn13g2": "qnpn13g2"}
+MOS      = ("sg13_lv_nmos", "sg13_lv_pmos")
+NPN      = ("npn13g2",)
 ADDITIVE = ("ids", "ic", "ib", "gm", "gds", "gmb", "gmbs")
 
 PROBE = re.compile(r"@([nq])\.x1\.([\w.]+)\.(nsg13_lv_nmos|nsg13_lv_pmos|qnpn13g2)\[(\w+)\]", re.IGNORECASE)

@@ -142,7 +142,6 @@ class Router:
         self.step = step
         self.width = width
         self.shapes = Shapes()
-        self.drawn = []
         self.reserved = {}
 
     # ----------------------------------------------------------------------
@@ -309,7 +308,6 @@ class Router:
                 self.shapes.add(name, cut, net)
             else:
                 self.canvas.vias(layer, box.grown(-self.canvas.via_enclosure()))
-        self.drawn.append((net, parts))
 
     def _wire(self, layer, start, end, width):
         (x0, y0), (x1, y1) = start, end
