@@ -672,3 +672,17 @@ one worker, so that a group of layout cases built in one klayout run is built
 once. At commit 27d06ce the 959 tests took 59 s with `taskset -c 0,1 make
 unit` and 45 s on 8 cores.
 .ci/run installs the Python packages and runs `make test` from a clean clone.
+
+The time that CI and the balun's sign-off take on two cores is listed
+below, each run from a clean clone or the repository's root as named.
+
+| run | command | commit | time |
+|-----|---------|--------|------|
+| CI  | `taskset -c 0,1 bash .ci/run` in a clean clone with an empty HOME | 0101354 | 597 s in all, 67 s of it for the 1252 unit tests and 402 s for the spec check of the balun's sign-off |
+| balun sign-off, run E1 | `signoff run signoff/balun.toml` on 8 cores | 94175c9 | 100 s, of which the spec check took 99 s |
+| extraction | `taskset -c 0,1 signoff extract signoff/balun.toml balun` | 94175c9 | 7.0 s |
+| one sparam run | `taskset -c 0,1 ngspice -b run.sp` on the extracted balun at tt, in a folder of `signoff sim signoff/balun.toml sparam --corner tt` | 94175c9 | 2.5 s |
+
+The spec check's 281 simulations (94 sparam, 154 op and 33 psrr runs) at the
+rows' corners and samples take the most time of the sign-off, and the balun
+layout's routes, about 50 s of one core, the most of the build.
