@@ -279,10 +279,10 @@ def place(floor, cells, found, table):
 # Mirrored nets of the core, routed as images of each other
 TWINS = [("S7", "S9"), ("G6", "G8")]
 
-# Nets in the order they are routed: the core first, then the input
-# stage, then the bias chain
-SIGNALS = ["T", "N1", "S1", "RFIN", "VB1", "GM2", "VB2", "VB3", "VCS", "GB", "GP",
-           "QREF", "BASE", "IBIAS", "S1R", "TR", "TRD", "S7R", "D6R"]
+# The rest of the core and the input stage, then the bias chain, in the
+# order they are routed
+SIGNALS = ["T", "N1", "S1", "RFIN"]
+BIAS    = ["VB1", "GM2", "VB2", "VB3", "VCS", "GB", "GP", "QREF", "BASE", "IBIAS", "S1R", "TR", "TRD", "S7R", "D6R"]
 
 
 def block_plates(router, floor, cells, layout, kit):
@@ -354,11 +354,17 @@ def route(router, floor, table, crossing_y):
     for first, second in (("D3", "D4"), ("G3", "G4")):
         jobs += [(first, half(floor.terminals(first), -1), {}), (second, half(floor.terminals(second), 1), {})]
     jobs += [(net, floor.terminals(net), {}) for net in SIGNALS]
-    jobs += [(net, floor.terminals(net), dict(width=power)) for net in ("VDD", "VSS")]
+
+    # The bias chain's pins stand close together, and routes that step
+    # round other nets there would wall some pins in, so its nets and the
+    # supplies take the shortest path over other metal.
+    jobs += [(net, floor.terminals(net), dict(avoid=False)) for net in BIAS]
+    jobs += [(net, floor.terminals(net), dict(width=power, avoid=False)) for net in ("VDD", "VSS")]
 
     router.shadow(jobs)
     for net, terminals, options in jobs:
-        router.reserve(net, terminals, **{"width": width, **options})
+        landing = {key: value for key, value in options.items() if key != "avoid"}
+        router.reserve(net, terminals, **{"width": width, **landing})
     router.unshadow()
     for net, terminals, options in jobs:
         router.connect(net, terminals, **{"width": width, **options})

@@ -23,6 +23,7 @@ CUTS      = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3":
              "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
 VIA_COST  = 4        # grid steps that one change of metal costs
 WRONG_WAY = 3        # cost of a step across a metal's own direction
+OVER_COST = 2        # grid steps that a step over or under another net's metal costs
 
 # Space to another net's shape on each layer: the least space, the space
 # beside a line wider than the threshold, and the space where both pass
@@ -430,13 +431,14 @@ class Router:
                     if mirror is not None:
                         self.shapes.add(layer, self.mirrored(box, axis), twin)
 
-    def connect(self, net, terminals, width=None, size=PAD, twin=None, axis=None, reach=400000):
+    def connect(self, net, terminals, width=None, size=PAD, twin=None, axis=None, reach=400000, avoid=True):
         """Joins the terminals of one net, each a list of Pin shapes of which one is reached.
 
         Routes run on Metal3 and Metal4 over a grid of step um, found one
         terminal at a time from the routes already drawn. With twin and axis
         the mirror image of every shape is drawn for the net twin as well,
-        and must be as free.
+        and must be as free. With avoid, a step over or under another net's
+        metal costs more, so that signals cross as little as they can.
         """
         width = width or self.width
         size = max(size, width)
@@ -457,7 +459,7 @@ class Router:
             if shared:
                 path = [shared[0]]
             else:
-                path = self._search(net, sources, landings[index], width, size, mirror, reach)
+                path = self._search(net, sources, landings[index], width, size, mirror, reach, avoid)
             if path is None:
                 raise RouteError(f"net {net}: no route reaches pin {index + 1} of {len(terminals)} at "
                                  f"{terminals[index][0].box}")
@@ -472,10 +474,23 @@ class Router:
                 self._commit([(kind, layer, self.mirrored(box, axis)) for kind, layer, box in drawn], twin)
             tree.update(path)
 
+    def _over(self, parts, net):
+        """True where a piece of route lies over or under metal of another net."""
+        for kind, layer, box in parts:
+            if kind != "metal":
+                continue
+            for other_layer in METALS:
+                if other_layer == layer:
+                    continue
+                for other, owner in self.shapes.near(other_layer, box):
+                    if owner != net and overlaps(box, other):
+                        return True
+        return False
+
     def _distance(self, node, targets):
         return min(abs(node[0] - other[0]) + abs(node[1] - other[1]) for other in targets)
 
-    def _search(self, net, sources, targets, width, size, mirror, reach):
+    def _search(self, net, sources, targets, width, size, mirror, reach, avoid=True):
         """A* from any source node to any target node; returns the nodes of the path."""
         left = min(node[0] for node in targets)
         right = max(node[0] for node in targets)
@@ -518,8 +533,13 @@ class Router:
                 total = spent + step
                 if total >= cost.get(following, math.inf):
                     continue
-                if self._edge(net, node, following, width, size, mirror) is None:
+                parts = self._edge(net, node, following, width, size, mirror)
+                if parts is None:
                     continue
+                if avoid and self._over(parts, net):
+                    total += OVER_COST
+                    if total >= cost.get(following, math.inf):
+                        continue
                 cost[following] = total
                 previous[following] = node
                 heapq.heappush(queue, (total + guess(following), total, following))
