@@ -28,7 +28,8 @@ BENCHES  := build/benches/pair.spice build/benches/mirror.spice build/benches/em
             build/benches/psrr.spice
 REPORTS  := build/reports/pair_offset.txt build/reports/mirror_check.txt build/reports/emitter_check.txt \
             build/reports/string_check.txt build/reports/bank_check.txt build/reports/mismatch_check.txt \
-            build/reports/ring_nets.txt build/reports/psrr_check.txt build/reports/node_check.txt
+            build/reports/ring_nets.txt build/reports/psrr_check.txt build/reports/node_check.txt \
+            build/reports/route_crossings.txt
 
 SOURCES  := $(wildcard sunweave/*.py sunweave/primitives/*.py)
 
@@ -268,6 +269,12 @@ build/reports/node_check.txt:
 	@mkdir -p $(@D)
 	$(PYTHON) -m sunweave.checks.nodes build/signoff/balun/netlists/balun.spice --budgets balun/budgets.toml \
 	  --schematic balun/balun.spice --report build/signoff/balun/report.json > $@.partial \
+	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
+
+# The crossing count reads the balun's GDS as built.
+build/reports/route_crossings.txt: build/gds/balun.gds
+	@mkdir -p $(@D)
+	$(PYTHON) -m sunweave.checks.route_crossings build/gds/balun.gds > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
 clean:

@@ -140,3 +140,18 @@ def test_walled_pin_is_refused(kit):
     with pytest.raises(RouteError, match="net A: no route reaches pin 2 of 2"):
         route.connect("A", [[Pin("A", "Metal3", Box(20, 0, 21, 1))], [Pin("A", "Metal3", Box(0, 0, 1, 1))]],
                       reach=20000)
+
+
+@pytest.mark.parametrize("avoid", [True, False])
+def test_route_steps_round_another_net_s_metal_when_asked(kit, avoid):
+    layout, route = router(kit)
+    first = Pin("A", "Metal3", Box(0, 0, 1, 1))
+    second = Pin("A", "Metal3", Box(20, 0, 21, 1))
+    for pin in (first, second):
+        route.canvas.rect("Metal3", pin.box)
+        route.mark("A", "Metal3", pin.box)
+    route.mark("B", "Metal2", Box(5, -0.5, 16, 1.5))
+    route.connect("A", [[first], [second]], avoid=avoid)
+    metal = region(layout, route.cell, METAL3) + region(layout, route.cell, METAL4)
+    over = metal & db.Region(db.Box(5000, -500, 16000, 1500))
+    assert over.is_empty() is avoid

@@ -36,11 +36,43 @@ def read_layout(path, name):
     return layout
 
 
+def labels(kit, layout, top):
+    """Each label on a metal as (layer, rank, name, position), in the top cell's coordinates.
+
+    The top cell's ports rank first, then the device groups, whose pins
+    carry the block's net names, and then the pins of the other cells,
+    named CELL/PIN.
+    """
+    found = []
+    for layer in METALS:
+        shapes = top.begin_shapes_rec(layout.layer(*kit.layer(layer, "text")))
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                text = shapes.shape().text.transformed(shapes.trans())
+                cell = shapes.cell().name
+                if shapes.cell_index() == top.cell_index():
+                    found.append((layer, 0, text.string, text.position()))
+                elif cell.startswith(GROUP):
+                    found.append((layer, 1, text.string, text.position()))
+                else:
+                    found.append((layer, 2, f"{cell}/{text.string}", text.position()))
+            shapes.next()
+    return found
+
+
 def metal_nets(kit, layout, name):
-    """The metal nets of a cell, each with its name from the labels on it, as extractor and layers."""
+    """The metal nets of a cell, flattened so that every net lies in its top, with names from the labels."""
     top = layout.cell(name)
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {layer: extractor.make_layer(layout.layer(*kit.layer(layer)), layer) for layer in METALS + CUTS}
+    texts = labels(kit, layout, top)
+    own = {layer: db.Region(top.shapes(layout.layer(*kit.layer(layer)))) for layer in ROUTES}
+
+    flat = db.Layout()
+    flat.dbu = layout.dbu
+    copy = flat.create_cell(name)
+    copy.copy_tree(top)
+    copy.flatten(True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, copy, []))
+    layers = {layer: extractor.make_layer(flat.layer(*kit.layer(layer)), layer) for layer in METALS + CUTS}
     for layer in METALS:
         extractor.connect(layers[layer])
     for cut, (below, above) in zip(CUTS, zip(METALS, METALS[1:])):
@@ -49,28 +81,12 @@ def metal_nets(kit, layout, name):
         extractor.connect(layers[cut], layers[above])
     extractor.extract_netlist()
 
-    # Names come from the labels on each metal: the top cell's ports first,
-    # then the device groups, whose pins carry the block's net names, and
-    # then the pins of the other cells as CELL/PIN.
     names = {}
-    for layer in METALS:
-        text_layer = layout.layer(*kit.layer(layer, "text"))
-        found = top.begin_shapes_rec(text_layer)
-        while not found.at_end():
-            if found.shape().is_text():
-                text = found.shape().text.transformed(found.trans())
-                cell = found.cell().name
-                if found.cell_index() == top.cell_index():
-                    rank, label = 0, text.string
-                elif cell.startswith(GROUP):
-                    rank, label = 1, text.string
-                else:
-                    rank, label = 2, f"{cell}/{text.string}"
-                net = extractor.probe_net(layers[layer], text.position())
-                if net is not None:
-                    names[net.cluster_id] = min(names.get(net.cluster_id, (rank, label)), (rank, label))
-            found.next()
-    return top, extractor, layers, {cluster: label for cluster, (_, label) in names.items()}
+    for layer, rank, label, position in texts:
+        net = extractor.probe_net(layers[layer], position)
+        if net is not None:
+            names[net.cluster_id] = min(names.get(net.cluster_id, (rank, label)), (rank, label))
+    return own, extractor, layers, {cluster: label for cluster, (_, label) in names.items()}
 
 
 def crossings(kit, layout, name):
@@ -80,7 +96,7 @@ def crossings(kit, layout, name):
     the overlap) for every merged overlap, nets by their label or as
     'unnamed' with the net's number.
     """
-    top, extractor, layers, names = metal_nets(kit, layout, name)
+    own, extractor, layers, names = metal_nets(kit, layout, name)
     circuit = extractor.netlist().circuit_by_name(name)
     if circuit is None:
         raise CheckError(f"layout cell {name} holds no metal")
@@ -88,7 +104,6 @@ def crossings(kit, layout, name):
     def label(net):
         return names.get(net.cluster_id, f"unnamed {net.cluster_id}")
 
-    own = {layer: db.Region(top.shapes(layout.layer(*kit.layer(layer)))) for layer in ROUTES}
     nets = [net for net in circuit.each_net() if label(net) not in SUPPLIES]
     shapes = {}
     for net in nets:
