@@ -255,11 +255,17 @@ build/reports/ring_nets.txt:
 	  cells/guard_ring/$(ring).spice build/signoff/primitives/netlists/$(ring).spice) > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 
-# The psrr hand check reads the balun's psrr run at tt of the last sign-off
-# run, the committed netlists and the kit's typical R and C models.
+# The psrr hand check models the M2 sink path of the schematic with the
+# kit's typical R and C, and the sign-off run simulates the extracted
+# netlist, whose wiring adds paths that the model leaves out. The check
+# therefore reads a run of the psrr bench at tt on the schematic.
+PSRR_SCHEMATIC := build/reports/psrr_schematic
+
 build/reports/psrr_check.txt:
 	@mkdir -p $(@D)
-	$(PYTHON) -m sunweave.checks.psrr_path build/signoff/balun/spec/psrr/tt balun/balun.spice \
+	rm -rf $(PSRR_SCHEMATIC)
+	$(SIGNOFF) sim signoff/balun.toml psrr --corner tt --schematic --samples 0 --out $(PSRR_SCHEMATIC) > /dev/null
+	$(PYTHON) -m sunweave.checks.psrr_path $(PSRR_SCHEMATIC)/spec/psrr/tt balun/balun.spice \
 	  cells/diff_pair/balun_pair.spice --kit $(PDK_ROOT)/$(KIT) > $@.partial \
 	  && mv $@.partial $@ && cat $@ || { cat $@.partial; rm -f $@.partial; exit 1; }
 

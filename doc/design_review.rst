@@ -18,7 +18,7 @@ signoff's LVS refuses the two guard ring cells. The balun schematic with its
 real bias chain is drawn whole from the primitives, and ``signoff run
 signoff/balun.toml`` judges its layout in DRC, LVS and extraction and its
 sparam, op and psrr benches on the extracted netlist, which ended SIGNOFF
-PASS in run E2. The phase correction code and study and the tail sweep stand beside
+PASS in run E3. The phase correction code and study and the tail sweep stand beside
 them. A row whose test needs a part that is not built yet names that part and
 is marked as not yet covered.
 
@@ -31,8 +31,8 @@ Run  Command                                                             Commit
 B    ``signoff run signoff/balun.toml``                                  080cacb
 C    ``PYTHONPATH=. python3 studies/crossings.py``, the study Balun       aeabdca
      crossings
-E2   ``taskset -c 2-7 signoff run signoff/balun.toml``, on the netlist   e4ffb68
-     extracted from the balun's layout
+E3   ``signoff run signoff/balun.toml``, on the netlist extracted from   a82185b
+     the balun's layout
 F    ``PYTHONPATH=. python3 studies/phase_correction.py --jobs 3``, the   508f767
      study Phase correction
 P    ``PYTHONPATH=. python3 studies/psrr.py --jobs 2``, the attempts of   fa6a30e
@@ -300,7 +300,7 @@ section 1.
        6.8 %. The worst gain sample at slow was -0.95 dB before the M2
        gate filter (run S, attempt 4) and is -0.46 dB in run B. After
        extraction of the layout at the later design point J, the worst
-       slow samples of S21 and S31 are -1.05 and -1.19 dB (run E2).
+       slow samples of S21 and S31 are -0.98 and -1.13 dB (run E3).
      - covered on the schematic and after extraction
 
 The pmos follower scheme also puts the QREF collector close to the Q5
@@ -479,8 +479,8 @@ section 1.
      - gain_p_mismatch, gain_n_mismatch, gain_p_hot_low and
        gain_n_hot_low on the schematic. In run B the worst samples were
        -0.46 dB at slow and 1.39 dB at ff, 85 C, 1.14 V. After extraction
-       of the layout at the later design point J they are -1.19 dB at slow
-       and 1.45 dB at ff, 85 C, 1.14 V (run E2).
+       of the layout at the later design point J they are -1.13 dB at slow
+       and 1.51 dB at ff, 85 C, 1.14 V (run E3).
      - covered on the schematic and after extraction
    * - 15
      - The first cut gave -3.1 dB (S21) and -3.4 dB (S31) at ff, 85 C,
@@ -590,5 +590,5 @@ are listed below in the form of section 1.
        row psrr_sweep misses 25 dB with 10.5 dB near 100 MHz at fast
        (pending row sunweave:psrr_sweep). After extraction of the layout
        at the later design point J, psrr_db is 34.9 dB or more over 30
-       samples at tt and 30.0 dB at fast (run E2).
+       samples at tt and 30.0 dB at fast (run E3).
      - covered on the schematic and after extraction

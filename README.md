@@ -300,10 +300,27 @@ net one at a time by the shortest path around every shape of another net.
 The mirrored nets of the core (S7 and S9, G6 and G8, DP and DN, OUTN and
 OUTP) are routed as images of each other. DP and DN cross once on the axis,
 DP on Metal4 and DN on Metal3 between two Metal4 legs at mirror points, so
-that each net has the same length on each metal. Elsewhere the routes of
-other nets cross over one another and over the groups' Metal2 buses, which
-the floorplan of the Sunweave architecture, section 1.5, does not allow
-(pending row sunweave:route_crossings). The supplies run on 0.6 um routes.
+that each net has the same length on each metal. A step of a core route
+over or under another net's metal costs two more grid steps, so that the
+core's routes go round other signals where a short detour allows. The bias
+chain's pins stand too close together for that, and its routes and the
+supplies, on 0.6 um routes, take the shortest path. Elsewhere the routes
+still run over other signals, which the floorplan of the Sunweave
+architecture, section 1.5, does not allow (pending row
+sunweave:route_crossings).
+
+The route crossing count, `python3 -m sunweave.checks.route_crossings`,
+flattens the GDS, extracts its metal nets through the vias with KLayout and
+names them from the labels, and lists each place where a shape of the top
+cell on Metal2 to Metal5 overlaps metal of another net that is not VDD or
+VSS, on any other layer. `make reports` writes it to
+build/reports/route_crossings.txt. At commit a82185b it counts 316 places,
+one of them the crossing of DP and DN on the axis, against 409 at commit
+e4ffb68 before the core's routes paid for crossing. Half of them, 158, lie
+in the bias chain along the bottom edge, where GB, VB1, VB2, VB3 and VCS
+cross one another near the bias group. tests/test_route_crossings.py counts small layouts by hand: one
+route over another, one route over two pieces of the same name, a supply,
+a net's own via, a cell's pin and the allowed pair.
 
 The floorplan picture below is drawn from the GDS by balun/floorplan.py,
 which also writes the placement table.
@@ -487,26 +504,26 @@ and draws studies/tail_sweep.svg with matplotlib, which
 `signoff run signoff/balun.toml` judges the balun's layout and its pair,
 mirror and tail cells in DRC, LVS and extraction, and simulates every row on
 the flat netlist that Magic extracts from the layout, with "c" parasitics.
-At commit e4ffb68 (run E2) DRC with the kit's deck found no violation in the
+At commit a82185b (run E3) DRC with the kit's deck found no violation in the
 four cells, LVS matched the balun's 137 devices and 6 ports with their sizes,
-every row held, and the run ended SIGNOFF PASS. The figures of run E2 are
+every row held, and the run ended SIGNOFF PASS. The figures of run E3 are
 listed below beside those of the schematic at commit 2aed865 (run B3 of the
 study Balun sizing), each the worst over the corners and samples that its
 row names. Run B3 came before RL1 was drawn at 4.7 um on the kit's grid and
 the bypass capacitors CB1, CB3, CM2 and CBASE in large units of the same
 area.
 
-| row                     | where                         | schematic, run B3 | extracted, run E2 | limit |
+| row                     | where                         | schematic, run B3 | extracted, run E3 | limit |
 |-------------------------|-------------------------------|-------------------|-------------------|-------|
-| phase_error             | 30 samples at tt              | 2.21 deg          | 1.74 deg, sample 15 | at most 6 deg |
-| gain_error              | 30 samples at tt              | 0.263 dB          | 0.250 dB, sample 21 | at most 0.8 dB |
-| gain_p, gain_n          | tt, slow, fast                | 2.02, 1.91 dB at slow | -0.29, -0.45 dB at slow | at least -3 dB |
+| phase_error             | 30 samples at tt              | 2.21 deg          | 1.62 deg, sample 15 | at most 6 deg |
+| gain_error              | 30 samples at tt              | 0.263 dB          | 0.261 dB, sample 21 | at most 0.8 dB |
+| gain_p, gain_n          | tt, slow, fast                | 2.02, 1.91 dB at slow | -0.22, -0.39 dB at slow | at least -3 dB |
 | s11                     | tt, slow, fast                | -12.1 dB at slow  | -11.2 dB at slow  | at most -10 dB |
 | supply_current          | tt, slow, fast                | 5.26 mA at fast   | 5.26 mA at fast   | at most 6 mA |
 | psrr                    | 30 samples at tt              | 34.6 dB           | 34.9 dB, sample 23 | at least 25 dB |
-| gain_p_mismatch, gain_n_mismatch | 30 samples at slow   | 1.26, 1.24 dB     | -1.05, -1.19 dB, sample 27 | at least -3 dB |
+| gain_p_mismatch, gain_n_mismatch | 30 samples at slow   | 1.26, 1.24 dB     | -0.98, -1.13 dB, sample 27 | at least -3 dB |
 | supply_current_mismatch | 30 samples at fast            | 5.54 mA           | 5.44 mA, sample 24 | at most 6 mA |
-| gain_p_hot_low, gain_n_hot_low | 30 samples at ff, 85 C, 1.14 V | 3.44, 3.46 dB | 1.47, 1.45 dB, sample 27 | at least -3 dB |
+| gain_p_hot_low, gain_n_hot_low | 30 samples at ff, 85 C, 1.14 V | 3.44, 3.46 dB | 1.54, 1.51 dB, sample 27 | at least -3 dB |
 | s11_hot_low             | ff, 85 C, 1.14 V              | -12.2 dB          | -11.3 dB          | at most -10 dB |
 | supply_current_hot      | 30 samples at ff, 85 C, 1.26 V | 5.64 mA          | 5.55 mA, sample 17 | at most 6 mA |
 | tail_vce                | 30 samples at tt, slow, fast  | 0.434 V at slow   | 0.426 V at slow, sample 22 | at least 0.4 V |
@@ -517,8 +534,8 @@ area.
 | psrr_sweep, stretch     | tt, slow, fast                | 11.1 dB at fast   | 10.6 dB at fast   | at least 25 dB, missed |
 | area, stretch           | layout                        |                   | 244657 um2        | at most 60000 um2, missed |
 
-Extraction costs 2.31 dB of S21 at slow. The worst slow sample falls from
-1.24 dB on the schematic to -1.19 dB, where the floorplan's parasitic
+Extraction costs 2.24 dB of S21 at slow. The worst slow sample falls from
+1.24 dB on the schematic to -1.13 dB, where the floorplan's parasitic
 budgets predicted -1.83 dB (run U of the study Balun sizing). S11 rises by
 0.9 dB at slow and at the hot low crossing. The second review's case 3, S21
 and S31 held to -3 dB over 30 samples at slow after extraction, is the pair
@@ -527,14 +544,17 @@ of rows gain_p_mismatch and gain_n_mismatch.
 The sampled figures move with the order of the devices in the netlist,
 because each sample draws its mismatch device by device and extraction
 numbers the fingers anew whenever the layout changes. Run E1 at commit
-94175c9, one commit before run E2 with RB6 and RB8 placed outside the
-couplers, gave -0.84 and -0.89 dB for the worst slow sample of S21 and S31,
-0.3 dB above run E2 on the same schematic.
+94175c9, with RB6 and RB8 placed outside the couplers, gave -0.84 and
+-0.89 dB for the worst slow sample of S21 and S31, and run E2 at commit
+e4ffb68, with them moved below the units, -1.05 and -1.19 dB, on the same
+schematic. Run E3 routed the core so that it crosses fewer signals.
 
-At 1.2 GHz S21 lies at -55 deg on the schematic at tt and between -75.0 and
--78.4 deg over every sparam run of run E2, and S31 lies 180 deg from it
+At 1.2 GHz S21 lies at -55 deg on the schematic at tt (`signoff sim
+signoff/balun.toml sparam --corner tt --schematic --samples 0` at commit
+e4ffb68) and between -74.5 and
+-77.9 deg over every sparam run of run E3, and S31 lies 180 deg from it
 within the phase error. The sparam post script's polarity test takes the
-sign of the real part of S21 there, which holds with 11.6 deg to spare.
+sign of the real part of S21 there, which holds with 12.1 deg to spare.
 
 tail_vce, tail_vce_hot_low, headroom, headroom_hot_low, psrr_corners and
 psrr_sweep are the project's own rows. tail_vce holds the tail window's
@@ -596,6 +616,16 @@ Four hand checks run on every pass of these scripts, in the unit tests or in
 | tests/test_psrr.py, resistive divider | the psrr post script's figures of a divider that halves the supply to OUTP and, with a capacitor at 100 MHz across its upper arm, to OUTN, against 32.05 dB at 10 MHz, 13.01 dB at 100 MHz as the least point, and 83.33 %/V for a 12 kohm sink on 1.2 V | 1e-4 dB |
 | `python3 -m sunweave.checks.psrr_path` | psrr_db at tt, 35.64 dB in the case tests/cases/psrr_tt, against the M2 sink ripple carried through RL1, the couplers, the pair, M6 and M8 and the output DC blocks, 33.45 dB, with the kit's typical R and C at the drawn sizes | a factor of 2 in voltage |
 
+The psrr hand check models the M2 sink path of the schematic, so `make
+reports` runs it on a run of the psrr bench at tt on the schematic
+(`signoff sim signoff/balun.toml psrr --corner tt --schematic --samples 0`
+at commit e6593f0),
+where it gives 33.43 dB against 35.63 dB simulated. On the extracted netlist
+of run E3 the M2 sink's ripple falls from 86.2 to 27.9 uA per volt of
+supply, and the path's estimate rises to 43.22 dB, while psrr_db stays at
+35.48 dB. Another path therefore sets psrr_db after extraction, and which
+one is not found yet (pending row sunweave:psrr_path).
+
 ### 2.2 Balun node check
 
 The node check, `python3 -m sunweave.checks.nodes`, compares the balun's
@@ -623,25 +653,25 @@ capacitor, and when the block area is missing. It refuses every resistor
 other than Magic's Rfloat ties, because an extraction with wiring resistance
 splits each net into pieces.
 
-On run E2 every node of the routes is listed below with its extracted
+On run E3 every node of the routes is listed below with its extracted
 capacitance and its budget, the sum of its route budget, its devices' own
 metal and the plates on it.
 
 | node | extracted | budget | node | extracted | budget |
 |------|-----------|--------|------|-----------|--------|
-| RFIN | 182.3 fF | 181.1 fF, over | G4 | 43.9 fF | 132.5 fF |
-| S1   | 103.8 fF | 100.5 fF, over | T  | 82.2 fF | 174.0 fF |
-| N1   | 75.9 fF  | 80.2 fF  | S7   | 61.0 fF | 146.2 fF |
-| G3   | 46.8 fF  | 57.4 fF  | S9   | 61.1 fF | 146.2 fF |
-| D3   | 102.4 fF | 112.4 fF | DP   | 87.2 fF | 154.4 fF |
-| D4   | 104.5 fF | 112.4 fF | DN   | 87.5 fF | 154.4 fF |
-| G6   | 53.0 fF  | 47.6 fF, over | OUTP | 84.6 fF | 179.4 fF |
-| G8   | 52.9 fF  | 47.6 fF, over | OUTN | 84.6 fF | 179.4 fF |
+| RFIN | 182.3 fF | 181.1 fF, over | G4 | 44.3 fF | 132.5 fF |
+| S1   | 103.2 fF | 100.5 fF, over | T  | 82.8 fF | 174.0 fF |
+| N1   | 70.6 fF  | 80.2 fF  | S7   | 60.5 fF | 146.2 fF |
+| G3   | 45.8 fF  | 57.4 fF  | S9   | 61.0 fF | 146.2 fF |
+| D3   | 101.5 fF | 112.4 fF | DP   | 86.0 fF | 154.4 fF |
+| D4   | 104.6 fF | 112.4 fF | DN   | 86.1 fF | 154.4 fF |
+| G6   | 52.9 fF  | 47.6 fF, over | OUTP | 84.6 fF | 179.4 fF |
+| G8   | 52.6 fF  | 47.6 fF, over | OUTN | 84.6 fF | 179.4 fF |
 
-G6 and G8 are over by 5.4 fF each. In run E1, with RB6 and RB8 outside the
-outer couplers, they were over by 9.8 and 9.6 fF, and the gate resistors
-now lie across the channel below the units. DP and DN differ by 0.32 % and
-D3 and D4 by 2.07 %, inside the 10 % of the mirrored layout. The extracted
+G6 and G8 are over by 5.3 and 5.0 fF. In run E1, with RB6 and RB8 outside
+the outer couplers, they were over by 9.8 and 9.6 fF, and the gate
+resistors now lie across the channel below the units. DP and DN differ by
+0.12 % and D3 and D4 by 3.04 %, inside the 10 % of the mirrored layout. The extracted
 MIM area is 58202.05 um2, equal to the schematic's within 1e-4, and 23.8 %
 of the block. The hand calculation in tests/test_node_check.py adds the
 committed schematic's units, 3 of 70.66 um, 2 of 57.59 um, 2 of 36.44 um,

@@ -153,7 +153,7 @@ to the M1 drain, which follows the supply less closely as its capacitance
 shunts RL1. These runs do not separate that path, and no fix is chosen yet.
 Every figure here is from the schematic. After extraction of the layout,
 psrr_db is 34.9 dB or more over 30 samples at tt and the least point of the
-sweep 10.6 dB at fast (README, section 2.1, run E2).
+sweep 10.6 dB at fast (README, section 2.1, run E3).
 
 ## 7 Runs
 

@@ -291,8 +291,8 @@ their pmos feeds run at 7 to 8 uA each.
 QREF's Vce is 0.367 V at slow, below the 0.4 V from which the kit's npn13G2
 model is fitted (pending row sunweave:qref_vce). The least headroom is
 9.5 mV, that of M3 at ff, 85 C, 1.14 V. The figures above are from the
-schematic or the budgets. After extraction of the layout (run E2), every row
-holds, and the worst slow sample of S21 and S31 is -1.19 dB, against the
+schematic or the budgets. After extraction of the layout (run E3), every row
+holds, and the worst slow sample of S21 and S31 is -1.13 dB, against the
 -1.83 dB that the budgets predicted for design point J. S11 is -11.2 dB at
 slow and -11.3 dB at ff, 85 C, 1.14 V, and the largest supply current is
 5.55 mA. These meet the gain and supply targets of section 4, and S11 meets
@@ -314,3 +314,4 @@ repository's root after `make all`.
 | B3  | `signoff run signoff/balun.toml` | 2aed865 |
 | E1  | `signoff run signoff/balun.toml`, the first on the extracted layout | 94175c9 |
 | E2  | `taskset -c 2-7 signoff run signoff/balun.toml` | e4ffb68 |
+| E3  | `signoff run signoff/balun.toml` | a82185b |
