@@ -1,6 +1,6 @@
 # --------------------------------------------------------------------------
 # route.py
-# Trunk and branch routing between placed cells
+# Grid routes between placed cells
 # --------------------------------------------------------------------------
 
 import heapq
@@ -11,19 +11,20 @@ import klayout.db as db
 
 from sunweave.draw import Box, Canvas, DrawError, METALS, from_db
 
-TRUNK     = "Metal3"
-BRANCH    = "Metal4"
-LAYERS    = METALS + ["TopMetal1", "TopMetal2"]
-PAD       = 0.29     # um, a via and its enclosure on every side
-PAD_LONG  = 0.5      # um, the long side of a pad, which meets the metal area rules
-BIN       = 10.0     # um, side of one bin of the shape index
-ROUTE     = (TRUNK, BRANCH)
-CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
-CUTS      = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
-             "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
-VIA_COST  = 4        # grid steps that one change of metal costs
-WRONG_WAY = 3        # cost of a step across a metal's own direction
-OVER_COST = 2        # grid steps that a step over or under another net's metal costs
+HORIZONTAL = "Metal3"  # metal of horizontal steps
+VERTICAL   = "Metal4"  # metal of vertical steps
+LAYERS     = METALS + ["TopMetal1", "TopMetal2"]
+PAD        = 0.29    # um, a via and its enclosure on every side
+PAD_LONG   = 0.5     # um, the long side of a pad, which meets the metal area rules
+BIN        = 10.0    # um, side of one bin of the shape index
+ROUTE      = (HORIZONTAL, VERTICAL)
+CUT_ABOVE  = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+CUTS       = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
+              "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"),
+              "TopVia2": ("TopMetal1", "TopMetal2")}
+VIA_COST   = 4       # grid steps that one change of metal costs
+WRONG_WAY  = 3       # cost of a step across a metal's own direction
+OVER_COST  = 2       # grid steps that a step over or under another net's metal costs
 
 # Space to another net's shape on each layer: the least space, the space
 # beside a line wider than the threshold, and the space where both pass
@@ -345,7 +346,7 @@ class Router:
         """
         found = {}
         for pin in terminal:
-            level = 0 if LAYERS.index(pin.layer) <= LAYERS.index(TRUNK) else 1
+            level = 0 if LAYERS.index(pin.layer) <= LAYERS.index(HORIZONTAL) else 1
             layer = ROUTE[level]
             sample = self.stack(0, 0, pin.layer, layer, on=pin.layer) if pin.layer != layer else []
             inset = max([box.width / 2 for kind, name, box in sample if kind == "metal"], default=PAD_LONG / 2)
@@ -381,7 +382,7 @@ class Router:
     def _edge(self, net, start, end, width, size, mirror):
         (c0, r0, level), (c1, r1, other) = start, end
         if level != other:
-            parts = self.stack(c0 * self.step, r0 * self.step, TRUNK, BRANCH, size)
+            parts = self.stack(c0 * self.step, r0 * self.step, HORIZONTAL, VERTICAL, size)
         else:
             layer = ROUTE[level]
             parts = [self._wire(layer, (c0 * self.step, r0 * self.step), (c1 * self.step, r1 * self.step), width)]
@@ -400,9 +401,9 @@ class Router:
         for net, terminals, options in jobs:
             for terminal in terminals:
                 for pin in terminal:
-                    if LAYERS.index(pin.layer) < LAYERS.index(TRUNK):
-                        self.shapes.add(TRUNK, pin.box, net)
-                        self.shadows.append((TRUNK, pin.box, net))
+                    if LAYERS.index(pin.layer) < LAYERS.index(HORIZONTAL):
+                        self.shapes.add(HORIZONTAL, pin.box, net)
+                        self.shadows.append((HORIZONTAL, pin.box, net))
 
     def unshadow(self):
         for layer, box, net in self.shadows:

@@ -286,12 +286,11 @@ Unit A (group_unit_a, CCA, CCB and RB6) lies on the M3 side, and unit B is
 drawn with the same parameters and placed as its mirror image, as are RLB3
 and RLB4, RLP and RLN, COP and CON, and CC1 and RB3 with CB4 and RB4. RB6
 and RB8 lie across the channel below the units, their gate heads above the
-inner couplers. The
-output blocks COP and CON lie along the top edge, with OUTP and OUTN on
-Metal4 ports above their Metal5 plates. emitter_tail lies below the pair on
-the axis. The input stage (CIN, group_input, CB1 and CM2) fills the column on
-the M3 side with RFIN on its outer edge, and the bias chain lies along the
-bottom edge with IBIAS.
+inner couplers. The output blocks COP and CON lie along the top edge, with
+OUTP and OUTN on Metal4 ports above their Metal5 plates. emitter_tail lies
+below the pair on the axis. The input stage (CIN, group_input, CB1 and CM2)
+fills the column on the M3 side with RFIN on its outer edge, and the bias
+chain lies along the bottom edge with IBIAS.
 
 The router, sunweave.route, draws every net on Metal3 and Metal4 over a
 0.5 um grid. It first reserves a landing on each pin, so that no other net's
@@ -318,9 +317,9 @@ build/reports/route_crossings.txt. At commit a82185b it counts 316 places,
 one of them the crossing of DP and DN on the axis, against 409 at commit
 e4ffb68 before the core's routes paid for crossing. Half of them, 158, lie
 in the bias chain along the bottom edge, where GB, VB1, VB2, VB3 and VCS
-cross one another near the bias group. tests/test_route_crossings.py counts small layouts by hand: one
-route over another, one route over two pieces of the same name, a supply,
-a net's own via, a cell's pin and the allowed pair.
+cross one another near the bias group. tests/test_route_crossings.py counts
+small layouts by hand: one route over another, one route over two pieces of
+the same name, a supply, a net's own via, a cell's pin and the allowed pair.
 
 The floorplan picture below is drawn from the GDS by balun/floorplan.py,
 which also writes the placement table.
