@@ -10,9 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from xml.sax.saxutils import escape
 
-import klayout.db as db
-
-from sunweave.checks.figures import CheckError, Parser
+from sunweave.checks.figures import CheckError, Parser, read_gds
 from sunweave.draw import METALS, TOP_METALS, Box, from_db
 from sunweave.kit import KIT_NAME, Kit, KitError
 
@@ -76,13 +74,7 @@ def kind_of(name):
 
 
 def read_top(path):
-    if not Path(path).is_file():
-        raise CheckError(f"layout {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"layout {path} cannot be read: {str(error).splitlines()[0]}") from None
+    layout = read_gds(path)
     tops = [cell.name for cell in layout.top_cells()]
     if TOP_NAME not in tops:
         raise CheckError(f"layout {path} has no top cell {TOP_NAME}, only {', '.join(tops) or 'none'}")

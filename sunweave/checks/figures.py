@@ -1,6 +1,6 @@
 # --------------------------------------------------------------------------
 # figures.py
-# Bench logs, reports, demo values and kit files for checks
+# Bench logs, reports, layouts and kit files for checks
 # --------------------------------------------------------------------------
 
 import argparse
@@ -11,6 +11,8 @@ import re
 import sys
 import tomllib
 from pathlib import Path
+
+import klayout.db as db
 
 # ngspice prints every figure in exponent form, so a number cut short by a
 # truncated log loses its exponent and is refused.
@@ -27,6 +29,18 @@ NOT_FINITE = re.compile(r"[-+]?(nan|inf|infinity)", re.IGNORECASE)
 
 class CheckError(RuntimeError):
     pass
+
+
+def read_gds(path):
+    """A layout file as a klayout.db Layout; a missing or garbled file is refused."""
+    if not Path(path).is_file():
+        raise CheckError(f"layout {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"layout {path} cannot be read: {str(error).splitlines()[0]}") from None
+    return layout
 
 
 def read_log_text(path):

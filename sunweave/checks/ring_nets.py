@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sunweave.checks.figures import CheckError
+from sunweave.checks.figures import CheckError, read_gds
 from sunweave.kit import Kit, KitError
 
 RING_LAYERS = ("ptap", "ntap", "nwell")
@@ -70,13 +70,7 @@ def read_netlist(path, what, wiring=False):
 # --------------------------------------------------------------------------
 
 def read_layout(path, name):
-    if not Path(path).is_file():
-        raise CheckError(f"layout {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"layout {path} cannot be read: {str(error).splitlines()[0]}") from None
+    layout = read_gds(path)
     tops = [cell.name for cell in layout.top_cells()]
     if tops != [name]:
         raise CheckError(f"layout {path} has top cells {', '.join(tops) or 'none'}, not {name} alone")

@@ -5,11 +5,10 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from sunweave.checks.figures import CheckError
+from sunweave.checks.figures import CheckError, read_gds
 from sunweave.kit import Kit, KitError
 
 METALS   = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -24,13 +23,7 @@ GROUP    = "group_"
 # --------------------------------------------------------------------------
 
 def read_layout(path, name):
-    if not Path(path).is_file():
-        raise CheckError(f"layout {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"layout {path} cannot be read: {str(error).splitlines()[0]}") from None
+    layout = read_gds(path)
     if not layout.has_cell(name):
         raise CheckError(f"layout {path} holds no cell {name}")
     return layout
