@@ -83,13 +83,20 @@ def demo_keywords(function, demo, required=(), allowed=()):
     signature = inspect.signature(function).parameters
     names = list(signature)[1:]
     needed = [name for name in names if signature[name].default is inspect.Parameter.empty]
-    missing = [name for name in needed + list(required) if name not in demo]
-    unknown = [key for key in demo if key not in names and key not in allowed]
+    faults = key_faults(demo, needed + list(required), names + list(allowed))
+    if faults:
+        raise ParameterError(f"demo parameters {faults}")
+    return {name: demo[name] for name in names if name in demo}
+
+
+def key_faults(table, needed, allowed, plural=True):
+    """What a table lacks of the keys needed and holds besides the keys allowed, as words; empty if nothing."""
+    missing = [key for key in needed if key not in table]
+    unknown = [key for key in table if key not in allowed]
+    give, hold = ("give", "hold") if plural else ("gives", "holds")
     faults = []
     if missing:
-        faults.append(f"give no {', '.join(missing)}")
+        faults.append(f"{give} no {', '.join(missing)}")
     if unknown:
-        faults.append(f"hold unknown keys: {', '.join(unknown)}")
-    if faults:
-        raise ParameterError(f"demo parameters {' and '.join(faults)}")
-    return {name: demo[name] for name in names if name in demo}
+        faults.append(f"{hold} unknown keys: {', '.join(unknown)}")
+    return " and ".join(faults)

@@ -10,7 +10,7 @@ import klayout.db as db
 
 from sunweave.draw import Box, Canvas, boxes, from_db
 from sunweave.kit import KitError
-from sunweave.parameters import ParameterError, finger_width, number, on_grid, whole
+from sunweave.parameters import ParameterError, finger_width, key_faults, number, on_grid, whole
 from sunweave.primitives import guard_ring
 
 KINDS  = ("nmos", "pmos", "rppd")
@@ -190,15 +190,9 @@ def demo_parameters(demo, ring=False):
     required = ["device"]
     if ring:
         required += list(RING_KEYS) + ([WELL_KEY] if "well" in demo else [])
-    missing = [key for key in required if key not in demo]
-    unknown = [key for key in demo if key not in ("device", "well", *RING_KEYS, WELL_KEY)]
-    faults = []
-    if missing:
-        faults.append(f"give no {', '.join(missing)}")
-    if unknown:
-        faults.append(f"hold unknown keys: {', '.join(unknown)}")
+    faults = key_faults(demo, required, ("device", "well", *RING_KEYS, WELL_KEY))
     if faults:
-        raise ParameterError(f"demo parameters {' and '.join(faults)}")
+        raise ParameterError(f"demo parameters {faults}")
     if WELL_KEY in demo and "well" not in demo:
         raise ParameterError(f"demo parameters give no well, so they take no {WELL_KEY}")
 
@@ -207,15 +201,9 @@ def demo_parameters(demo, ring=False):
         raise ParameterError("demo parameters give device as something other than [[device]] tables")
     devices = []
     for index, entry in enumerate(entries, 1):
-        missing = [key for key in DEVICE_NEEDS if key not in entry]
-        unknown = [key for key in entry if key not in DEVICE_KEYS]
-        faults = []
-        if missing:
-            faults.append(f"gives no {', '.join(missing)}")
-        if unknown:
-            faults.append(f"holds unknown keys: {', '.join(unknown)}")
+        faults = key_faults(entry, DEVICE_NEEDS, DEVICE_KEYS, plural=False)
         if faults:
-            raise ParameterError(f"demo device {index} {' and '.join(faults)}")
+            raise ParameterError(f"demo device {index} {faults}")
         nets = tuple(entry["nets"]) if isinstance(entry["nets"], list) else entry["nets"]
         devices.append(Device(entry["name"], entry["kind"], entry["w"], entry["l"], entry.get("fingers", 1),
                               nets, entry.get("flip", False)))
