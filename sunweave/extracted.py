@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sunweave.checks.figures import CheckError
+from sunweave.checks.figures import ERRORS, CheckError
 
 TOP      = "balun"
 INSTANCE = "x1"
@@ -287,11 +287,11 @@ def main(argv=None):
 
     simulation = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(simulation.stdout + simulation.stderr)
-    failed = [line for line in (simulation.stdout + simulation.stderr).splitlines()
-              if line.lower().startswith("error") or "no such device" in line.lower()]
+    text = simulation.stdout + simulation.stderr
+    failed = ERRORS.search(text)
     if simulation.returncode != 0 or failed:
-        print(f"error: ngspice failed on {run}: {failed[0] if failed else 'status ' + str(simulation.returncode)}",
-              file=sys.stderr)
+        where = text[failed.start():].splitlines()[0].strip() if failed else f"status {simulation.returncode}"
+        print(f"error: ngspice failed on {run}: {where}", file=sys.stderr)
         return 1
     restore(folder, names)
     return subprocess.run(post + [str(folder)]).returncode

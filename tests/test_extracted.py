@@ -116,8 +116,8 @@ def test_netlist_without_the_balun_is_refused():
 # Runs
 # --------------------------------------------------------------------------
 
-def run(tmp_path, netlist, name):
-    """The case bench on one netlist through sunweave.extracted; returns the printed figures."""
+def run(tmp_path, netlist, name, bench=BENCH):
+    """The case bench on one netlist through sunweave.extracted; returns the finished process and folder."""
     folder = tmp_path / name
     folder.mkdir()
     models = Kit().root / "libs.tech" / "ngspice"
@@ -131,8 +131,13 @@ def run(tmp_path, netlist, name):
         f"osdi {models / 'osdi' / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")))
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SPICE_USERINIT_DIR=str(init), PYTHONPATH=str(ROOT), ROOT=str(ROOT))
-    done = subprocess.run([sys.executable, "-m", "sunweave.extracted", str(BENCH), "true"], cwd=ROOT,
+    done = subprocess.run([sys.executable, "-m", "sunweave.extracted", str(bench), "true"], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=120)
+    return done, folder
+
+
+def figures_of(tmp_path, netlist, name):
+    done, folder = run(tmp_path, netlist, name)
     assert done.returncode == 0, done.stderr
     figures = {}
     for line in (folder / "op.txt").read_text().splitlines():
@@ -146,12 +151,22 @@ def test_extracted_figures_equal_a_second_simulation_of_the_schematic(tmp_path):
     schematic.write_text(SCHEMATIC.read_text())
     flat = tmp_path / "flat.spice"
     flat.write_text(FLAT.read_text().replace("Cw0 outp VSS 2e-15\n", ""))
-    nominal = run(tmp_path, schematic, "schematic")
-    traced = run(tmp_path, flat, "flat")
+    nominal = figures_of(tmp_path, schematic, "schematic")
+    traced = figures_of(tmp_path, flat, "flat")
     assert set(traced) == set(nominal)
     assert nominal["@n.x1.xm1.nsg13_lv_nmos[ids]"] > 1e-5
     for name, value in nominal.items():
         assert traced[name] == pytest.approx(value, rel=1e-6, abs=1e-12), name
+
+
+def test_ngspice_error_fails_the_run(tmp_path):
+    bench = tmp_path / "bench.spice"
+    bench.write_text(BENCH.read_text().replace("print @n.x1.xm1.nsg13_lv_nmos[ids]", "print @n.x1.xm9.nsg13_lv_nmos[ids]"))
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC.read_text())
+    done, _ = run(tmp_path, schematic, "schematic", bench)
+    assert done.returncode == 1
+    assert done.stderr.startswith("error: ngspice failed on ") and len(done.stderr.splitlines()) == 1
 
 
 def test_run_without_signoff_s_files_is_refused(tmp_path):
