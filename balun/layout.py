@@ -317,7 +317,7 @@ def port(router, floor, net, layer, box):
     floor.pins.setdefault(net, []).append(("port", Pin(net, layer, box)))
 
 
-def crossing(router, floor, y, table):
+def crossing(router, y, table):
     """The one crossing of DP and DN on the axis; returns the ends of each on the M3 side.
 
     DP crosses at y on Metal3 and rises on Metal4 on the axis, and DN steps
@@ -343,7 +343,7 @@ def crossing(router, floor, y, table):
 def route(router, floor, table, crossing_y):
     width, power = table["signal"], table["power"]
     left = [key for key, box in floor.placed.items() if box.right <= 0]
-    dp_end, dn_end = crossing(router, floor, crossing_y, table)
+    dp_end, dn_end = crossing(router, crossing_y, table)
 
     # the core's mirrored nets, then the rest of the core, the input stage
     # and the bias chain, then the supplies
@@ -401,7 +401,7 @@ def build(kit, layout, table, name):
     rfin = next(pin for _, pin in floor.pins["RFIN"])
     y = router.canvas.snap(rfin.box.centre[1])
     port(router, floor, "RFIN", "Metal3", Box(edge.left, y - 1, edge.left + 2, y + 1))
-    for net, sign in (("OUTP", 1), ("OUTN", -1)):
+    for net in ("OUTP", "OUTN"):
         spine = next(pin for _, pin in floor.pins[net])
         x = router.canvas.snap(spine.box.centre[0])
         port(router, floor, net, "Metal4", Box(x - 1, edge.top - 2, x + 1, edge.top))
