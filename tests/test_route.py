@@ -17,6 +17,15 @@ def router(kit):
     return layout, Router(kit, layout, layout.create_cell("top"))
 
 
+def drawn_pins(route, *boxes):
+    """Metal3 pins of net A, drawn and known to the router."""
+    pins = [Pin("A", "Metal3", box) for box in boxes]
+    for pin in pins:
+        route.canvas.rect("Metal3", pin.box)
+        route.mark("A", "Metal3", pin.box)
+    return pins
+
+
 def region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
 
@@ -87,11 +96,7 @@ def test_mirrored_placement_is_the_image_of_the_turned_one(rotation):
 
 def test_two_pins_are_joined_and_keep_clear_of_a_stranger(kit):
     layout, route = router(kit)
-    first = Pin("A", "Metal3", Box(0, 0, 1, 1))
-    second = Pin("A", "Metal3", Box(20, 10, 21, 11))
-    for pin in (first, second):
-        route.canvas.rect("Metal3", pin.box)
-        route.mark("A", "Metal3", pin.box)
+    first, second = drawn_pins(route, Box(0, 0, 1, 1), Box(20, 10, 21, 11))
     route.block("Metal3", Box(5, -5, 6, 20))
     route.connect("A", [[first], [second]])
     metal3 = region(layout, route.cell, METAL3)
@@ -145,11 +150,7 @@ def test_walled_pin_is_refused(kit):
 @pytest.mark.parametrize("avoid", [True, False])
 def test_route_steps_round_another_net_s_metal_when_asked(kit, avoid):
     layout, route = router(kit)
-    first = Pin("A", "Metal3", Box(0, 0, 1, 1))
-    second = Pin("A", "Metal3", Box(20, 0, 21, 1))
-    for pin in (first, second):
-        route.canvas.rect("Metal3", pin.box)
-        route.mark("A", "Metal3", pin.box)
+    first, second = drawn_pins(route, Box(0, 0, 1, 1), Box(20, 0, 21, 1))
     route.mark("B", "Metal2", Box(5, -0.5, 16, 1.5))
     route.connect("A", [[first], [second]], avoid=avoid)
     metal = region(layout, route.cell, METAL3) + region(layout, route.cell, METAL4)
