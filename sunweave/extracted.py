@@ -18,6 +18,12 @@ MOS      = ("sg13_lv_nmos", "sg13_lv_pmos")
 NPN      = ("npn13g2",)
 ADDITIVE = ("ids", "ic", "ib", "gm", "gds", "gmb", "gmbs")
 
+# Magic's extraction with wiring resistance names each further piece of a
+# net NET__SUFFIX, where the suffix names a label or a place. Nets whose
+# names differ only in trailing underscores, as LVS names equal nets,
+# are told apart by taking the suffix whole.
+PIECE = re.compile(r"(.+?)__((?:[a-z]+\d+x[nt]\d+)|(?:[aw]_n?\d+_n?\d+[nt]\d+))", re.IGNORECASE)
+
 PROBE = re.compile(r"@([nq])\.x1\.([\w.]+)\.(nsg13_lv_nmos|nsg13_lv_pmos|qnpn13g2)\[(\w+)\]", re.IGNORECASE)
 NODE  = re.compile(r"\bv\(x1\.([\w.]+)\)", re.IGNORECASE)
 
@@ -35,6 +41,12 @@ class Device:
 # --------------------------------------------------------------------------
 # Netlists
 # --------------------------------------------------------------------------
+
+def net_of(node):
+    """The net that a node of an extraction belongs to: the node itself, or the net of which it is a piece."""
+    match = PIECE.fullmatch(node)
+    return match.group(1) if match else node
+
 
 def _length(word):
     match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(u|n|m|p)?", word.lower())
@@ -68,7 +80,7 @@ def _device(words, prefix, nets):
     positional = [word for word in words[1:] if "=" not in word]
     settings = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
     model = positional[-1].lower()
-    flat = [nets.get(net.lower(), f"{prefix}{net.lower()}") for net in positional[:-1]]
+    flat = [nets.get(net.lower(), f"{prefix}{net.lower()}") for net in map(net_of, positional[:-1])]
     fingers = int(settings.get("ng", "1"))
     width = _length(settings["w"]) / fingers if "w" in settings else 0.0
     length = _length(settings["l"]) if "l" in settings else 0.0

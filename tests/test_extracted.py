@@ -58,6 +58,36 @@ def test_fingers_go_to_their_devices():
     assert names(taken["xtail.xqout1"]) == [("x8", 1)] and names(taken["xtail.xqout2"]) == [("x9", 1)]
 
 
+@pytest.mark.parametrize("node, net", [
+    ("dn__a_n10032_n23492t22",       "dn"),
+    ("VSS__label0xt164",             "VSS"),
+    ("OUTP__label2xn6",              "OUTP"),
+    ("base__w_n3_n4t5",              "base"),
+    ("emitter____emitter6xt0",       "emitter__"),
+    ("emitter_____emitter6xt0",      "emitter___"),
+    ("emitter__",                    "emitter__"),
+    ("net_152_13_n333_99",           "net_152_13_n333_99"),
+    ("x1__mid",                      "x1__mid"),
+], ids=["place", "label", "label-node", "well", "two-underscores", "three-underscores", "net", "unnamed",
+        "no-piece"])
+def test_piece_of_a_wired_net_names_its_net(node, net):
+    assert extracted.net_of(node) == net
+
+
+def test_fingers_on_pieces_go_to_their_devices():
+    # In an "rc" extraction the fingers end on pieces of their nets.
+    text = FLAT.read_text()
+    for old, new in (("X0 outp RFIN VSS", "X0 outp__a_n100_n200t3 RFIN__label1xt0 VSS__label0xt5"),
+                     ("X2 OUTN IBIAS VSS", "X2 OUTN__label3xt2 IBIAS VSS__label0xt9"),
+                     ("X8 outp IBIAS emitter_ ", "X8 outp IBIAS emitter___emitter6xt0 ")):
+        assert old in text
+        text = text.replace(old, new)
+    _, taken = assigned(text)
+    _, plain = assigned()
+    assert {path: names(fingers) for path, fingers in taken.items()} == \
+        {path: names(fingers) for path, fingers in plain.items()}
+
+
 @pytest.mark.parametrize("first, second", [("x0", "x1"), ("x1", "x0")], ids=["kept first", "swapped first"])
 def test_voltage_probe_reads_a_finger_that_keeps_the_drain(first, second):
     text = FLAT.read_text()

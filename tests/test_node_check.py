@@ -106,6 +106,21 @@ def test_coupling_counts_on_both_nodes():
     assert "X1_N" in extracted.nets
 
 
+def test_pieces_of_a_wired_net_count_for_it(tmp_path):
+    # The "rc" extraction splits S1 into two pieces joined by a wire. The
+    # 12.45 fF to VSS moves onto the second piece, a wire capacitor between
+    # the pieces is S1's own, and the node keeps its 17.45 fF.
+    path = variant(tmp_path, "Cw2 S1 VSS 1.245e-14",
+                   "Cw2 S1__a_n39090_n48150t16 VSS__label0xt3 1.245e-14\nRw0 S1 S1__a_n39090_n48150t16 3.2\n"
+                   "Rw1 VSS VSS__label0xt3 0.5\nCw98 S1 S1__a_n39090_n48150t16 4e-15")
+    extracted = nodes.read_extracted(path)
+    assert nodes.node_capacitance(extracted, "S1") == pytest.approx(17.45)
+    assert "S1__A_N39090_N48150T16" not in extracted.nets
+    lines, passed = nodes.check(path, BUDGETS, FRAGMENT, AREA_UM2)
+    assert passed
+    assert node_row(lines, "S1") == node_row(checked("nodes_inside.spice")[0], "S1")
+
+
 @pytest.mark.parametrize("case, status", [("nodes_inside.spice", "inside"),
                                           ("nodes_over.spice", "over by 0.05 fF")], ids=["inside", "past"])
 def test_node_just_inside_or_just_past_its_budget(case, status):
@@ -230,14 +245,17 @@ def test_bad_extracted_netlist_is_refused(case, message):
     ("Cw2 S1 VSS 1.245e-14", "Cw2 S1 VSS 1.245e-1x", "line 14 holds a capacitor"),
     ("Cw2 S1 VSS 1.245e-14", "Cw2 S1 VSS -1.245e-14", "line 14 holds a capacitor"),
     ("Cw2 S1 VSS 1.245e-14", "Cw2 S1 VSS 1.245e-14 garbage", "line 14 holds a capacitor"),
-    ("Rfloat0 net_0_0 0 1e15", "R0 DP DP_1 12.5", "line 26 is not read by this check: R0 DP DP_1 12.5"),
+    ("Rfloat0 net_0_0 0 1e15", "R0 DP DP_1 12.5", "line 26 holds a resistor from net DP to net DP_1, which is no wiring"),
+    ("Rfloat0 net_0_0 0 1e15", "Rw0 DP DP__label2xt0 1.2x", "line 26 holds a resistor that is not 'name net net ohms'"),
+    ("Rfloat0 net_0_0 0 1e15", "Rw0 DP DP__label2xt0 0", "line 26 holds a resistor that is not 'name net net ohms'"),
+    ("Rfloat0 net_0_0 0 1e15", "Lw0 DP DP__label2xt0 1n", "line 26 is not read by this check: Lw0 DP"),
     ("X6 OUTP DP cap_cmim l=10u", "X6 OUTP DP cap_cmim l=10x", "gives cap_cmim X6 l as '10x', which is no length"),
     ("X6 OUTP DP cap_cmim l=10u w=10u", "X6 OUTP DP cap_cmim l=10u w=10u m=0", "X6 m as '0'"),
     (".ends balun", ".ends balun\n.subckt balun RFIN", "opens a second subcircuit"),
     (".ends balun", ".ends balun\nCw99 DP VSS 1e-15", "line 28 lies outside subcircuit balun"),
     (".subckt balun", ".subckt balun_pair", "opens a subcircuit other than balun"),
-], ids=["value", "negative", "extra-word", "wiring-resistor", "length", "count", "second-subcircuit",
-        "after-ends", "other-cell"])
+], ids=["value", "negative", "extra-word", "resistor-between-nets", "garbled-resistor", "zero-resistor",
+        "inductor", "length", "count", "second-subcircuit", "after-ends", "other-cell"])
 def test_unread_line_is_refused(tmp_path, old, new, message):
     refused(run(variant(tmp_path, old, new), "--budgets", BUDGETS, "--schematic", FRAGMENT, "--area", AREA_UM2),
             message)

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from sunweave import budgets
 from sunweave.checks.figures import CheckError, Parser, read_report_figure
+from sunweave.extracted import net_of
 
 CELL        = "balun"
 AREA_FIGURE = "balun.area_um2"
@@ -23,9 +24,10 @@ MIM_LIMIT   = 0.01
 # Parts of the capacitors that sunweave.budgets.added names
 PARTS = {"CROUTE_": "route", "CMETAL_": "metal", "CPLATE_": "plate"}
 
-# Magic ties each floating net to node 0 through an Rfloat of 1e15 ohm. Any
-# other resistor comes from an extraction with wiring resistance, which
-# splits a net into pieces, so it is refused.
+# Magic ties each floating net to node 0 through an Rfloat of 1e15 ohm. An
+# extraction with wiring resistance splits a net into pieces joined by
+# resistors, and each piece counts for its net. A resistor between two
+# nets is no wiring and is refused.
 FLOAT_TIE = re.compile(r"Rfloat\d+", re.IGNORECASE)
 
 SCALES    = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -67,7 +69,17 @@ def read_capacitor(words, at, line):
     farads = value(words[3]) if len(words) == 4 else None
     if farads is None or farads <= 0:
         raise CheckError(f"{at} holds a capacitor that is not 'name net net farads' with a positive value: {line}")
-    return words[1].upper(), words[2].upper(), farads * 1e15
+    return net_of(words[1]).upper(), net_of(words[2]).upper(), farads * 1e15
+
+
+def read_wire(words, at, line):
+    ohms = value(words[3]) if len(words) == 4 else None
+    if ohms is None or ohms <= 0:
+        raise CheckError(f"{at} holds a resistor that is not 'name net net ohms' with a positive value: {line}")
+    first, second = net_of(words[1]).upper(), net_of(words[2]).upper()
+    if first != second:
+        raise CheckError(f"{at} holds a resistor from net {first} to net {second}, which is no wiring: {line}")
+    return first
 
 
 def read_device(words, at, line, found):
@@ -75,6 +87,7 @@ def read_device(words, at, line, found):
     if len(positional) < 2:
         raise CheckError(f"{at} holds a device with no nets or no model: {line}")
     *nets, model = positional
+    nets = [net_of(net) for net in nets]
     found.nets.update(net.upper() for net in nets)
     if model.lower() != CAPACITOR:
         return
@@ -143,7 +156,11 @@ def read_extracted(path):
             found.nets.update(found.capacitors[-1][:2])
         elif head.startswith("x"):
             read_device(words, at, line, found)
-        elif not (FLOAT_TIE.fullmatch(words[0]) and len(words) == 4 and words[2] == "0"):
+        elif FLOAT_TIE.fullmatch(words[0]) and len(words) == 4 and words[2] == "0":
+            continue
+        elif head.startswith("r"):
+            found.nets.add(read_wire(words, at, line))
+        else:
             raise CheckError(f"{at} is not read by this check: {line}")
     if state == "before":
         raise CheckError(f"{where} holds no subcircuit {CELL}")
