@@ -3,6 +3,7 @@
 # Balun layout for klayout -zz -r
 # --------------------------------------------------------------------------
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -10,7 +11,7 @@ from sunweave.budgets import instances, length_um, units
 from sunweave.checks.figures import CheckError
 from sunweave.draw import Box, DrawError, from_db
 from sunweave.primitives import cap_bank, cascode_mirror, device_group, diff_pair, emitter_array, guard_ring
-from sunweave.route import Pin, Router, placement
+from sunweave.route import SPACE, Pin, Router, placement
 from sunweave.script import write_layout
 
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
@@ -119,7 +120,7 @@ def draw_cells(kit, layout, table, found):
     for name in CAPACITORS:
         instance = found[name]
         bank = cap_bank.parameters(kit, length_um(instance, "w"), length_um(instance, "l"),
-                                   {"PLUS": units(instance)}, 0)
+                                   {"PLUS": units(instance)}, 0, table["bus"])
         cells[name] = cap_bank.draw(kit, layout, bank, f"cap_{name[1:].lower()}", *ring)
 
     # device groups
@@ -195,9 +196,11 @@ def place(floor, cells, found, table):
         floor.put(right_key, cells[right_key], inner, top - box.height, mirror=not mirror_left, rotation=rotation,
                   **extra(right_key))
 
-    # outputs along the top edge, COP on the right and CON its mirror
+    # Outputs along the top edge, COP on the right and CON its mirror. Both
+    # are turned upside down, so that PLUS faces the loads below and MINUS
+    # the output port above.
     top = 0.0
-    pair("XCON", "XCOP", axis, top, mirror_left=True, capacitor=True)
+    pair("XCON", "XCOP", axis, top, capacitor=True, rotation=2)
     y = top - size["XCOP"].height - gap
     pair("group_rln", "group_rlp", axis, y, mirror_left=True)
 
@@ -250,8 +253,11 @@ def place(floor, cells, found, table):
     cm2 = size["XCM2"]
     floor.put("XCM2", cells["XCM2"], right - cb1.width - gap - cm2.width, y - cm2.height, ports=ports("XCM2"))
 
-    # bias chain along the bottom edge, devices above their capacitors
-    y = min(box.bottom for box in floor.placed.values()) - channel
+    # Bias chain along the bottom edge, devices above their capacitors. The
+    # bias routes run along the row between its outer groups, so the small
+    # nmos group sits above the row, where they do not wall its pins in.
+    lift = table["bias_lift"]
+    y = min(box.bottom for box in floor.placed.values()) - channel - lift
     x = core.left
     resistors = floor.outline(cells["group_bias_resistors"], rotation=1)
     floor.put("group_bias_resistors", cells["group_bias_resistors"], x, y - resistors.height, rotation=1)
@@ -260,9 +266,10 @@ def place(floor, cells, found, table):
     for key in ("group_bias", "group_bias_pmos", "balun_mirror"):
         box = size[key]
         extra = {"ports": {"IREF": "IBIAS", "OUT": "GP", "VSS": "VSS"}} if key == "balun_mirror" else {}
-        floor.put(key, cells[key], x, y - box.height, **extra)
+        top = y + lift if key == "group_bias" else y
+        floor.put(key, cells[key], x, top - box.height, **extra)
         x += box.width + channel
-        height = max(height, box.height)
+        height = max(height, box.height if key != "group_bias" else 0)
     y -= height + channel
     x = core.left
     for key in ("XCB3", "XCB2", "XCVCS", "XCBASE"):
@@ -276,13 +283,21 @@ def place(floor, cells, found, table):
 # Routing
 # --------------------------------------------------------------------------
 
-# Mirrored nets of the core, routed as images of each other
-TWINS = [("S7", "S9"), ("G6", "G8")]
+# Metal of the supplies
+SUPPLY_METALS = ("TopMetal2", "TopMetal1")
+
+# Cells whose VSS pins return the signal path's current, and which the
+# supply on the top metals reaches. The bias chain's branches carry tens
+# of microamperes and return through the substrate rings' routes.
+SUPPLY_CELLS  = ("group_input", "group_unit_a", "group_unit_b", "emitter_tail")
+RING_SUPPLIED = "emitter_tail"
 
 # The rest of the core and the input stage, then the bias chain, in the
-# order they are routed
-SIGNALS = ["T", "N1", "S1", "RFIN"]
-BIAS    = ["VB1", "GM2", "VB2", "VB3", "VCS", "GB", "GP", "QREF", "BASE", "IBIAS", "S1R", "TR", "TRD", "S7R", "D6R"]
+# order they are routed after the mirrored nets. M1's gate is an AC
+# ground through CB1, so VB1 takes the width of the signal routes.
+SIGNALS = ["T", "N1", "S1", "RFIN", "VB1"]
+ROWS    = ["N1", "S1"]
+BIAS    = ["TR", "TRD", "VB2", "S1R", "S7R", "D6R", "GM2", "VB3", "VCS", "GB", "GP", "QREF", "BASE", "IBIAS"]
 
 
 def block_plates(router, floor, cells, layout, kit):
@@ -324,8 +339,10 @@ def crossing(router, y, table):
     down across it at the mirror points of its two Metal4 legs, so that
     each net has the same length on each metal.
     """
-    width = table["signal"]
-    reach, step, rise = 4.0, 2.0, 4.0
+    width = table["rf"]
+    space = SPACE["Metal3"][1]
+    step = width + space
+    reach, rise = 2 * step, 2 * (width + space)
     low, middle, high = y, y + rise / 2, y + rise
     router.path("DP", [(-reach, low, "Metal3"), (0, low, "Metal3"), (0, low, "Metal4"), (0, high, "Metal4"),
                        (0, high, "Metal3"), (reach, high, "Metal3")], width)
@@ -340,34 +357,92 @@ def crossing(router, y, table):
     return end("DP", -reach, low), end("DN", -reach, high)
 
 
+def segments(terminals, length, snap):
+    """Each pin as terminals of at most length um along its long side, so that a long row takes several stacks."""
+    found = []
+    for terminal in terminals:
+        for pin in terminal:
+            box = pin.box
+            along = max(box.width, box.height)
+            count = max(1, math.ceil(along / length - 1e-9))
+            step = along / count
+            for index in range(count):
+                low = box.left if box.width >= box.height else box.bottom
+                low, high = snap(low + index * step), snap(low + (index + 1) * step)
+                if index == count - 1:
+                    high = box.right if box.width >= box.height else box.top
+                if box.width >= box.height:
+                    part = Box(low, box.bottom, high, box.top)
+                else:
+                    part = Box(box.left, low, box.right, high)
+                found.append([Pin(pin.net, pin.layer, part)])
+    return found
+
+
+def supplied(key, pin):
+    """True for a VSS pin that the supply on the top metals reaches."""
+    return key in SUPPLY_CELLS and (pin.layer != "Metal1" or key == RING_SUPPLIED)
+
+
+def supplies(router, floor, table):
+    """VDD and VSS on the top metals, dropped through cut arrays onto every pin that carries current."""
+    power = Router(router.kit, router.layout, router.cell, step=table["supply_step"], width=table["drop"],
+                   layers=SUPPLY_METALS)
+    power.shapes, power.drawn = router.shapes, router.drawn
+    segment = table["segment"]
+    snap = router.canvas.snap
+    jobs = [("VDD", segments(floor.terminals("VDD"), segment, snap)),
+            ("VSS", segments([[pin] for key, pin in floor.pins["VSS"] if supplied(key, pin) or key == "port"],
+                             segment, snap))]
+    for net, terminals in jobs:
+        power.reserve(net, terminals)
+    for net, terminals in jobs:
+        power.connect(net, terminals, width=table["supply"], avoid=False)
+
+
 def route(router, floor, table, crossing_y):
-    width, power = table["signal"], table["power"]
+    rf, gate, ties = table["rf"], table["gate"], table["ties"]
     left = [key for key, box in floor.placed.items() if box.right <= 0]
     dp_end, dn_end = crossing(router, crossing_y, table)
 
     # the core's mirrored nets, then the rest of the core, the input stage
-    # and the bias chain, then the supplies
-    jobs = [(first, floor.terminals(first), dict(twin=second, axis=0.0)) for first, second in TWINS]
-    jobs += [("DP", floor.terminals("DP", left) + [dp_end], dict(twin="DN", axis=0.0)),
-             ("DN", floor.terminals("DN", left) + [dn_end], dict(twin="DP", axis=0.0)),
-             ("OUTN", floor.terminals("OUTN"), dict(twin="OUTP", axis=0.0))]
-    for first, second in (("D3", "D4"), ("G3", "G4")):
-        jobs += [(first, half(floor.terminals(first), -1), {}), (second, half(floor.terminals(second), 1), {})]
-    jobs += [(net, floor.terminals(net), {}) for net in SIGNALS]
+    # and the bias chain
+    jobs = [("S7", floor.terminals("S7"), dict(twin="S9", axis=0.0, width=rf)),
+            ("G6", floor.terminals("G6"), dict(twin="G8", axis=0.0, width=gate))]
+    # Long rows of the signal path take a landing every segment, so that
+    # their current spreads over several routes.
+    snap, segment = router.canvas.snap, table["segment"]
+    jobs += [("DP", segments(floor.terminals("DP", left), segment, snap) + [dp_end],
+              dict(twin="DN", axis=0.0, width=rf)),
+             ("DN", segments(floor.terminals("DN", left), segment, snap) + [dn_end],
+              dict(twin="DP", axis=0.0, width=rf)),
+             ("OUTN", floor.terminals("OUTN"), dict(twin="OUTP", axis=0.0, width=rf))]
+    jobs += [("D3", half(floor.terminals("D3"), -1), dict(width=rf)), ("D4", half(floor.terminals("D4"), 1), dict(width=rf)),
+             ("G3", half(floor.terminals("G3"), -1), dict(width=gate)),
+             ("G4", half(floor.terminals("G4"), 1), dict(width=gate))]
+    jobs += [(net, segments(floor.terminals(net), segment, snap) if net in ROWS else floor.terminals(net),
+              dict(width=rf)) for net in SIGNALS]
 
     # The bias chain's pins stand close together, and routes that step
     # round other nets there would wall some pins in, so its nets and the
-    # supplies take the shortest path over other metal.
+    # substrate rings take the shortest path over other metal. The VSS port
+    # on TopMetal2 is a pin of both, which joins the rings to the supply.
     jobs += [(net, floor.terminals(net), dict(avoid=False)) for net in BIAS]
-    jobs += [(net, floor.terminals(net), dict(width=power, avoid=False)) for net in ("VDD", "VSS")]
+    rings = [[pin] for key, pin in floor.pins["VSS"] if not supplied(key, pin)]
+    ring_jobs = [("VSS", rings, dict(width=ties, avoid=False))]
 
-    router.shadow(jobs)
+    # The supplies take their landings while every signal pin is marked,
+    # so that no supply stack covers a pin that a signal must still reach.
+    router.shadow(jobs + ring_jobs)
+    supplies(router, floor, table)
+    jobs += ring_jobs
     for net, terminals, options in jobs:
         landing = {key: value for key, value in options.items() if key != "avoid"}
-        router.reserve(net, terminals, **{"width": width, **landing})
+        router.reserve(net, terminals, **{"width": table["signal"], **landing})
     router.unshadow()
     for net, terminals, options in jobs:
-        router.connect(net, terminals, **{"width": width, **options})
+        router.connect(net, terminals, **{"width": table["signal"], **options})
+    router.close_gaps(pin for pins in floor.pins.values() for _, pin in pins)
 
 
 # --------------------------------------------------------------------------
@@ -378,7 +453,8 @@ def build(kit, layout, table, name):
     if name != "balun":
         raise LayoutError(f"the balun layout writes the top cell balun, not {name}")
     for key in ("schematic", "pair", "mirror", "tail", "ring_width", "ring_gap", "well_ring", "outer_ring", "gap",
-                "channel", "axis_gap", "power", "signal"):
+                "channel", "axis_gap", "signal", "rf", "gate", "ties", "supply", "supply_step", "drop", "segment", "bus", "port",
+                "bias_lift"):
         if key not in table:
             raise LayoutError(f"layout table has no {key}")
     found = schematic_devices(table["schematic"])
@@ -392,26 +468,28 @@ def build(kit, layout, table, name):
     crossing_y = place(floor, cells, found, table)
     block_plates(router, floor, cells, layout, kit)
 
-    # ports on the edges: RFIN on the input side, outputs on top, IBIAS below
     core = floor.placed["XCIN"]
     for box in floor.placed.values():
         core = core.joined(box)
     margin = table["channel"]
     edge = core.grown(margin)
-    rfin = next(pin for _, pin in floor.pins["RFIN"])
-    y = router.canvas.snap(rfin.box.centre[1])
-    port(router, floor, "RFIN", "Metal3", Box(edge.left, y - 1, edge.left + 2, y + 1))
-    for net in ("OUTP", "OUTN"):
+    # ports on the edges: RFIN and the outputs on top above their plates'
+    # spines, IBIAS, VDD and VSS below
+    wide = table["port"]
+    for net in ("RFIN", "OUTP", "OUTN"):
         spine = next(pin for _, pin in floor.pins[net])
         x = router.canvas.snap(spine.box.centre[0])
-        port(router, floor, net, "Metal4", Box(x - 1, edge.top - 2, x + 1, edge.top))
+        port(router, floor, net, "Metal4", Box(x - wide / 2, edge.top - wide, x + wide / 2, edge.top))
     mirror = next(pin for _, pin in floor.pins["IBIAS"])
     x = router.canvas.snap(mirror.box.centre[0])
     port(router, floor, "IBIAS", "Metal4", Box(x - 1, edge.bottom, x + 1, edge.bottom + 2))
-    port(router, floor, "VDD", "Metal4", Box(edge.right - 4, edge.bottom, edge.right, edge.bottom + 4))
+    supply = 2 * table["supply"]
+    for net, x in (("VSS", -supply), ("VDD", supply)):
+        port(router, floor, net, "TopMetal2", Box(x - supply / 2, edge.bottom, x + supply / 2, edge.bottom + supply / 2))
 
-    # the block's substrate ring, also its VSS port
-    inner, outer = guard_ring.draw(kit, layout, top, "ptap", table["outer_ring"], 0.0, net="VSS", around=edge)
+    # The block's substrate ring carries no label, so that the VSS port is
+    # the TopMetal2 pin alone, where the supply's current returns.
+    inner, outer = guard_ring.draw(kit, layout, top, "ptap", table["outer_ring"], 0.0, around=edge)
     ring = Box(inner.left - table["outer_ring"], inner.bottom, inner.left, inner.top)
     router.mark("VSS", "Metal1", ring)
     floor.pins.setdefault("VSS", []).append(("ring", Pin("VSS", "Metal1", ring)))

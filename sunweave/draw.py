@@ -115,6 +115,13 @@ class Canvas:
 
     def cuts(self, layer, box, size, space, wide_space=None, wide_count=None):
         """A centred array of square cuts inside box; returns the cut count."""
+        found = self.cut_boxes(layer, box, size, space, wide_space, wide_count)
+        for cut in found:
+            self.rect(layer, cut)
+        return len(found)
+
+    def cut_boxes(self, layer, box, size, space, wide_space=None, wide_count=None):
+        """The cuts of a centred array inside box, drawn nowhere."""
         def count(length, pitch_space):
             return int((length + pitch_space + 1e-9) // (size + pitch_space))
 
@@ -127,11 +134,15 @@ class Canvas:
         pitch = size + space
         left = self.snap_down(box.left + (box.width - (columns * pitch - space)) / 2)
         bottom = self.snap_down(box.bottom + (box.height - (rows * pitch - space)) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x, y = left + column * pitch, bottom + row * pitch
-                self.rect(layer, Box(x, y, x + size, y + size))
-        return columns * rows
+        return [Box(left + column * pitch, bottom + row * pitch, left + column * pitch + size,
+                    bottom + row * pitch + size) for column in range(columns) for row in range(rows)]
+
+    def via_rule(self, bottom_metal):
+        """Cut layer, size, space, array space and array count of the vias above bottom_metal."""
+        rule = self.kit.rule
+        level = METALS.index(bottom_metal)
+        prefix = "V1" if level == 0 else "Vn"
+        return VIAS[level], rule(f"{prefix}_a"), rule(f"{prefix}_b"), rule(f"{prefix}_b1"), int(rule(f"{prefix}_b1_nr"))
 
     def contacts(self, box):
         rule = self.kit.rule
@@ -139,11 +150,11 @@ class Canvas:
 
     def vias(self, bottom_metal, box):
         """Cuts from bottom_metal to the metal above it, inside box."""
-        rule = self.kit.rule
-        level = METALS.index(bottom_metal)
-        prefix = "V1" if level == 0 else "Vn"
-        return self.cuts(VIAS[level], box, rule(f"{prefix}_a"), rule(f"{prefix}_b"),
-                         rule(f"{prefix}_b1"), int(rule(f"{prefix}_b1_nr")))
+        return self.cuts(*self._via_arguments(bottom_metal, box))
+
+    def _via_arguments(self, bottom_metal, box):
+        layer, size, space, wide_space, wide_count = self.via_rule(bottom_metal)
+        return layer, box, size, space, wide_space, wide_count
 
     def via_enclosure(self):
         """Metal enclosure of a via on every side, the larger end rule."""

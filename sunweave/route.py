@@ -18,27 +18,34 @@ PAD        = 0.29    # um, a via and its enclosure on every side
 PAD_LONG   = 0.5     # um, the long side of a pad, which meets the metal area rules
 BIN        = 10.0    # um, side of one bin of the shape index
 ROUTE      = (HORIZONTAL, VERTICAL)
-CUT_ABOVE  = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+CUT_ABOVE  = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1",
+              "TopMetal1": "TopVia2"}
 CUTS       = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
               "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1"),
               "TopVia2": ("TopMetal1", "TopMetal2")}
-VIA_COST   = 4       # grid steps that one change of metal costs
-WRONG_WAY  = 3       # cost of a step across a metal's own direction
-OVER_COST  = 2       # grid steps that a step over or under another net's metal costs
+VIA_COST    = 4      # grid steps that one change of metal costs
+WRONG_WAY   = 3      # cost of a step across a metal's own direction
+OVER_COST   = 2      # grid steps that a step over or under another net's metal costs
+WIDE_EFFORT = 8      # a search wider than the narrowest gives up after this share of its reach
+ALONG       = 4      # length of a wide landing's pad along its pin, in pad widths
 
 # Space to another net's shape on each layer: the least space, the space
 # beside a line wider than the threshold, and the space where both pass
-# 10 um (M1.b, M1.e, M1.f, Mn.b, Mn.e, Mn.f, TM1.b, TM2.b).
+# 10 um (M1.b, M1.e, M1.f, Mn.b, Mn.e, Mn.f, TM1.b, TM2.b, TM2.bR).
+# TM2.bR holds beside a TopMetal2 line wider than 2.5 um over a run of
+# 50 um, which a route's short pieces never show one at a time, so the
+# wide space holds there over any run.
 SPACE = {"Metal1":    (0.18, 0.22, 0.3),
          "Metal2":    (0.21, 0.24, 0.39),
          "Metal3":    (0.21, 0.24, 0.39),
          "Metal4":    (0.21, 0.24, 0.39),
          "Metal5":    (0.21, 0.24, 0.39),
          "TopMetal1": (1.64, 1.64, 1.64),
-         "TopMetal2": (2.0, 2.0, 2.0)}
+         "TopMetal2": (2.0, 5.0, 2.5)}
 WIDE  = 10.0     # um, width and run beyond which the widest space holds
 RUN   = 1.0      # um, parallel run beyond which a wide line's space holds
 REACH = 0.6      # um, the largest space of Metal1 to Metal5
+MIN_WIDTH = {"Metal1": "M1_a", "TopMetal1": "TM1_a", "TopMetal2": "TM2_a"}
 
 
 class RouteError(DrawError):
@@ -108,8 +115,8 @@ class Shapes:
 
     def free(self, layer, box, net):
         """True where box keeps its space from every shape of another net."""
-        least = SPACE[layer][0]
-        for other, owner in self.near(layer, box.grown(max(REACH, least))):
+        least, wide, _ = SPACE[layer]
+        for other, owner in self.near(layer, box.grown(max(REACH, least, wide))):
             if owner is not None and owner == net:
                 continue
             if overlaps(box.grown(space(layer, box, other) - 1e-6), other):
@@ -124,6 +131,8 @@ def space(layer, first, second):
     run_x = min(first.right, second.right) - max(first.left, second.left)
     run_y = min(first.top, second.top) - max(first.bottom, second.bottom)
     run = max(run_x, run_y)
+    if layer == "TopMetal2" and max(across) > threshold:
+        return wide
     if min(across) > WIDE and run > WIDE:
         return max(REACH, least)
     if max(across) > threshold and run > RUN:
@@ -136,8 +145,9 @@ def space(layer, first, second):
 # --------------------------------------------------------------------------
 
 class Router:
-    def __init__(self, kit, layout, cell, step=0.5, width=0.3):
+    def __init__(self, kit, layout, cell, step=0.5, width=0.3, layers=ROUTE):
         self.kit = kit
+        self.layers = tuple(layers)
         self.layout = layout
         self.cell = cell
         self.canvas = Canvas(kit, layout, cell)
@@ -145,6 +155,7 @@ class Router:
         self.width = width
         self.shapes = Shapes()
         self.reserved = {}
+        self.drawn = {}
 
     # ----------------------------------------------------------------------
     # Placed cells
@@ -225,6 +236,61 @@ class Router:
     def mark(self, net, layer, box):
         """Records metal drawn outside the router, such as a port or a strap."""
         self.shapes.add(layer, box, net)
+        self.drawn.setdefault((layer, net), []).append(box)
+
+    def close_gaps(self, pins=()):
+        """Fills every gap and notch under the least space between metal of one net.
+
+        Routes and stacks of one net may end short of each other or of the
+        net's pins, and the kit's space rules count such a gap as a fault
+        whichever nets the shapes carry.
+        """
+        found = {}
+        for (layer, net), boxes in self.drawn.items():
+            region = found.setdefault((layer, net), db.Region())
+            region.insert(db.Region([self.canvas.box(box) for box in boxes]))
+
+            # the net's metal in the placed cells beside its routes
+            least = SPACE[layer][0]
+            for box in boxes:
+                for other, owner in self.shapes.near(layer, box.grown(least)):
+                    if owner == net and overlaps(box.grown(least), other):
+                        dbu = self.layout.dbu
+                        region.insert(db.Box(*(round(edge / dbu) for edge in
+                                               (other.left, other.bottom, other.right, other.top))))
+        for pin in pins:
+            if (pin.layer, pin.net) in found:
+                found[(pin.layer, pin.net)].insert(self.canvas.box(pin.box))
+        for (layer, net), region in found.items():
+            half = self.canvas.units(self.canvas.snap_up(SPACE[layer][0] / 2))
+            least = self.canvas.units(self.kit.rule(MIN_WIDTH.get(layer, "Mn_a")))
+            region.merge()
+            step = self.canvas.step
+
+            # A fill where two shapes barely overlap across the gap is a
+            # sliver, so a thin fill takes the first of its widenings to the
+            # layer's least width that leaves no narrow neck.
+            extra = region.sized(half).sized(-half) - region
+            fill = db.Region()
+            for polygon in extra.each():
+                box = polygon.bbox()
+                choices = [polygon]
+                if box.height() < least:
+                    choices = [db.Box(box.left - least, box.bottom, box.right + least, box.bottom + least),
+                               db.Box(box.left - least, box.top - least, box.right + least, box.top)]
+                elif box.width() < least:
+                    choices = [db.Box(box.left, box.bottom - least, box.left + least, box.top + least),
+                               db.Box(box.right - least, box.bottom - least, box.right, box.top + least)]
+                window = db.Region(box.enlarged(4 * least, 4 * least))
+                for choice in choices + [polygon]:
+                    merged = ((region + fill + db.Region(choice)).merged() & window)
+                    if merged.width_check(least).is_empty() and merged.space_check(2 * half).is_empty():
+                        fill.insert(choice)
+                        break
+                else:
+                    fill.insert(polygon)
+            if not fill.is_empty():
+                self.canvas.region(layer, fill.merged() - region)
 
     # ----------------------------------------------------------------------
     # Shapes of one route
@@ -233,45 +299,135 @@ class Router:
     def _pad(self, x, y, size=PAD):
         if size <= PAD + 1e-9:
             return Box(x - PAD_LONG / 2, y - PAD / 2, x + PAD_LONG / 2, y + PAD / 2)
-        return Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        return self._square(x, y, size)
 
     def _square(self, x, y, size):
-        return Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        """A square of side size about x, y on the grid, of exactly that side where size is on the grid."""
+        side = self.canvas.snap_up(size)
+        left, bottom = self.canvas.snap_down(x - size / 2), self.canvas.snap_down(y - size / 2)
+        return Box(left, bottom, left + side, bottom + side)
 
-    def stack(self, x, y, low, high, size=PAD, on=None):
+    def stack(self, x, y, low, high, size=PAD, on=None, clip=None, clip_up=None):
         """Metal pads and cuts from metal low to metal high at x, y, as (kind, layer, box).
 
         On the metal named by on, a pin that already meets the area rules,
         the pad is only the cut's enclosure, so that it fits a narrow bus.
+        A wide stack on such a pin keeps its pads inside clip, the pin's
+        box, where the cuts fit, up to the metal clip_up or all the way, and
+        fills every overlap with cuts.
         """
+        rule = self.kit.rule
         order = LAYERS
         first, last = sorted((order.index(low), order.index(high)))
+        least = {"TopMetal1": max(rule("TV1_a") + 2 * rule("TV1_d"), rule("TM1_a")),
+                 "TopMetal2": max(rule("TV2_a") + 2 * rule("TV2_d"), rule("TM2_a"))}
         parts = []
         for level in range(first, last + 1):
             layer = order[level]
-            if layer == "TopMetal1":
-                box = self._square(x, y, max(size, self.kit.rule("TV1_a") + 2 * self.kit.rule("TV1_d")))
-            elif level < last and order[level + 1] == "TopMetal1" or level > first and order[level - 1] == "TopMetal1":
-                box = self._square(x, y, max(size, self.kit.rule("TV1_a") + 2 * self.kit.rule("TV1_c")))
+            above = order[level + 1] if level < last else None
+            below = order[level - 1] if level > first else None
+            need = None
+            if layer in least:
+                need = least[layer]
+                if "TopMetal2" in (above, below):
+                    need = max(need, rule("TV2_a") + 2 * rule("TV2_c"))
+            elif "TopMetal1" in (above, below):
+                need = rule("TV1_a") + 2 * rule("TV1_c")
+            clipped = clip_up is None or LAYERS.index(layer) <= LAYERS.index(clip_up)
+            if clip is not None and size > PAD + 1e-9 and clipped:
+                box = self._clipped(x, y, size, clip, need or PAD)
+            elif clip is not None and size > PAD + 1e-9:
+                box = self._square(x, y, max(size, need or 0))
+            elif need is not None:
+                box = self._square(x, y, max(size, need))
             elif layer == on and size <= PAD + 1e-9:
                 box = self._square(x, y, PAD)
             else:
                 box = self._pad(x, y, size)
             parts.append(("metal", layer, box))
+        metals = [box for _, _, box in parts]
         for level in range(first, last):
-            parts.append(("cut", order[level], self._square(x, y, max(size, PAD))))
+            if size <= PAD + 1e-9:
+                box = self._square(x, y, PAD)
+            else:
+                box = self._cut_room(order[level], metals[level - first], metals[level - first + 1], x, y)
+            parts.append(("cut", order[level], box))
         return parts
+
+    def _cut_room(self, layer, lower, upper, x, y):
+        """Where the cuts above metal layer may stand, inside the enclosures of both pads; empty at x, y if nowhere."""
+        rule = self.kit.rule
+        if layer in METALS[:-1]:
+            below = above = self.canvas.via_enclosure()
+        elif layer == "Metal5":
+            below, above = rule("TV1_c"), rule("TV1_d")
+        else:
+            below, above = rule("TV2_c"), rule("TV2_d")
+        left = max(lower.left + below, upper.left + above)
+        right = min(lower.right - below, upper.right - above)
+        bottom = max(lower.bottom + below, upper.bottom + above)
+        top = min(lower.top - below, upper.top - above)
+        if right < left:
+            left = right = x
+        if top < bottom:
+            bottom = top = y
+        return Box(left, bottom, right, top)
+
+    def _clipped(self, x, y, size, clip, need):
+        """A pad at x, y inside clip, and grown about x, y to need where narrower.
+
+        Along a pin the pad reaches ALONG times size, so that a narrow row
+        takes a long row of cuts, and across it size.
+        """
+        if clip.width >= clip.height:
+            window = Box(x - ALONG * size / 2, y - size / 2, x + ALONG * size / 2, y + size / 2)
+        else:
+            window = Box(x - size / 2, y - ALONG * size / 2, x + size / 2, y + ALONG * size / 2)
+        left, right = max(self.canvas.snap_down(window.left), clip.left), min(self.canvas.snap_up(window.right), clip.right)
+        bottom, top = max(self.canvas.snap_down(window.bottom), clip.bottom), min(self.canvas.snap_up(window.top), clip.top)
+        if right - left < need:
+            left, right = self.canvas.snap_down(x - need / 2), self.canvas.snap_up(x + need / 2)
+        if top - bottom < need:
+            bottom, top = self.canvas.snap_down(y - need / 2), self.canvas.snap_up(y + need / 2)
+
+        # a pad that the clip leaves under the least metal area grows along its length
+        short = min(right - left, top - bottom)
+        length = self.canvas.snap_up(self.kit.rule("Mn_d") / short + 1e-9)
+        if right - left < length and right - left >= top - bottom:
+            left, right = self.canvas.snap_down(x - length / 2), self.canvas.snap_up(x + length / 2)
+        elif top - bottom < length and top - bottom > right - left:
+            bottom, top = self.canvas.snap_down(y - length / 2), self.canvas.snap_up(y + length / 2)
+        return Box(left, bottom, right, top)
 
     def _cut(self, layer, box):
         """The cut layer and the cut that a stack part of kind cut draws."""
         name = CUT_ABOVE[layer]
-        size = self.kit.rule("TV1_a") if name == "TopVia1" else max(self.kit.rule("V1_a"), self.kit.rule("Vn_a"))
+        if layer in METALS[:-1]:
+            size = max(self.kit.rule("V1_a"), self.kit.rule("Vn_a"))
+        else:
+            size = self._top_cut(layer)[1]
         return name, self._square(*box.centre, size)
+
+    def _top_cut(self, layer):
+        """Cut layer, size and space of the cut above Metal5 or TopMetal1."""
+        rule = self.kit.rule
+        if layer == "Metal5":
+            return "TopVia1", rule("TV1_a"), rule("TV1_b")
+        return "TopVia2", rule("TV2_a"), rule("TV2_b")
+
+    def _single(self, layer, box):
+        """True where a stack part of kind cut has room for one cut only."""
+        if layer in METALS[:-1]:
+            size, space = self.kit.rule("Vn_a"), self.kit.rule("Vn_b")
+        else:
+            _, size, space = self._top_cut(layer)
+        across, along = sorted((box.width, box.height))
+        return across < size - 1e-9 or along < 2 * size + space - 1e-9
 
     def _cut_free(self, layer, box):
         """A new cut keeps the cut space from every other cut of its layer, or is one of them."""
         name, cut = self._cut(layer, box)
-        space = self.kit.rule("TV1_b") if name == "TopVia1" else max(self.kit.rule("V1_b"), self.kit.rule("Vn_b"))
+        space = max(self.kit.rule("V1_b"), self.kit.rule("Vn_b")) if layer in METALS[:-1] else self._top_cut(layer)[2]
         for other, _ in self.shapes.near(name, cut.grown(space)):
             same = all(abs(first - second) < 1e-6 for first, second in
                        zip((other.left, other.bottom, other.right, other.top), (cut.left, cut.bottom, cut.right, cut.top)))
@@ -282,7 +438,7 @@ class Router:
     def _free(self, parts, net, mirror=None):
         for kind, layer, box in parts:
             if kind != "metal":
-                if (layer == "Metal5" or box.width <= PAD + 1e-9) and not self._cut_free(layer, box):
+                if self._single(layer, box) and not self._cut_free(layer, box):
                     return False
                 continue
             if not self.shapes.free(layer, box, net):
@@ -303,13 +459,30 @@ class Router:
             if kind == "metal":
                 self.canvas.rect(layer, box)
                 self.shapes.add(layer, box, net)
+                self.drawn.setdefault((layer, net), []).append(box)
                 continue
-            if layer == "Metal5" or box.width <= PAD + 1e-9:
+            if self._single(layer, box):
                 name, cut = self._cut(layer, box)
                 self.canvas.rect(name, cut)
                 self.shapes.add(name, cut, net)
+                continue
+            if layer in METALS[:-1]:
+                name, size, space, wide_space, wide_count = self.canvas.via_rule(layer)
+                cuts = self.canvas.cut_boxes(name, box, size, space, wide_space, wide_count)
+                space = wide_space
             else:
-                self.canvas.vias(layer, box.grown(-self.canvas.via_enclosure()))
+                name, size, space = self._top_cut(layer)
+                cuts = self.canvas.cut_boxes(name, box, size, space)
+
+            # Where the stack stands on cuts already drawn, as a bank's
+            # spine does on its bus or two stacks of one net on one pin,
+            # only the cuts that keep the array space from them are added.
+            # The wider space of a large array holds between the two.
+            drawn = [cut for cut in cuts if not any(overlaps(cut.grown(space - 1e-6), other)
+                                                    for other, _ in self.shapes.near(name, cut.grown(space)))]
+            for cut in drawn:
+                self.canvas.rect(name, cut)
+                self.shapes.add(name, cut, net)
 
     def _wire(self, layer, start, end, width):
         (x0, y0), (x1, y1) = start, end
@@ -341,14 +514,31 @@ class Router:
     def _landings(self, net, terminal, width, size, mirror, limit):
         """Grid nodes that a terminal reaches, each with the stack and jog that reach it.
 
-        A pin at or below Metal3 lands on Metal3 and one above it on Metal4,
-        so that no two cuts of one layer stand side by side.
+        A pin at or below the lower routing metal lands on it and one above
+        it on the upper, so that no two cuts of one layer stand side by
+        side. A wide net lands through the widest stack that is free, from
+        its full size down to one cut.
         """
+        rule = self.kit.rule
+        least = max([PAD] + [{"TopMetal1": rule("TM1_a"), "TopMetal2": rule("TM2_a")}.get(layer, 0)
+                             for layer in self.layers])
+        sizes = self._narrower(size, least)
+        for tried in sizes:
+            found = self._landings_of(net, terminal, min(width, max(tried, self.width)), tried, mirror, limit)
+            if found:
+                return found
+        return {}
+
+    def _landings_of(self, net, terminal, width, size, mirror, limit):
         found = {}
+        lower = min(range(2), key=lambda level: LAYERS.index(self.layers[level]))
         for pin in terminal:
-            level = 0 if LAYERS.index(pin.layer) <= LAYERS.index(HORIZONTAL) else 1
-            layer = ROUTE[level]
-            sample = self.stack(0, 0, pin.layer, layer, on=pin.layer) if pin.layer != layer else []
+            level = lower if LAYERS.index(pin.layer) <= LAYERS.index(self.layers[lower]) else 1 - lower
+            layer = self.layers[level]
+            clip = pin.box if size > PAD + 1e-9 else None
+            sample = self.stack(0, 0, pin.layer, layer, size, on=pin.layer,
+                                clip=pin.box.moved(-pin.box.centre[0], -pin.box.centre[1]) if clip else None) \
+                if pin.layer != layer else []
             inset = max([box.width / 2 for kind, name, box in sample if kind == "metal"], default=PAD_LONG / 2)
             # Where the pin already stands on cuts to the metal below, as a
             # bank's spine does on its bus, a landing may only share one.
@@ -360,31 +550,42 @@ class Router:
                 if cuts:
                     points = [other.centre for other in cuts][:limit]
             for x, y in points:
-                nodes = sorted(((column, row) for column in (math.floor(x / self.step), math.ceil(x / self.step))
-                                for row in (math.floor(y / self.step), math.ceil(y / self.step))),
+                # The nodes one step further out serve a pin whose nearest
+                # nodes lie too close to a neighbouring pin.
+                columns = range(math.floor(x / self.step) - 1, math.ceil(x / self.step) + 2)
+                rows = range(math.floor(y / self.step) - 1, math.ceil(y / self.step) + 2)
+                nodes = sorted(((column, row) for column in columns for row in rows),
                                key=lambda node: abs(node[0] * self.step - x) + abs(node[1] * self.step - y))
+                # A wide stack on a narrow pin stands on the pin's own
+                # footprint all the way up, with long rows of cuts, and takes
+                # its full size above the pin where the footprint is not free.
+                variants = [None, pin.layer] if clip is not None else [None]
                 for column, row in dict.fromkeys(nodes):
                     gx, gy = column * self.step, row * self.step
-                    parts = self.stack(x, y, pin.layer, layer, on=pin.layer) if pin.layer != layer else []
-                    parts.append(self._wire(layer, (x, y), (gx, y), self.width))
-                    parts.append(self._wire(layer, (gx, y), (gx, gy), self.width))
-                    parts.append(("metal", layer, self._pad(gx, gy, size)))
                     node = (column, row, level)
+                    for clip_up in variants:
+                        parts = self.stack(x, y, pin.layer, layer, size, on=pin.layer, clip=clip, clip_up=clip_up) \
+                            if pin.layer != layer else []
+                        parts.append(self._wire(layer, (x, y), (gx, y), width))
+                        parts.append(self._wire(layer, (gx, y), (gx, gy), width))
+                        parts.append(("metal", layer, self._pad(gx, gy, size)))
 
-                    # A pad inside its pin adds no metal, so only the rest is checked.
-                    added = [part for part in parts if not (part[0] == "metal" and part[1] == pin.layer
-                                                             and inside(part[2], pin.box))]
-                    if node not in found and self._free(added, net, mirror) and self._self_clear(parts):
-                        found[node] = parts
+                        # A pad inside its pin adds no metal, so only the rest is checked.
+                        added = [part for part in parts if not (part[0] == "metal" and part[1] == pin.layer
+                                                                 and inside(part[2], pin.box))]
+                        if node not in found and self._free(added, net, mirror) and self._self_clear(parts):
+                            found[node] = parts
+                            break
+                    if node in found:
                         break
         return found
 
     def _edge(self, net, start, end, width, size, mirror):
         (c0, r0, level), (c1, r1, other) = start, end
         if level != other:
-            parts = self.stack(c0 * self.step, r0 * self.step, HORIZONTAL, VERTICAL, size)
+            parts = self.stack(c0 * self.step, r0 * self.step, self.layers[0], self.layers[1], size)
         else:
-            layer = ROUTE[level]
+            layer = self.layers[level]
             parts = [self._wire(layer, (c0 * self.step, r0 * self.step), (c1 * self.step, r1 * self.step), width)]
         return parts if self._free(parts, net, mirror) else None
 
@@ -392,18 +593,24 @@ class Router:
         return net, tuple((pin.layer, pin.box.left, pin.box.bottom, pin.box.right, pin.box.top) for pin in terminal)
 
     def shadow(self, jobs):
-        """Marks every pin of the jobs on the metal it lands on, while the landings are taken.
+        """Marks every pin of the jobs on the routing metal it lands on, while the landings are taken.
 
         A landing then keeps its space from the other nets' pins, which
         take theirs later. The marks are dropped again by unshadow.
         """
         self.shadows = []
+        low, high = sorted(self.layers, key=LAYERS.index)
         for net, terminals, options in jobs:
             for terminal in terminals:
                 for pin in terminal:
-                    if LAYERS.index(pin.layer) < LAYERS.index(HORIZONTAL):
-                        self.shapes.add(HORIZONTAL, pin.box, net)
-                        self.shadows.append((HORIZONTAL, pin.box, net))
+                    if LAYERS.index(pin.layer) < LAYERS.index(low):
+                        layer = low
+                    elif LAYERS.index(pin.layer) > LAYERS.index(high):
+                        layer = high
+                    else:
+                        continue
+                    self.shapes.add(layer, pin.box, net)
+                    self.shadows.append((layer, pin.box, net))
 
     def unshadow(self):
         for layer, box, net in self.shadows:
@@ -457,10 +664,18 @@ class Router:
         for index in order:
             sources = tree or set(landings[0])
             shared = [node for node in landings[index] if node in sources]
+            # A wide net that finds no way at its full width, such as out
+            # of a row of close pins, takes the widest one that passes.
+            path, tried = None, width
             if shared:
                 path = [shared[0]]
             else:
-                path = self._search(net, sources, landings[index], width, size, mirror, reach, avoid)
+                widths = self._narrower(width)
+                for tried in widths:
+                    effort = reach if tried == widths[-1] else reach // WIDE_EFFORT
+                    path = self._search(net, sources, landings[index], tried, max(size, tried), mirror, effort, avoid)
+                    if path is not None:
+                        break
             if path is None:
                 raise RouteError(f"net {net}: no route reaches pin {index + 1} of {len(terminals)} at "
                                  f"{terminals[index][0].box}")
@@ -469,11 +684,20 @@ class Router:
                 drawn.extend(landings[0][path[0]])
             drawn.extend(landings[index][path[-1]])
             for first, second in zip(path, path[1:]):
-                drawn.extend(self._edge(net, first, second, width, size, mirror))
+                drawn.extend(self._edge(net, first, second, tried, max(size, tried), mirror))
             self._commit(drawn, net)
             if mirror is not None:
                 self._commit([(kind, layer, self.mirrored(box, axis)) for kind, layer, box in drawn], twin)
             tree.update(path)
+
+    def _narrower(self, width, least=None):
+        """Widths from width down to least, by default the router's own, each about 0.7 of the one before."""
+        least = self.width if least is None else least
+        even = 2 * self.kit.grid
+        widths = [width]
+        while widths[-1] > least + 1e-9:
+            widths.append(max(least, math.floor(widths[-1] * 0.7 / even + 1e-9) * even))
+        return widths
 
     def _over(self, parts, net):
         """True where a piece of route lies over or under metal of another net."""

@@ -23,7 +23,8 @@ SCRIPT  = CELL / "layout.py"
 DEMO    = CELL / "demo.toml"
 DEMO_3P = CELL / "bank_3p.toml"
 LOGS    = CASES / "bank_logs"
-DRAWN   = [DEMO, CASES / "bank_groups_4_1.toml", CASES / "bank_groups_3.toml", DEMO_3P, CASES / "bank_holes.toml"]
+DRAWN   = [DEMO, CASES / "bank_groups_4_1.toml", CASES / "bank_groups_3.toml", DEMO_3P, CASES / "bank_holes.toml",
+           CASES / "bank_wide_bus.toml"]
 GRID    = 0.005
 
 DEMO_VALUES = dict(unit_w=10, unit_l=10, groups={"A": 1, "B": 4})
@@ -75,6 +76,8 @@ def test_demo_is_the_1_to_4_bank(kit):
     (dict(unit_w=80, unit_l=80), "over the kit's largest MIM of 5625 um2"),
     (dict(unit_w=10.002), "off the 5 nm grid"),
     (dict(dummies=-1), "dummies must be at least 0"),
+    (dict(bus=-0.5), "bus must be at least 0"),
+    (dict(bus=6.002), "off the 5 nm grid"),
     (dict(groups={"1A": 1, "B": 4}), "is no port name"),
     (dict(groups={"A-B": 1, "B": 4}), "is no port name"),
     (dict(groups={"A": 1, "MINUS": 4}), "clashes with the bank's own port MINUS"),
@@ -94,7 +97,7 @@ def test_largest_mim_is_taken(kit):
 
 @pytest.mark.parametrize("name, value", [
     ("unit_w", "ten"), ("unit_l", "10 parsec"), ("unit_w", True), ("unit_l", None),
-    ("dummies", 1.5), ("dummies", "one"), ("groups", {"A": "one", "B": 4}), ("groups", {"A": 1.5, "B": 4}),
+    ("dummies", 1.5), ("dummies", "one"), ("bus", "wide"), ("groups", {"A": "one", "B": 4}), ("groups", {"A": 1.5, "B": 4}),
     ("groups", "A=1, B=4"),
 ])
 def test_garbled_parameter_is_refused(kit, name, value):
@@ -309,6 +312,22 @@ def test_grid_with_a_hole_ties_its_dummy_to_vss(layouts):
     layout, top = draw(layouts, CASES / "bank_holes.toml")
     assert labels(layout, top) == {"PLUS": 126, "MINUS": 67, "VSS": 8}
     assert len(list(region(layout, top, MIM).each())) == 9
+
+
+def test_wide_bus_is_drawn_at_its_width(layouts):
+    # The buses of both plates are 6 um high, and the PLUS and MINUS spines
+    # at their ends as high, each on a cut array that fills its overlap.
+    layout, top = draw(layouts, CASES / "bank_wide_bus.toml")
+    assert labels(layout, top) == {"PLUS": 126, "MINUS": 67, "VSS": 8}
+    plus = list(db.Region(top.shapes(layout.layer(126, 2))).each())
+    assert len(plus) == 1 and plus[0].bbox().height() == 6000
+    assert max(polygon.bbox().height() for polygon in region(layout, top, TOPMETAL2).each()) == 6000
+    pins = list(db.Region(top.shapes(layout.layer(67, 2))).each())
+    assert len(pins) == 1 and pins[0].bbox().height() == 6000
+    metal4 = region(layout, top, (50, 0))
+    assert max(polygon.bbox().height() for polygon in metal4.each()) == 6000
+    cuts = db.Region(top.begin_shapes_rec(layout.layer(*VIA4))) & db.Region(pins[0].bbox())
+    assert cuts.count() >= 4 * 12
 
 
 @pytest.mark.parametrize("demo, buses", [(DEMO, 4 * 5), (DEMO_3P, 1 * 2)])

@@ -40,6 +40,7 @@ class CapBank:
     unit_l: float    # MIM length of one unit, um
     groups: dict     # group name to unit count, in port order
     dummies: int     # rings of dummy units around the array
+    bus: float = 0.0 # width of the buses, um; 0 for the least
 
     @property
     def ports(self):
@@ -80,7 +81,7 @@ def _groups(groups):
     return checked
 
 
-def parameters(kit, unit_w, unit_l, groups, dummies=1):
+def parameters(kit, unit_w, unit_l, groups, dummies=1, bus=0.0):
     """Checked parameters; unit_w and unit_l are the MIM sides of one unit in um."""
     unit_w = _side(kit, "unit_w", unit_w)
     unit_l = _side(kit, "unit_l", unit_l)
@@ -88,8 +89,11 @@ def parameters(kit, unit_w, unit_l, groups, dummies=1):
     if unit_w * unit_l > largest + 1e-9:
         raise ParameterError(f"unit area {unit_w:g} x {unit_l:g} = {unit_w * unit_l:g} um2 is over the kit's "
                              f"largest MIM of {largest:g} um2")
+    bus = number("bus", bus, minimum=0.0)
+    if bus:
+        bus = on_grid("bus", bus, kit.grid)
     bank = CapBank(unit_w=unit_w, unit_l=unit_l, groups=_groups(groups),
-                   dummies=whole("dummies", dummies, minimum=0))
+                   dummies=whole("dummies", dummies, minimum=0), bus=bus)
     bank.pattern()
     return bank
 
@@ -161,12 +165,15 @@ class _Channels:
     lie SEPARATION apart and SEPARATION from the plates.
     """
 
-    def __init__(self, kit, canvas, groups, dummies):
+    def __init__(self, kit, canvas, groups, dummies, bus=0.0):
         rule = kit.rule
         self.stub = canvas.snap_up(max(rule("TM1_a"), rule("TV2_a") + 2 * rule("TV2_c")))
-        self.top_bus = canvas.snap_up(max(rule("TM2_a"), rule("TV2_a") + 2 * rule("TV2_d")))
+        self.top_bus = max(canvas.snap_up(max(rule("TM2_a"), rule("TV2_a") + 2 * rule("TV2_d"))), bus)
         self.top_space = rule("TM2_b")
-        self.bottom_bus = self.stub
+        # A bank that carries signal current through its plates, such as an
+        # input block, takes wider buses, which lower the bus resistance
+        # along the row.
+        self.bottom_bus = max(self.stub, bus)
         self.bottom_space = metal_space(kit, self.bottom_bus)
 
         # Top-plate buses. Where groups are matched, two VSS buses shield
@@ -213,7 +220,7 @@ def draw(kit, layout, bank, name="cap_bank", ring_width=0.5, ring_gap=1.0):
     # A grid that the groups do not fill holds dummy units even without a
     # dummy ring, and they need the VSS buses as well.
     fillers = any(group is None for row in pattern for group in row)
-    channel = _Channels(kit, canvas, bank.groups, fillers)
+    channel = _Channels(kit, canvas, bank.groups, fillers, bank.bus)
     top_nets = list(bank.groups) + ([GROUND] if GROUND in channel.landing else [])
     bottom_nets = [net for net, _ in channel.bottom]
     stub = channel.stub
