@@ -17,12 +17,14 @@ pair, mirror, emitters, string, bank and tail demo benches judged by
 signoff's LVS refuses the two guard ring cells. The balun schematic with its
 real bias chain is drawn whole from the primitives, and ``signoff run
 signoff/balun.toml`` judges its layout in DRC, LVS and extraction and its
-sparam, op and psrr benches on the extracted netlist, which ended SIGNOFF
-PASS in run E3. The phase correction code and study and the tail sweep stand beside
+sparam, op and psrr benches on the extracted netlist. Run E3 ended SIGNOFF
+PASS on a capacitance-only extraction. The sign-off now keeps the wiring's
+resistance, and the four rows that run R1 misses stand in signoff/pending.
+The phase correction code and study and the tail sweep stand beside
 them. A row whose test needs a part that is not built yet names that part and
 is marked as not yet covered.
 
-Seven runs give the balun figures below, each from the repository's root
+Nine runs give the balun figures below, each from the repository's root
 after ``make all``. They are listed below.
 
 ===  ==================================================================  =======
@@ -33,6 +35,10 @@ C    ``PYTHONPATH=. python3 studies/crossings.py``, the study Balun       aeabdc
      crossings
 E3   ``signoff run signoff/balun.toml``, on the netlist extracted from   a82185b
      the balun's layout
+R0   ``signoff run signoff/balun.toml``, on the "rc" extraction of the    42a43f9
+     first layout
+R1   ``signoff run signoff/balun.toml``, on the "rc" extraction of the    1ab46f0
+     layout with its supplies on the top metals
 F    ``PYTHONPATH=. python3 studies/phase_correction.py --jobs 3``, the   508f767
      study Phase correction
 P    ``PYTHONPATH=. python3 studies/psrr.py --jobs 2``, the attempts of   fa6a30e
@@ -592,3 +598,29 @@ are listed below in the form of section 1.
        at the later design point J, psrr_db is 34.9 dB or more over 30
        samples at tt and 30.0 dB at fast (run E3).
      - covered on the schematic and after extraction
+
+
+5  Finding of the review of the first balun layout
+==================================================
+
+The Design review of the architecture, section 9, reviews the first balun
+layout with its wiring resistance. Its first finding is listed below in the
+form of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 16 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 30
+     - Extracted with wire resistance, 0.6 um supply and 0.3 um signal
+       routes on single cuts failed every S-parameter row (run R0).
+     - high
+     - Supplies on the top metals, wide signal routes on cut arrays.
+     - Run R1
+     - partly met

@@ -3,9 +3,11 @@
 Sunweave is a Python library of layout primitives for IHP SG13G2, drawn with
 klayout.db from the kit's SG13_dev PCells run headless in `klayout -zz -r`.
 Its first block is a current-steered active balun for 0.95 to 1.45 GHz at
-1.2 V, built whole from these primitives and signed off over corners and
-mismatch after extraction. The plan of the library and the balun is the
-Sunweave architecture, and the design review table is doc/design_review.rst.
+1.2 V, built whole from these primitives and judged over corners and
+mismatch on an extraction that keeps the wiring's resistance. The rows that
+it does not meet yet stand in signoff/pending (section 2.1). The plan of
+the library and the balun is the Sunweave architecture, and the design
+review table is doc/design_review.rst.
 
 ## 1 Design
 
@@ -286,24 +288,64 @@ Unit A (group_unit_a, CCA, CCB and RB6) lies on the M3 side, and unit B is
 drawn with the same parameters and placed as its mirror image, as are RLB3
 and RLB4, RLP and RLN, COP and CON, and CC1 and RB3 with CB4 and RB4. RB6
 and RB8 lie across the channel below the units, their gate heads above the
-inner couplers. The output blocks COP and CON lie along the top edge, with
-OUTP and OUTN on Metal4 ports above their Metal5 plates. emitter_tail lies
-below the pair on the axis. The input stage (CIN, group_input, CB1 and CM2)
-fills the column on the M3 side with RFIN on its outer edge, and the bias
-chain lies along the bottom edge with IBIAS.
+inner couplers. The output blocks COP and CON lie along the top edge upside
+down, so that their top plates face the loads below and their Metal5 plates
+the OUTP and OUTN ports above. emitter_tail lies below the pair on the axis.
+The input stage (CIN, group_input, CB1 and CM2) fills the column on the M3
+side, with RFIN on the top edge above CIN's Metal5 plate. The bias chain lies
+along the bottom edge with IBIAS, and its small nmos group stands above the
+row, clear of the bias routes that run along it.
 
-The router, sunweave.route, draws every net on Metal3 and Metal4 over a
-0.5 um grid. It first reserves a landing on each pin, so that no other net's
-route covers a pin that is still to be reached, and then joins the pins of a
-net one at a time by the shortest path around every shape of another net.
+Each capacitor bank of the balun has buses 6 um wide for both plates, on
+Metal4 and TopMetal2, because CIN's buses carry the input current along its
+three units and the least bottom-plate bus of 1.9 um came to 7 ohm there.
+
+The router, sunweave.route, draws the signal and bias nets on Metal3 and
+Metal4 over a 0.5 um grid. It first reserves a landing on each pin, so that
+no other net's route covers a pin that is still to be reached, and then
+joins the pins of a net one at a time by the shortest path around every
+shape of another net.
+
+The widths of the routes are listed below.
+
+| routes | width | nets |
+|--------|------:|------|
+| signal current | 2.0 um | RFIN, S1, N1, VB1, D3, D4, T, S7, S9, DP, DN, OUTP, OUTN |
+| gates of the pair and of balun 2 | 1.0 um | G3, G4, G6, G8 |
+| bias | 0.3 um | the rest of the bias chain |
+| substrate ring ties | 0.6 um | VSS to the rings |
+| supplies, on TopMetal2 and TopMetal1 over a 1 um grid | 4.8 um | VDD, and VSS of the signal path's sinks and the tail |
+
+A route keeps its full width wherever it passes, and narrows by steps of
+about 0.7 down to 0.3 um only on a path that the full width cannot take,
+such as one out of a row of close pins. Every change of metal on a wide
+route is an array of cuts that fills the overlap of the two metals, and a
+cut array that would stand beside cuts already drawn, as on a bank's
+spine, leaves out the cuts that would break the array space. A wide landing
+stands on its pin's footprint all the way up, reaching four times its width
+along the pin, so that a narrow row takes long rows of cuts, and takes
+full-size pads above the pin only where the footprint is not free. Long rows of the
+signal path and every supply pin take a landing every 10 um. After the
+routes are drawn, every gap or notch under the least space between metal
+of one net is filled, because the kit's space rules count it whichever net
+the shapes carry.
+
+The supplies are drawn by a second router on TopMetal2 and TopMetal1 that
+shares the first one's shapes. Its stacks drop onto every VDD pin, and onto
+the VSS pins of group_input,
+group_unit_a, group_unit_b and the tail's ring. The bias chain's branches
+carry tens of microamperes and return through the 0.6 um ties of the
+substrate rings, which meet the supply at the VSS port. VDD and VSS have
+TopMetal2 ports of 9.6 by 4.8 um on the bottom edge, and VSS is also the
+label of the outer ring.
 The mirrored nets of the core (S7 and S9, G6 and G8, DP and DN, OUTN and
 OUTP) are routed as images of each other. DP and DN cross once on the axis,
 DP on Metal4 and DN on Metal3 between two Metal4 legs at mirror points, so
 that each net has the same length on each metal. A step of a core route
 over or under another net's metal costs two more grid steps, so that the
 core's routes go round other signals where a short detour allows. The bias
-chain's pins stand too close together for that, and its routes and the
-supplies, on 0.6 um routes, take the shortest path. Elsewhere the routes
+chain's pins stand too close together for that, and its routes, the ring
+ties and the supplies take the shortest path. Elsewhere the routes
 still run over other signals, which the floorplan of the Sunweave
 architecture, section 1.5, does not allow (pending row
 sunweave:route_crossings).
@@ -313,11 +355,11 @@ flattens the GDS, extracts its metal nets through the vias with KLayout and
 names them from the labels, and lists each place where a shape of the top
 cell on Metal2 to Metal5 overlaps metal of another net that is not VDD or
 VSS, on any other layer. `make reports` writes it to
-build/reports/route_crossings.txt. At commit a82185b it counts 316 places,
-one of them the crossing of DP and DN on the axis, against 409 at commit
-e4ffb68 before the core's routes paid for crossing. Half of them, 158, lie
-in the bias chain along the bottom edge, where GB, VB1, VB2, VB3 and VCS
-cross one another near the bias group. tests/test_route_crossings.py counts
+build/reports/route_crossings.txt. At commit 1ab46f0 it counts 442 places,
+one of them the crossing of DP and DN on the axis, against 316 at commit
+a82185b with 0.3 um signal routes. Most of them lie in the bias chain along
+the bottom edge and over the pair's gate lines.
+tests/test_route_crossings.py counts
 small layouts by hand: one route over another, one route over two pieces of
 the same name, a supply, a net's own via, a cell's pin and the allowed pair.
 
@@ -331,40 +373,40 @@ corner and the size of its bounding box, as balun/floorplan.py writes it.
 
 | cell                 | kind               |   x (um) |   y (um) | width (um) | height (um) |
 |----------------------|--------------------|---------:|---------:|-----------:|------------:|
-| cap_cb3              | capacitor bank     | -147.470 | -420.790 |     69.680 |      68.020 |
-| cap_cbase            | capacitor bank     |   33.870 | -399.610 |     48.500 |      46.840 |
-| cap_cb2              | capacitor bank     |  -65.790 | -388.940 |     37.830 |      36.170 |
-| cap_cvcs             | capacitor bank     |  -15.960 | -388.940 |     37.830 |      36.170 |
-| balun_mirror         | mirror             |  126.280 | -340.770 |     49.725 |      13.890 |
-| group_bias_pmos      | pmos group         |   41.160 | -339.310 |     73.120 |      12.430 |
-| group_bias           | nmos or rppd group |   14.500 | -337.700 |     14.660 |      10.820 |
-| group_bias_resistors | nmos or rppd group | -147.470 | -336.120 |    149.970 |       9.240 |
-| cap_cb1              | capacitor bank     | -288.510 | -314.880 |    129.040 |      67.990 |
-| cap_cm2              | capacitor bank     | -341.010 | -293.730 |     48.500 |      46.840 |
-| group_rb3            | nmos or rppd group | -124.455 | -273.900 |      4.460 |      64.280 |
-| group_rb4            | nmos or rppd group |  119.995 | -273.900 |      4.460 |      64.280 |
-| cap_cc1              | capacitor bank     | -115.995 | -271.610 |     63.650 |      61.990 |
-| cap_cb4              | capacitor bank     |   52.345 | -271.610 |     63.650 |      61.990 |
+| cap_cb3              | capacitor bank     | -147.470 | -452.990 |     69.680 |      76.120 |
+| cap_cbase            | capacitor bank     |   33.870 | -431.810 |     48.500 |      54.940 |
+| cap_cb2              | capacitor bank     |  -65.790 | -421.140 |     37.830 |      44.270 |
+| cap_cvcs             | capacitor bank     |  -15.960 | -421.140 |     37.830 |      44.270 |
+| balun_mirror         | mirror             |  126.280 | -364.870 |     49.725 |      13.890 |
+| group_bias_pmos      | pmos group         |   41.160 | -363.410 |     73.120 |      12.430 |
+| group_bias_resistors | nmos or rppd group | -147.470 | -360.220 |    149.970 |       9.240 |
+| group_bias           | nmos or rppd group |   14.500 | -345.800 |     14.660 |      10.820 |
+| cap_cb1              | capacitor bank     | -288.510 | -322.980 |    129.040 |      76.090 |
+| cap_cm2              | capacitor bank     | -341.010 | -301.830 |     48.500 |      54.940 |
+| cap_cc1              | capacitor bank     | -115.995 | -295.910 |     63.650 |      70.090 |
+| cap_cb4              | capacitor bank     |   52.345 | -295.910 |     63.650 |      70.090 |
+| group_rb3            | nmos or rppd group | -124.455 | -290.100 |      4.460 |      64.280 |
+| group_rb4            | nmos or rppd group |  119.995 | -290.100 |      4.460 |      64.280 |
+| emitter_tail         | tail               |  -48.345 | -255.460 |     96.690 |      17.320 |
 | group_input          | nmos or rppd group | -201.580 | -242.890 |     42.110 |      11.250 |
-| emitter_tail         | tail               |  -48.345 | -239.260 |     96.690 |      17.320 |
-| cap_cin              | capacitor bank     | -240.530 | -227.640 |     81.060 |     227.640 |
-| group_rlb3           | nmos or rppd group |  -38.895 | -221.610 |      7.460 |      11.990 |
-| group_rlb4           | nmos or rppd group |   31.435 | -221.610 |      7.460 |      11.990 |
-| balun_pair           | pair               |  -27.435 | -217.940 |     54.870 |       8.320 |
-| cap_cca              | capacitor bank     | -139.300 | -197.620 |     63.650 |      61.990 |
-| cap_ccb              | capacitor bank     |  -71.650 | -197.620 |     63.650 |      61.990 |
-| cap_ccd              | capacitor bank     |    8.000 | -197.620 |     63.650 |      61.990 |
-| cap_ccc              | capacitor bank     |   75.650 | -197.620 |     63.650 |      61.990 |
-| group_rb6            | nmos or rppd group | -147.470 | -129.630 |     80.280 |       4.460 |
-| group_rb8            | nmos or rppd group |   67.190 | -129.630 |     80.280 |       4.460 |
-| group_unit_a         | nmos or rppd group |  -57.070 | -119.170 |     49.070 |      12.220 |
-| group_unit_b         | nmos or rppd group |    8.000 | -119.170 |     49.070 |      12.220 |
-| group_rln            | nmos or rppd group |  -15.460 |  -82.950 |      7.460 |      10.850 |
-| group_rlp            | nmos or rppd group |    8.000 |  -82.950 |      7.460 |      10.850 |
-| cap_con              | capacitor bank     | -137.260 |  -68.100 |    129.260 |      68.100 |
-| cap_cop              | capacitor bank     |    8.000 |  -68.100 |    129.260 |      68.100 |
+| group_rlb3           | nmos or rppd group |  -38.895 | -237.810 |      7.460 |      11.990 |
+| group_rlb4           | nmos or rppd group |   31.435 | -237.810 |      7.460 |      11.990 |
+| balun_pair           | pair               |  -27.435 | -234.140 |     54.870 |       8.320 |
+| cap_cin              | capacitor bank     | -248.630 | -227.640 |     89.160 |     227.640 |
+| cap_cca              | capacitor bank     | -139.300 | -213.820 |     63.650 |      70.090 |
+| cap_ccb              | capacitor bank     |  -71.650 | -213.820 |     63.650 |      70.090 |
+| cap_ccd              | capacitor bank     |    8.000 | -213.820 |     63.650 |      70.090 |
+| cap_ccc              | capacitor bank     |   75.650 | -213.820 |     63.650 |      70.090 |
+| group_rb6            | nmos or rppd group | -147.470 | -137.730 |     80.280 |       4.460 |
+| group_rb8            | nmos or rppd group |   67.190 | -137.730 |     80.280 |       4.460 |
+| group_unit_a         | nmos or rppd group |  -57.070 | -127.270 |     49.070 |      12.220 |
+| group_unit_b         | nmos or rppd group |    8.000 | -127.270 |     49.070 |      12.220 |
+| group_rln            | nmos or rppd group |  -15.460 |  -91.050 |      7.460 |      10.850 |
+| group_rlp            | nmos or rppd group |    8.000 |  -91.050 |      7.460 |      10.850 |
+| cap_con              | capacitor bank     | -137.260 |  -76.200 |    129.260 |      76.200 |
+| cap_cop              | capacitor bank     |    8.000 |  -76.200 |    129.260 |      76.200 |
 
-The block is 545.1 um wide and 448.9 um high, 244657 um2, of which the MIM
+The block is 545.1 um wide and 481.1 um high, 262208 um2, of which the MIM
 capacitors take 58202 um2. The stretch row area asks for 60000 um2 and is
 missed (pending row sunweave:area).
 
@@ -502,43 +544,47 @@ and draws studies/tail_sweep.svg with matplotlib, which
 
 `signoff run signoff/balun.toml` judges the balun's layout and its pair,
 mirror and tail cells in DRC, LVS and extraction, and simulates every row on
-the flat netlist that Magic extracts from the layout, with "c" parasitics.
-At commit a82185b (run E3) DRC with the kit's deck found no violation in the
-four cells, LVS matched the balun's 137 devices and 6 ports with their sizes,
-every row held, and the run ended SIGNOFF PASS. The figures of run E3 are
-listed below beside those of the schematic at commit 2aed865 (run B3 of the
-study Balun sizing), each the worst over the corners and samples that its
-row names. Run B3 came before RL1 was drawn at 4.7 um on the kit's grid and
-the bypass capacitors CB1, CB3, CM2 and CBASE in large units of the same
-area.
+the flat netlist that Magic extracts from the layout with "rc" parasitics,
+which keep the wiring's resistance as well as its capacitance. At commit
+1ab46f0 (run R1) DRC with the kit's deck found no violation in the four
+cells, LVS matched the balun's 137 devices and 6 ports with their sizes, and
+the run ended SIGNOFF FAIL with the four rows that signoff/pending lists. The
+figures of run R1 are listed below beside those of the schematic at commit
+2aed865 (run B3 of the study Balun sizing), each the worst over the corners
+and samples that its row names. Run B3 came before RL1 was drawn at 4.7 um
+on the kit's grid and the bypass capacitors CB1, CB3, CM2 and CBASE in large
+units of the same area.
 
-| row                     | where                         | schematic, run B3 | extracted, run E3 | limit |
+| row                     | where                         | schematic, run B3 | extracted, run R1 | limit |
 |-------------------------|-------------------------------|-------------------|-------------------|-------|
-| phase_error             | 30 samples at tt              | 2.21 deg          | 1.62 deg, sample 15 | at most 6 deg |
-| gain_error              | 30 samples at tt              | 0.263 dB          | 0.261 dB, sample 21 | at most 0.8 dB |
-| gain_p, gain_n          | tt, slow, fast                | 2.02, 1.91 dB at slow | -0.22, -0.39 dB at slow | at least -3 dB |
-| s11                     | tt, slow, fast                | -12.1 dB at slow  | -11.2 dB at slow  | at most -10 dB |
-| supply_current          | tt, slow, fast                | 5.26 mA at fast   | 5.26 mA at fast   | at most 6 mA |
-| psrr                    | 30 samples at tt              | 34.6 dB           | 34.9 dB, sample 23 | at least 25 dB |
-| gain_p_mismatch, gain_n_mismatch | 30 samples at slow   | 1.26, 1.24 dB     | -0.98, -1.13 dB, sample 27 | at least -3 dB |
-| supply_current_mismatch | 30 samples at fast            | 5.54 mA           | 5.44 mA, sample 24 | at most 6 mA |
-| gain_p_hot_low, gain_n_hot_low | 30 samples at ff, 85 C, 1.14 V | 3.44, 3.46 dB | 1.54, 1.51 dB, sample 27 | at least -3 dB |
-| s11_hot_low             | ff, 85 C, 1.14 V              | -12.2 dB          | -11.3 dB          | at most -10 dB |
-| supply_current_hot      | 30 samples at ff, 85 C, 1.26 V | 5.64 mA          | 5.55 mA, sample 17 | at most 6 mA |
-| tail_vce                | 30 samples at tt, slow, fast  | 0.434 V at slow   | 0.426 V at slow, sample 22 | at least 0.4 V |
-| tail_vce_hot_low        | 30 samples at ff, 85 C, 1.14 V | 0.433 V          | 0.424 V, sample 22 | at least 0.4 V |
-| headroom                | tt, slow, fast                | 56.3 mV at slow   | 45.7 mV at slow   | at least 0 V |
-| headroom_hot_low        | ff, 85 C, 1.14 V              | 9.5 mV            | 9.5 mV            | at least 0 V |
-| psrr_corners            | tt, slow, fast                | 30.7 dB at fast   | 30.0 dB at fast   | at least 25 dB |
-| psrr_sweep, stretch     | tt, slow, fast                | 11.1 dB at fast   | 10.6 dB at fast   | at least 25 dB, missed |
-| area, stretch           | layout                        |                   | 244657 um2        | at most 60000 um2, missed |
+| phase_error             | 30 samples at tt              | 2.21 deg          | 0.360 deg, sample 7 | at most 6 deg |
+| gain_error              | 30 samples at tt              | 0.263 dB          | 0.319 dB, sample 2 | at most 0.8 dB |
+| gain_p, gain_n          | tt, slow, fast                | 2.02, 1.91 dB at slow | -1.96, -2.24 dB at slow, none at fast | at least -3 dB, missed |
+| s11                     | tt, slow, fast                | -12.1 dB at slow  | -10.60 dB at slow, none at fast | at most -10 dB, missed |
+| supply_current          | tt, slow, fast                | 5.26 mA at fast   | 5.20 mA at fast   | at most 6 mA |
+| psrr                    | 30 samples at tt              | 34.6 dB           | 33.2 dB, sample 23 | at least 25 dB |
+| gain_p_mismatch, gain_n_mismatch | 30 samples at slow   | 1.26, 1.24 dB     | -2.63 dB, sample 5, and -2.89 dB, sample 1 | at least -3 dB |
+| supply_current_mismatch | 30 samples at fast            | 5.54 mA           | 5.52 mA, sample 23 | at most 6 mA |
+| gain_p_hot_low, gain_n_hot_low | 30 samples at ff, 85 C, 1.14 V | 3.44, 3.46 dB | -0.73, -0.85 dB, sample 13 | at least -3 dB |
+| s11_hot_low             | ff, 85 C, 1.14 V              | -12.2 dB          | -10.96 dB         | at most -10 dB |
+| supply_current_hot      | 30 samples at ff, 85 C, 1.26 V | 5.64 mA          | 5.62 mA, sample 23 | at most 6 mA |
+| tail_vce                | 30 samples at tt, slow, fast  | 0.434 V at slow   | 0.418 V at slow, sample 23 | at least 0.4 V |
+| tail_vce_hot_low        | 30 samples at ff, 85 C, 1.14 V | 0.433 V          | 0.417 V, sample 23 | at least 0.4 V |
+| headroom                | tt, slow, fast                | 56.3 mV at slow   | 47.2 mV at slow   | at least 0 V |
+| headroom_hot_low        | ff, 85 C, 1.14 V              | 9.5 mV            | -15.0 mV          | at least 0 V, missed |
+| psrr_corners            | tt, slow, fast                | 30.7 dB at fast   | 29.2 dB at fast   | at least 25 dB |
+| psrr_sweep, stretch     | tt, slow, fast                | 11.1 dB at fast   | 10.0 dB at fast   | at least 25 dB, missed |
+| area, stretch           | layout                        |                   | 262208 um2        | at most 60000 um2, missed |
 
-Extraction costs 2.24 dB of S21 at slow. The worst slow sample falls from
-1.24 dB on the schematic to -1.13 dB, where the floorplan's parasitic
-budgets predicted -1.83 dB (run U of the study Balun sizing). S11 rises by
-0.9 dB at slow and at the hot low crossing. The second review's case 3, S21
-and S31 held to -3 dB over 30 samples at slow after extraction, is the pair
-of rows gain_p_mismatch and gain_n_mismatch.
+At the fast corner the sparam post script refuses the nominal run for its
+polarity, with Re S21 at -0.0156 and Re S31 at 0.0151 at 1.2 GHz, so gain_p,
+gain_n and s11 have no figure there, and they stand in signoff/pending.
+Every other sparam run of run R1 passed the polarity test. The worst slow
+sample falls to -2.89 dB, 0.11 dB inside the limit. headroom_hot_low
+misses its floor by 15.0 mV, because the design point was set on a
+capacitance-only extraction (pending row balun:spec:headroom_hot_low). The
+second review's case 3, S21 and S31 held to -3 dB over 30 samples at slow
+after extraction, is the pair of rows gain_p_mismatch and gain_n_mismatch.
 
 The sampled figures move with the order of the devices in the netlist,
 because each sample draws its mismatch device by device and extraction
@@ -548,12 +594,11 @@ numbers the fingers anew whenever the layout changes. Run E1 at commit
 e4ffb68, with them moved below the units, -1.05 and -1.19 dB, on the same
 schematic. Run E3 routed the core so that it crosses fewer signals.
 
-At 1.2 GHz S21 lies at -55 deg on the schematic at tt (`signoff sim
-signoff/balun.toml sparam --corner tt --schematic --samples 0` at commit
-e4ffb68) and between -74.5 and
--77.9 deg over every sparam run of run E3, and S31 lies 180 deg from it
-within the phase error. The sparam post script's polarity test takes the
-sign of the real part of S21 there, which holds with 12.1 deg to spare.
+The sparam post script's polarity test takes the sign of the real part of
+S21 at 1.2 GHz. On the schematic S21 lies at -55 deg there at tt (`signoff
+sim signoff/balun.toml sparam --corner tt --schematic --samples 0` at commit
+e4ffb68), and the wiring of the layout delays it to the edge of the test,
+which the fast corner's nominal run of run R1 crosses.
 
 tail_vce, tail_vce_hot_low, headroom, headroom_hot_low, psrr_corners and
 psrr_sweep are the project's own rows. tail_vce holds the tail window's
@@ -595,7 +640,10 @@ numbers them anew, so signoff runs these two benches through
 gives, and where that is a flat extraction it traces each probed device of
 the committed schematic to its fingers by model, length, finger width, gate
 net and the pair of drain and source nets, an extracted net that LVS left
-unnamed matching any net. A current or conductance becomes the sum over the
+unnamed matching any net. The "rc" extraction names each further piece of
+a net NET__SUFFIX, where the suffix names a label or a place, and every
+piece counts for its net, nets that differ only in trailing underscores
+kept apart. A current or conductance becomes the sum over the
 fingers and a voltage is read on one finger, and the printed names are
 put back before the post script runs. Devices of one schematic with the same
 nets, such as M6A to M6D, take their fingers in order. A probe of a device
@@ -648,30 +696,31 @@ The three comparisons are listed below.
 The check stops with a one-line error and writes no report when a file is
 missing or garbled, when a line of the extracted netlist cannot be read,
 when a node of the routes or the pairs is missing or carries no wiring
-capacitor, and when the block area is missing. It refuses every resistor
-other than Magic's Rfloat ties, because an extraction with wiring resistance
-splits each net into pieces.
+capacitor, and when the block area is missing. Each piece of a net in the
+"rc" extraction counts for its net, and a wire resistor between pieces of
+one net is read. A resistor between two nets is refused, since it is no
+wiring.
 
-On run E3 every node of the routes is listed below with its extracted
+On run R1 every node of the routes is listed below with its extracted
 capacitance and its budget, the sum of its route budget, its devices' own
 metal and the plates on it.
 
 | node | extracted | budget | node | extracted | budget |
 |------|-----------|--------|------|-----------|--------|
-| RFIN | 182.3 fF | 181.1 fF, over | G4 | 44.3 fF | 132.5 fF |
-| S1   | 103.2 fF | 100.5 fF, over | T  | 82.8 fF | 174.0 fF |
-| N1   | 70.6 fF  | 80.2 fF  | S7   | 60.5 fF | 146.2 fF |
-| G3   | 45.8 fF  | 57.4 fF  | S9   | 61.0 fF | 146.2 fF |
-| D3   | 101.5 fF | 112.4 fF | DP   | 86.0 fF | 154.4 fF |
-| D4   | 104.6 fF | 112.4 fF | DN   | 86.1 fF | 154.4 fF |
-| G6   | 52.9 fF  | 47.6 fF, over | OUTP | 84.6 fF | 179.4 fF |
-| G8   | 52.6 fF  | 47.6 fF, over | OUTN | 84.6 fF | 179.4 fF |
+| RFIN | 182.2 fF | 181.1 fF, over | G4 | 47.6 fF | 132.5 fF |
+| S1   | 119.1 fF | 100.5 fF, over | T  | 88.5 fF | 174.0 fF |
+| N1   | 85.2 fF  | 80.2 fF, over  | S7   | 68.2 fF | 146.2 fF |
+| G3   | 56.3 fF  | 57.4 fF  | S9   | 67.5 fF | 146.2 fF |
+| D3   | 116.8 fF | 112.4 fF, over | DP   | 103.4 fF | 154.4 fF |
+| D4   | 115.4 fF | 112.4 fF, over | DN   | 107.0 fF | 154.4 fF |
+| G6   | 62.9 fF  | 47.6 fF, over | OUTP | 86.5 fF | 179.4 fF |
+| G8   | 61.9 fF  | 47.6 fF, over | OUTN | 86.5 fF | 179.4 fF |
 
-G6 and G8 are over by 5.3 and 5.0 fF. In run E1, with RB6 and RB8 outside
-the outer couplers, they were over by 9.8 and 9.6 fF, and the gate
-resistors now lie across the channel below the units. DP and DN differ by
-0.12 % and D3 and D4 by 3.04 %, inside the 10 % of the mirrored layout. The extracted
-MIM area is 58202.05 um2, equal to the schematic's within 1e-4, and 23.8 %
+Seven nodes are over their budget, S1 by 18.6 fF and G6 and G8 by 15.3 and
+14.3 fF the most, because their routes are now 2 um and 1 um wide with cut
+arrays (pending row sunweave:node_budgets). DP and DN differ by 3.54 % and
+D3 and D4 by 1.27 %, inside the 10 % of the mirrored layout. The extracted
+MIM area is 58202.05 um2, equal to the schematic's within 1e-4, and 22.2 %
 of the block. The hand calculation in tests/test_node_check.py adds the
 committed schematic's units, 3 of 70.66 um, 2 of 57.59 um, 2 of 36.44 um,
 6 of 51.59 um, 4 of 57.7 um, 2 of 25.77 um and
@@ -708,10 +757,14 @@ below, each run from a clean clone or the repository's root as named.
 | run | command | commit | time |
 |-----|---------|--------|------|
 | CI  | `taskset -c 0,1 bash .ci/run` in a clean clone with an empty HOME | 0101354 | 597 s in all, 67 s of it for the 1252 unit tests and 402 s for the spec check of the balun's sign-off |
-| balun sign-off, run E1 | `signoff run signoff/balun.toml` on 8 cores | 94175c9 | 100 s, of which the spec check took 99 s |
-| extraction | `taskset -c 0,1 signoff extract signoff/balun.toml balun` | 94175c9 | 7.0 s |
-| one sparam run | `taskset -c 0,1 ngspice -b run.sp` on the extracted balun at tt, in a folder of `signoff sim signoff/balun.toml sparam --corner tt` | 94175c9 | 2.5 s |
+| balun sign-off, run E1, "c" extraction | `signoff run signoff/balun.toml` on 8 cores | 94175c9 | 100 s, of which the spec check took 99 s |
+| balun sign-off, run R1, "rc" extraction | `signoff run signoff/balun.toml` on 8 cores | 1ab46f0 | 1067 s, of which the extraction took 315 s |
+| extraction, "c" | `taskset -c 0,1 signoff extract signoff/balun.toml balun` | 94175c9 | 7.0 s |
+| one sparam run, "c" | `taskset -c 0,1 ngspice -b run.sp` on the extracted balun at tt, in a folder of `signoff sim signoff/balun.toml sparam --corner tt` | 94175c9 | 2.5 s |
 
-The spec check's 281 simulations (94 sparam, 154 op and 33 psrr runs) at the
-rows' corners and samples take the most time of the sign-off, and the balun
-layout's routes, about 50 s of one core, the most of the build.
+The CI row and the two-core rows above were timed with the "c" extraction,
+and the "rc" sign-off is not yet timed on two cores. Its spec check's 281
+simulations (94 sparam, 154 op and 33 psrr runs) at the rows' corners and
+samples and Magic's single-threaded extraction take the most time of the
+sign-off, and the balun layout, 505 s of one core when it was built for run
+R1, the most of the build.
