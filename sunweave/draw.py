@@ -150,11 +150,8 @@ class Canvas:
 
     def vias(self, bottom_metal, box):
         """Cuts from bottom_metal to the metal above it, inside box."""
-        return self.cuts(*self._via_arguments(bottom_metal, box))
-
-    def _via_arguments(self, bottom_metal, box):
         layer, size, space, wide_space, wide_count = self.via_rule(bottom_metal)
-        return layer, box, size, space, wide_space, wide_count
+        return self.cuts(layer, box, size, space, wide_space, wide_count)
 
     def via_enclosure(self):
         """Metal enclosure of a via on every side, the larger end rule."""

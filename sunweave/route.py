@@ -336,10 +336,8 @@ class Router:
             clipped = clip_up is None or LAYERS.index(layer) <= LAYERS.index(clip_up)
             if clip is not None and size > PAD + 1e-9 and clipped:
                 box = self._clipped(x, y, size, clip, need or PAD)
-            elif clip is not None and size > PAD + 1e-9:
+            elif need is not None or (clip is not None and size > PAD + 1e-9):
                 box = self._square(x, y, max(size, need or 0))
-            elif need is not None:
-                box = self._square(x, y, max(size, need))
             elif layer == on and size <= PAD + 1e-9:
                 box = self._square(x, y, PAD)
             else:
@@ -401,33 +399,28 @@ class Router:
 
     def _cut(self, layer, box):
         """The cut layer and the cut that a stack part of kind cut draws."""
-        name = CUT_ABOVE[layer]
-        if layer in METALS[:-1]:
-            size = max(self.kit.rule("V1_a"), self.kit.rule("Vn_a"))
-        else:
-            size = self._top_cut(layer)[1]
+        name, size, _ = self._cut_rule(layer)
         return name, self._square(*box.centre, size)
 
-    def _top_cut(self, layer):
-        """Cut layer, size and space of the cut above Metal5 or TopMetal1."""
+    def _cut_rule(self, layer):
+        """Cut layer, size and space of the cut above a metal layer."""
         rule = self.kit.rule
         if layer == "Metal5":
             return "TopVia1", rule("TV1_a"), rule("TV1_b")
-        return "TopVia2", rule("TV2_a"), rule("TV2_b")
+        if layer == "TopMetal1":
+            return "TopVia2", rule("TV2_a"), rule("TV2_b")
+        return CUT_ABOVE[layer], max(rule("V1_a"), rule("Vn_a")), max(rule("V1_b"), rule("Vn_b"))
 
     def _single(self, layer, box):
         """True where a stack part of kind cut has room for one cut only."""
-        if layer in METALS[:-1]:
-            size, space = self.kit.rule("Vn_a"), self.kit.rule("Vn_b")
-        else:
-            _, size, space = self._top_cut(layer)
+        _, size, space = self._cut_rule(layer)
         across, along = sorted((box.width, box.height))
         return across < size - 1e-9 or along < 2 * size + space - 1e-9
 
     def _cut_free(self, layer, box):
         """A new cut keeps the cut space from every other cut of its layer, or is one of them."""
         name, cut = self._cut(layer, box)
-        space = max(self.kit.rule("V1_b"), self.kit.rule("Vn_b")) if layer in METALS[:-1] else self._top_cut(layer)[2]
+        space = self._cut_rule(layer)[2]
         for other, _ in self.shapes.near(name, cut.grown(space)):
             same = all(abs(first - second) < 1e-6 for first, second in
                        zip((other.left, other.bottom, other.right, other.top), (cut.left, cut.bottom, cut.right, cut.top)))
@@ -471,7 +464,7 @@ class Router:
                 cuts = self.canvas.cut_boxes(name, box, size, space, wide_space, wide_count)
                 space = wide_space
             else:
-                name, size, space = self._top_cut(layer)
+                name, size, space = self._cut_rule(layer)
                 cuts = self.canvas.cut_boxes(name, box, size, space)
 
             # Where the stack stands on cuts already drawn, as a bank's
