@@ -157,6 +157,23 @@ def test_band_point_just_inside_the_tolerance_passes(tmp_path):
     printed(post(run_folder(tmp_path, wrdata_text(network(), frequencies))))
 
 
+def delayed(s21_deg):
+    """The balun with S21 at s21_deg at every point and S31 180 deg from it."""
+    s = network()
+    s[:, 1, 0] = 0.5 * np.exp(1j * math.radians(s21_deg))
+    s[:, 2, 0] = -s[:, 1, 0]
+    return s
+
+
+# The extracted balun's S21 lies past -90 deg at 1.2 GHz at the fast corner
+# while S31 stays 180 deg from it, so only the wiring's delay turns it.
+@pytest.mark.xfail(strict=True, reason="the polarity test takes a delay past 90 deg for swapped outputs")
+def test_network_delayed_past_90_degrees_passes(tmp_path):
+    figures = printed(post(run_folder(tmp_path, wrdata_text(delayed(-95)))))
+    assert figures["s21_min_db"] == pytest.approx(20 * math.log10(0.5), abs=PRINT_TOLERANCE)
+    assert figures["phase_error_deg"] == pytest.approx(0.0, abs=PRINT_TOLERANCE)
+
+
 def test_polarity_just_inside_passes(tmp_path):
     s = network()
     s[MIDDLE, 1, 0] = 1e-6 + 0.5j
