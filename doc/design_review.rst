@@ -187,8 +187,9 @@ in its order, with the severity it gives them.
        the op bench fails unless the supply current is positive.
      - tests/test_sparam.py and tests/test_operating.py. The
        sparam post script refuses a band of 10 points, a band shifted off
-       0.95 to 1.45 GHz, a negative Re S21 at 1.2 GHz, swapped outputs, a
-       NaN and a garbled bench or Touchstone file, and finds the worst
+       0.95 to 1.45 GHz, S21 or S31 just past its phase window at
+       1.2 GHz, swapped outputs, a NaN and a garbled bench or Touchstone
+       file, and finds the worst
        point at either end of the band. The op post script refuses a
        supply current that is zero or negative, a swapped sign on the VDD
        current and a branch sum more than 1 % off.
@@ -261,8 +262,8 @@ section 1.
        The magnitude-only figures of the sparam bench do not see the sign.
      - high
      - OUTP collects M9 and M6, and OUTN collects M7 and M8. The sparam post
-       script fails unless Re S21 is positive and Re S31 negative at
-       1.2 GHz.
+       script fails unless S21 lies within 90 deg of the schematic's
+       -55.2 deg at 1.2 GHz and S31 within 90 deg of the opposite phase.
      - The sparam post script checks the polarity on every run of run B, at each corner and sample, tests/test_sparam.py refuses
        swapped outputs, and tests/test_balun_schematic.py checks that the
        drains of M9 and M6 meet on OUTP's side.

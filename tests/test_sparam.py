@@ -167,18 +167,31 @@ def delayed(s21_deg):
 
 # The extracted balun's S21 lies past -90 deg at 1.2 GHz at the fast corner
 # while S31 stays 180 deg from it, so only the wiring's delay turns it.
-@pytest.mark.xfail(strict=True, reason="the polarity test takes a delay past 90 deg for swapped outputs")
 def test_network_delayed_past_90_degrees_passes(tmp_path):
     figures = printed(post(run_folder(tmp_path, wrdata_text(delayed(-95)))))
     assert figures["s21_min_db"] == pytest.approx(20 * math.log10(0.5), abs=PRINT_TOLERANCE)
     assert figures["phase_error_deg"] == pytest.approx(0.0, abs=PRINT_TOLERANCE)
 
 
-def test_polarity_just_inside_passes(tmp_path):
-    s = network()
-    s[MIDDLE, 1, 0] = 1e-6 + 0.5j
-    s[MIDDLE, 2, 0] = -1e-6 - 0.5j
-    printed(post(run_folder(tmp_path, wrdata_text(s))))
+def at_phase(row, phase_deg):
+    """The balun with S21 (row 1) or S31 (row 2) at phase_deg at 1.2 GHz."""
+    return with_value(MIDDLE, row, 0, 0.5 * np.exp(1j * math.radians(phase_deg)))
+
+
+S21_EDGES = (sparam.SCHEMATIC_S21_DEG - sparam.POLARITY_WINDOW_DEG,
+             sparam.SCHEMATIC_S21_DEG + sparam.POLARITY_WINDOW_DEG)
+S31_EDGES = (S21_EDGES[0] + 180, S21_EDGES[1] + 180)
+EDGE_STEP = 0.01
+
+
+@pytest.mark.parametrize("row, phase_deg", [
+    (1, S21_EDGES[0] + EDGE_STEP),
+    (1, S21_EDGES[1] - EDGE_STEP),
+    (2, S31_EDGES[0] + EDGE_STEP),
+    (2, S31_EDGES[1] - EDGE_STEP),
+], ids=["S21 lagging", "S21 leading", "S31 lagging", "S31 leading"])
+def test_polarity_just_inside_passes(tmp_path, row, phase_deg):
+    printed(post(run_folder(tmp_path, wrdata_text(at_phase(row, phase_deg)))))
 
 
 # --------------------------------------------------------------------------
@@ -219,21 +232,38 @@ def swapped_outputs():
     return network()[:, [0, 2, 1]][:, :, [0, 2, 1]]
 
 
+def edge_text(phase_deg):
+    return f"{phase_deg:.2f} deg"
+
+
 @pytest.mark.parametrize("s, message", [
-    (with_value(MIDDLE, 1, 0, -0.5), "Re S21 is -5.0000e-01"),
-    (with_value(MIDDLE, 2, 0, 0.5), "Re S31 is 5.0000e-01"),
-    (with_value(MIDDLE, 1, 0, -1e-6 + 0.5j), "Re S21 is -1.0000e-06"),
-    (with_value(MIDDLE, 2, 0, 1e-6 - 0.5j), "Re S31 is 1.0000e-06"),
-    (with_value(MIDDLE, 1, 0, 0.5j), "Re S21 is 0.0000e+00"),
-    (with_value(MIDDLE, 2, 0, complex(0, -0.5)), "Re S31 is 0.0000e+00"),
-    (swapped_outputs(), "Re S21 is -5.0000e-01 and Re S31 is 5.0000e-01"),
-], ids=["S21 negative", "S31 positive", "S21 just negative", "S31 just positive", "S21 zero", "S31 zero",
-        "outputs swapped"])
+    (with_value(MIDDLE, 1, 0, -0.5), "S21 lies at 180.00 deg"),
+    (with_value(MIDDLE, 2, 0, 0.5), "S31 at 0.00 deg"),
+    (with_value(MIDDLE, 1, 0, -1e-6 + 0.5j), "S21 lies at 90.00 deg"),
+    (with_value(MIDDLE, 2, 0, 1e-6 - 0.5j), "S31 at -90.00 deg"),
+    (with_value(MIDDLE, 1, 0, 1e-6 + 0.5j), "S21 lies at 90.00 deg"),
+    (with_value(MIDDLE, 1, 0, 0.5j), "S21 lies at 90.00 deg"),
+    (with_value(MIDDLE, 2, 0, complex(0, -0.5)), "S31 at -90.00 deg"),
+    (at_phase(1, S21_EDGES[0] - EDGE_STEP), "S21 lies at " + edge_text(S21_EDGES[0] - EDGE_STEP)),
+    (at_phase(1, S21_EDGES[1] + EDGE_STEP), "S21 lies at " + edge_text(S21_EDGES[1] + EDGE_STEP)),
+    (at_phase(2, S31_EDGES[0] - EDGE_STEP), "S31 at " + edge_text(S31_EDGES[0] - EDGE_STEP)),
+    (at_phase(2, S31_EDGES[1] + EDGE_STEP), "S31 at " + edge_text(S31_EDGES[1] + EDGE_STEP - 360)),
+    (swapped_outputs(), "S21 lies at 180.00 deg and S31 at 0.00 deg"),
+    (delayed(-95)[:, [0, 2, 1]][:, :, [0, 2, 1]], "S21 lies at 85.00 deg and S31 at -95.00 deg"),
+], ids=["S21 negative", "S31 positive", "S21 just negative", "S31 just positive", "S21 just positive",
+        "S21 zero", "S31 zero", "S21 past the lagging edge", "S21 past the leading edge",
+        "S31 past the lagging edge", "S31 past the leading edge", "outputs swapped", "delayed outputs swapped"])
 def test_wrong_polarity_is_refused(tmp_path, s, message):
     folder = run_folder(tmp_path, wrdata_text(s))
     run = post(folder)
     refused(run, "wrong polarity at 1.2 GHz", folder)
     assert message in run.stderr
+
+
+@pytest.mark.parametrize("row", [1, 2], ids=["S21", "S31"])
+def test_zero_transmission_is_refused_for_its_polarity(tmp_path, row):
+    folder = run_folder(tmp_path, wrdata_text(with_value(MIDDLE, row, 0, 0)))
+    refused(post(folder), "so its polarity has no phase to be judged by", folder)
 
 
 def test_swapped_outputs_differ_from_the_balun_only_in_sign():

@@ -20,6 +20,7 @@ BAND_START_HZ       = 0.95e9
 BAND_STEP_HZ        = 50e6
 BAND_POINTS         = 11
 POLARITY_HZ         = 1.2e9
+POLARITY_WINDOW_DEG = 90.0
 TOLERANCE_HZ        = 1e3
 PORTS               = 3
 IMPEDANCE_OHM       = 50.0
@@ -33,6 +34,11 @@ PARTIAL_FILE    = "balun.partial.s3p"
 # complex vector three columns of its own, frequency, real and imaginary part.
 VECTORS = [(row, column) for column in range(PORTS) for row in range(PORTS)]
 COLUMNS = 3 * len(VECTORS)
+
+# S21's phase at 1.2 GHz on the schematic at tt, from `signoff sim
+# signoff/balun.toml sparam --corner tt --schematic --samples 0` at commit
+# c3f2817. S31 lies 180 deg from it.
+SCHEMATIC_S21_DEG = -55.2
 
 FIGURES = ("s11_max_db", "s21_min_db", "s31_min_db", "gain_error_db", "phase_error_deg")
 
@@ -89,13 +95,28 @@ def check_network(frequencies, s, source):
         raise CheckError(f"{source} gives {parameter_name(row, column)} at {gigahertz(frequencies[point])} "
                          f"as {s[point, row, column]}, which is not finite")
 
-    # OUTP and OUTN swapped give the same magnitudes, so only the signs at
-    # mid-band catch that fault.
+    # OUTP and OUTN swapped give the same magnitudes, so only the phases at
+    # mid-band catch that fault. The wiring delays both outputs by tens of
+    # degrees, so each phase is judged against the schematic's, not by the
+    # sign of its real part.
     middle = int(np.argmin(abs(frequencies - POLARITY_HZ)))
-    s21, s31 = s[middle, 1, 0].real, s[middle, 2, 0].real
-    if not (s21 > 0 and s31 < 0):
-        raise CheckError(f"{source} has the wrong polarity at {gigahertz(frequencies[middle])}: Re S21 is "
-                         f"{s21:.4e} and Re S31 is {s31:.4e}, where Re S21 must be positive and Re S31 negative")
+    s21, s31 = s[middle, 1, 0], s[middle, 2, 0]
+    if s21 == 0 or s31 == 0:
+        raise CheckError(f"{source} gives S21 as {s21} and S31 as {s31} at {gigahertz(frequencies[middle])}, "
+                         f"so its polarity has no phase to be judged by")
+    s21_deg, s31_deg = np.degrees(np.angle(s21)), np.degrees(np.angle(s31))
+    s31_expected_deg = SCHEMATIC_S21_DEG + 180
+    if not (phase_apart_deg(s21_deg, SCHEMATIC_S21_DEG) < POLARITY_WINDOW_DEG
+            and phase_apart_deg(s31_deg, s31_expected_deg) < POLARITY_WINDOW_DEG):
+        raise CheckError(f"{source} has the wrong polarity at {gigahertz(frequencies[middle])}: S21 lies at "
+                         f"{s21_deg:.2f} deg and S31 at {s31_deg:.2f} deg, where S21 must lie within "
+                         f"{POLARITY_WINDOW_DEG:g} deg of {SCHEMATIC_S21_DEG:g} deg and S31 within "
+                         f"{POLARITY_WINDOW_DEG:g} deg of {s31_expected_deg:g} deg")
+
+
+def phase_apart_deg(first, second):
+    """The angle between two phases in degrees, from 0 to 180."""
+    return abs((first - second + 180) % 360 - 180)
 
 
 def phase_errors_deg(s):

@@ -594,11 +594,13 @@ numbers the fingers anew whenever the layout changes. Run E1 at commit
 e4ffb68, with them moved below the units, -1.05 and -1.19 dB, on the same
 schematic. Run E3 routed the core so that it crosses fewer signals.
 
-The sparam post script's polarity test takes the sign of the real part of
-S21 at 1.2 GHz. On the schematic S21 lies at -55 deg there at tt (`signoff
-sim signoff/balun.toml sparam --corner tt --schematic --samples 0` at commit
-e4ffb68), and the wiring of the layout delays it to the edge of the test,
-which the fast corner's nominal run of run R1 crosses.
+The sparam post script's polarity test judges the phases of S21 and S31 at
+1.2 GHz against the schematic's. On the schematic S21 lies there at -55.2 deg
+at tt, -53.0 deg at slow and -58.2 deg at fast, with S31 180 deg from it
+(`signoff sim signoff/balun.toml sparam --corner tt,slow,fast --schematic
+--samples 0` at commit c3f2817). The wiring of the layout delays both outputs
+by about 35 deg, and swapped outputs turn both by 180 deg, so the test
+accepts S21 within 90 deg of -55.2 deg and S31 within 90 deg of 124.8 deg.
 
 tail_vce, tail_vce_hot_low, headroom, headroom_hot_low, psrr_corners and
 psrr_sweep are the project's own rows. tail_vce holds the tail window's
@@ -618,8 +620,8 @@ it prints s11_max_db, s21_min_db, s31_min_db, gain_error_db and
 phase_error_deg over the band. It stops with a one-line error and leaves no
 balun.s3p when the file is missing or garbled, holds a value that is not
 finite, or does not hold the 11 points from 0.95 to 1.45 GHz, and when S21
-has no positive or S31 no negative real part at 1.2 GHz, which is what
-swapped outputs give. The op bench's post script, `python3 -m
+or S31 at 1.2 GHz is zero or lies outside the polarity test's window above,
+which is what swapped outputs give. The op bench's post script, `python3 -m
 sunweave.checks.op`, prints supply_ma, the VDD current plus IBIAS, with Vds
 less Vdsat of every stacked device, the least tail Vce and QREF's Vce. It
 stops when a name is missing, doubled, unknown or garbled, when the supply
