@@ -19,12 +19,12 @@ real bias chain is drawn whole from the primitives, and ``signoff run
 signoff/balun.toml`` judges its layout in DRC, LVS and extraction and its
 sparam, op and psrr benches on the extracted netlist. Run E3 ended SIGNOFF
 PASS on a capacitance-only extraction. The sign-off now keeps the wiring's
-resistance, and the four rows that run R1 misses stand in signoff/pending.
+resistance, and the one row that run R2 misses stands in signoff/pending.
 The phase correction code and study and the tail sweep stand beside
 them. A row whose test needs a part that is not built yet names that part and
 is marked as not yet covered.
 
-Nine runs give the balun figures below, each from the repository's root
+Ten runs give the balun figures below, each from the repository's root
 after ``make all``. They are listed below.
 
 ===  ==================================================================  =======
@@ -39,6 +39,8 @@ R0   ``signoff run signoff/balun.toml``, on the "rc" extraction of the    42a43f
      first layout
 R1   ``signoff run signoff/balun.toml``, on the "rc" extraction of the    1ab46f0
      layout with its supplies on the top metals
+R2   ``signoff run signoff/balun.toml``, on the same layout, with the    ae4b7ce
+     sparam polarity test judged by phase
 F    ``PYTHONPATH=. python3 studies/phase_correction.py --jobs 3``, the   508f767
      study Phase correction
 P    ``PYTHONPATH=. python3 studies/psrr.py --jobs 2``, the attempts of   fa6a30e
@@ -623,5 +625,5 @@ form of section 1.
        routes on single cuts failed every S-parameter row (run R0).
      - high
      - Supplies on the top metals, wide signal routes on cut arrays.
-     - Run R1
-     - partly met
+     - Run R1, and run R2 with the fast corner's figures
+     - covered after extraction

@@ -546,21 +546,25 @@ and draws studies/tail_sweep.svg with matplotlib, which
 mirror and tail cells in DRC, LVS and extraction, and simulates every row on
 the flat netlist that Magic extracts from the layout with "rc" parasitics,
 which keep the wiring's resistance as well as its capacitance. At commit
-1ab46f0 (run R1) DRC with the kit's deck found no violation in the four
-cells, LVS matched the balun's 137 devices and 6 ports with their sizes, and
-the run ended SIGNOFF FAIL with the four rows that signoff/pending lists. The
-figures of run R1 are listed below beside those of the schematic at commit
+ae4b7ce (run R2), whose layout is that of run R1 at commit 1ab46f0, DRC with
+the kit's deck found no violation in the four cells, LVS matched the
+balun's 137 devices and 6 ports with their sizes, and every row held but
+headroom_hot_low. The run ended SIGNOFF FAIL, because signoff/pending still
+held the rows gain_p, gain_n and s11, under which nothing failed, and they
+are now removed. Run R2 gave every figure of run R1, and at the fast corner
+it gave gain_p, gain_n and s11 as well. The
+figures of run R2 are listed below beside those of the schematic at commit
 2aed865 (run B3 of the study Balun sizing), each the worst over the corners
 and samples that its row names. Run B3 came before RL1 was drawn at 4.7 um
 on the kit's grid and the bypass capacitors CB1, CB3, CM2 and CBASE in large
 units of the same area.
 
-| row                     | where                         | schematic, run B3 | extracted, run R1 | limit |
+| row                     | where                         | schematic, run B3 | extracted, run R2 | limit |
 |-------------------------|-------------------------------|-------------------|-------------------|-------|
 | phase_error             | 30 samples at tt              | 2.21 deg          | 0.360 deg, sample 7 | at most 6 deg |
 | gain_error              | 30 samples at tt              | 0.263 dB          | 0.319 dB, sample 2 | at most 0.8 dB |
-| gain_p, gain_n          | tt, slow, fast                | 2.02, 1.91 dB at slow | -1.96, -2.24 dB at slow, none at fast | at least -3 dB, missed |
-| s11                     | tt, slow, fast                | -12.1 dB at slow  | -10.60 dB at slow, none at fast | at most -10 dB, missed |
+| gain_p, gain_n          | tt, slow, fast                | 2.02, 1.91 dB at slow | -1.96, -2.24 dB at slow | at least -3 dB |
+| s11                     | tt, slow, fast                | -12.1 dB at slow  | -10.60 dB at slow | at most -10 dB |
 | supply_current          | tt, slow, fast                | 5.26 mA at fast   | 5.20 mA at fast   | at most 6 mA |
 | psrr                    | 30 samples at tt              | 34.6 dB           | 33.2 dB, sample 23 | at least 25 dB |
 | gain_p_mismatch, gain_n_mismatch | 30 samples at slow   | 1.26, 1.24 dB     | -2.63 dB, sample 5, and -2.89 dB, sample 1 | at least -3 dB |
@@ -576,11 +580,9 @@ units of the same area.
 | psrr_sweep, stretch     | tt, slow, fast                | 11.1 dB at fast   | 10.0 dB at fast   | at least 25 dB, missed |
 | area, stretch           | layout                        |                   | 262208 um2        | at most 60000 um2, missed |
 
-At the fast corner the sparam post script refuses the nominal run for its
-polarity, with Re S21 at -0.0156 and Re S31 at 0.0151 at 1.2 GHz, so gain_p,
-gain_n and s11 have no figure there, and they stand in signoff/pending.
-Every other sparam run of run R1 passed the polarity test. The worst slow
-sample falls to -2.89 dB, 0.11 dB inside the limit. headroom_hot_low
+At the fast corner S21 is 3.16 dB, S31 2.97 dB and S11 -13.31 dB at their
+worst over the band. The worst slow sample falls to -2.89 dB, 0.11 dB inside
+the limit. headroom_hot_low
 misses its floor by 15.0 mV, because the design point was set on a
 capacitance-only extraction (pending row balun:spec:headroom_hot_low). The
 second review's case 3, S21 and S31 held to -3 dB over 30 samples at slow
@@ -601,6 +603,9 @@ at tt, -53.0 deg at slow and -58.2 deg at fast, with S31 180 deg from it
 --samples 0` at commit c3f2817). The wiring of the layout delays both outputs
 by about 35 deg, and swapped outputs turn both by 180 deg, so the test
 accepts S21 within 90 deg of -55.2 deg and S31 within 90 deg of 124.8 deg.
+Over the 94 sparam runs of run R2, S21 lies at 1.2 GHz from -90.53 deg, at
+the fast corner, to -85.49 deg, in sample 13 at ff, 85 C, 1.14 V, so the
+nearest edge of the window is 54.7 deg away.
 
 tail_vce, tail_vce_hot_low, headroom, headroom_hot_low, psrr_corners and
 psrr_sweep are the project's own rows. tail_vce holds the tail window's
