@@ -228,8 +228,10 @@ def with_value(point, row, column, value):
     return s
 
 
-def swapped_outputs():
-    return network()[:, [0, 2, 1]][:, :, [0, 2, 1]]
+def swapped_outputs(s=None):
+    """A network with ports 2 and 3 traded, the balun's by default."""
+    s = network() if s is None else s
+    return s[:, [0, 2, 1]][:, :, [0, 2, 1]]
 
 
 def edge_text(phase_deg):
@@ -249,7 +251,7 @@ def edge_text(phase_deg):
     (at_phase(2, S31_EDGES[0] - EDGE_STEP), "S31 at " + edge_text(S31_EDGES[0] - EDGE_STEP)),
     (at_phase(2, S31_EDGES[1] + EDGE_STEP), "S31 at " + edge_text(S31_EDGES[1] + EDGE_STEP - 360)),
     (swapped_outputs(), "S21 lies at 180.00 deg and S31 at 0.00 deg"),
-    (delayed(-95)[:, [0, 2, 1]][:, :, [0, 2, 1]], "S21 lies at 85.00 deg and S31 at -95.00 deg"),
+    (swapped_outputs(delayed(-95)), "S21 lies at 85.00 deg and S31 at -95.00 deg"),
 ], ids=["S21 negative", "S31 positive", "S21 just negative", "S31 just positive", "S21 just positive",
         "S21 zero", "S31 zero", "S21 past the lagging edge", "S21 past the leading edge",
         "S31 past the lagging edge", "S31 past the leading edge", "outputs swapped", "delayed outputs swapped"])
