@@ -11,6 +11,7 @@ import numpy as np
 import skrf
 
 from sunweave.checks.figures import CheckError, post_script, read_wrdata
+from sunweave.phase import wrapped_deg
 
 # --------------------------------------------------------------------------
 # Band, ports and files
@@ -106,17 +107,12 @@ def check_network(frequencies, s, source):
                          f"so its polarity has no phase to be judged by")
     s21_deg, s31_deg = np.degrees(np.angle(s21)), np.degrees(np.angle(s31))
     s31_expected_deg = SCHEMATIC_S21_DEG + 180
-    if not (phase_apart_deg(s21_deg, SCHEMATIC_S21_DEG) < POLARITY_WINDOW_DEG
-            and phase_apart_deg(s31_deg, s31_expected_deg) < POLARITY_WINDOW_DEG):
+    if not (abs(wrapped_deg(s21_deg - SCHEMATIC_S21_DEG)) < POLARITY_WINDOW_DEG
+            and abs(wrapped_deg(s31_deg - s31_expected_deg)) < POLARITY_WINDOW_DEG):
         raise CheckError(f"{source} has the wrong polarity at {gigahertz(frequencies[middle])}: S21 lies at "
                          f"{s21_deg:.2f} deg and S31 at {s31_deg:.2f} deg, where S21 must lie within "
                          f"{POLARITY_WINDOW_DEG:g} deg of {SCHEMATIC_S21_DEG:g} deg and S31 within "
                          f"{POLARITY_WINDOW_DEG:g} deg of {s31_expected_deg:g} deg")
-
-
-def phase_apart_deg(first, second):
-    """The angle between two phases in degrees, from 0 to 180."""
-    return abs((first - second + 180) % 360 - 180)
 
 
 def phase_errors_deg(s):
